@@ -1,0 +1,106 @@
+* pbx_ota2: degenerated folded-cascode Gm-C integrator with triode-pair CMFB
+.subckt pbx_ota2 VDD VSS INP INN OUTP OUTN RST IB VCM
+Xcore VDD VSS INP INN OUTP OUTN OUTP OUTN RST IB VCM pbx_ota2_core
+.ends pbx_ota2
+
+* The CMFB sense gates are ports of the core so that a testbench can break the
+* common-mode loop there. pbx_ota2 ties them to the outputs.
+.subckt pbx_ota2_core VDD VSS INP INN OUTP OUTN SENSEP SENSEN RST IB VCM
+
+* Mirror units are 0.25 uA: PMOS 0.5/4 LVT, NMOS 1/4. Ratios are unit counts so
+* that every mirror sees the same finger geometry.
+
+* bias from the 2 uA IB sink
+XMPB IB IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 nf=1 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ LVT keeps IB near VDD-0.85 V at ss_cold
+XMPT NTAIL IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNT NTAIL NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPN NCAS IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNN NCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode puts NCAS near 0.85 V
+XMNP PCAS NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPP PCAS PCAS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=12 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak diode leaves about 0.3 V across the top sources
+
+* degenerated input pair
+XMNTA SA NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.25 uA tail
+XMNTB SB NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.25 uA tail
+* The pair sits in its own p-well in deep n-well with bulk on source. With the
+* bulk on VSS the body effect alone divides G_m2 by about 1.3, and that factor
+* would not track R_Z2.
+XM1A FN INP SA SA sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, 2/gm small against the degeneration
+XM1B FP INN SB SB sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ weak inversion, 2/gm small against the degeneration
+Xdeg SA SB VSS pbx_ota2_r400k
+
+* folded cascode
+XMP3A FP IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 nf=1 m=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2.5 uA, tail plus 1.25 uA
+XMP3B FN IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 nf=1 m=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2.5 uA, tail plus 1.25 uA
+XMP4A OUTP PCAS FP VDD sky130_fd_pr__pfet_01v8 w=0.8 l=1 nf=1 m=5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMP4B OUTN PCAS FN VDD sky130_fd_pr__pfet_01v8 w=0.8 l=1 nf=1 m=5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMN6A OUTP NCAS CSA VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN6B OUTN NCAS CSB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 m=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMN5A CSA RDRAIN CMX VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.25 uA sink
+XMN5B CSB RDRAIN CMX VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.25 uA sink
+
+* triode sense pair
+XMTP CMX SENSEP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ standard Vt for a steeper sense, CMX near 0.06 V at tt
+XMTN CMX SENSEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ standard Vt for a steeper sense, CMX near 0.06 V at tt
+
+* CMFB replica
+* One fifth of a whole half circuit, input at VCM, so that the top source,
+* tail and sink see the same drain voltages as the real ones and the output
+* common mode lands on VCM without trimming.
+XMP3R FR IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 nf=1 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM1R FR VCM SR SR sky130_fd_pr__nfet_01v8_lvt w=3.2 l=1 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
+XMNTR SR NTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP4R RDRAIN PCAS FR VDD sky130_fd_pr__pfet_01v8 w=0.8 l=1 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMNRC RDRAIN NCAS RMID VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMNR RMID RDRAIN RTRI VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTR1 RTRI VCM RT1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ five sense units in series, 1/10 of the pair
+XMTR2 RT1 VCM RT2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMTR3 RT2 VCM RT3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMTR4 RT3 VCM RT4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMTR5 RT4 VCM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* integrating load
+Xrzp OUTP CP VSS pbx_ota2_r160k
+Xrzn OUTN CN VSS pbx_ota2_r160k
+XC2P1 CP VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF each, two a side
+XC2P2 CP VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2N1 CN VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2N2 CN VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* reset
+XMRO OUTP RST OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT, the body effect at VDD/2 nearly turns off a standard device at ss_cold
+XMRC CP RST CN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wire loads
+Cwop OUTP VSS 20f
+Cwon OUTN VSS 20f
+Cwfp FP VSS 10f
+Cwfn FN VSS 10f
+Cwsa SA VSS 10f
+Cwsb SB VSS 10f
+.ends pbx_ota2_core
+
+* 40 kOhm xhigh_po unit, shared by R_Z2 and the degeneration so that G_m2 tracks 1/R_Z2
+.subckt pbx_ota2_unit A B SUB
+XR A B SUB sky130_fd_pr__res_xhigh_po_0p69 l=12.7
+.ends pbx_ota2_unit
+
+.subckt pbx_ota2_r160k A B SUB
+XU1 A N1 SUB pbx_ota2_unit
+XU2 N1 N2 SUB pbx_ota2_unit
+XU3 N2 N3 SUB pbx_ota2_unit
+XU4 N3 B SUB pbx_ota2_unit
+.ends pbx_ota2_r160k
+
+.subckt pbx_ota2_r400k A B SUB
+XU1 A N1 SUB pbx_ota2_unit
+XU2 N1 N2 SUB pbx_ota2_unit
+XU3 N2 N3 SUB pbx_ota2_unit
+XU4 N3 N4 SUB pbx_ota2_unit
+XU5 N4 N5 SUB pbx_ota2_unit
+XU6 N5 N6 SUB pbx_ota2_unit
+XU7 N6 N7 SUB pbx_ota2_unit
+XU8 N7 N8 SUB pbx_ota2_unit
+XU9 N8 N9 SUB pbx_ota2_unit
+XU10 N9 B SUB pbx_ota2_unit
+.ends pbx_ota2_r400k

@@ -1,0 +1,91 @@
+"""Ones-density, integrator swings and bitstream of a whole-macro transient run."""
+
+import os
+import sys
+
+import numpy as np
+
+from panbrix.waveform import WaveformError, crossings, peak_abs, read_wrdata, sample
+
+SETTLE_CLOCKS = 16
+COUNT_CLOCKS = 256
+BS_DELAY_LIMIT = 100e-9
+FULL_SCALE_OHM = 20.0
+
+COLUMNS = ["time", "clk", "bs", "int_rst", "v1p", "v1n", "v2p", "v2n", "dr"]
+
+
+def ideal_density(dr_ohm):
+    return 0.5 + dr_ohm / (2 * FULL_SCALE_OHM)
+
+
+def count_window(columns, settle=SETTLE_CLOCKS, count=COUNT_CLOCKS):
+    """Rising clock edges of the counted window and the bits at them.
+
+    The window starts after the integrators leave reset and `settle` more rising edges
+    have passed. bs changes on the falling edge, so it is read at the rising edges.
+    """
+    time, clock = columns["time"], columns["clk"]
+    level = 0.5 * (clock.max() + clock.min())
+    if clock.max() - clock.min() < 0.5:
+        raise WaveformError("the clock does not toggle")
+    releases = crossings(time, columns["int_rst"], level, rising=False)
+    if releases.size != 1:
+        raise WaveformError(f"the integrators leave reset {releases.size} times, once expected")
+    edges = crossings(time, clock, level, rising=True)
+    edges = edges[edges > releases[0]]
+    if edges.size < settle + count:
+        raise WaveformError(f"{edges.size} rising edges after reset, {settle + count} needed")
+    window = edges[settle:settle + count]
+
+    # bs may only move at a falling edge, or the bits read at rising edges are wrong. The
+    # limit is two-sided because a coarsely sampled bs can cross a hair before the clock does.
+    falling = crossings(time, clock, level, rising=False)
+    moves = np.concatenate([crossings(time, columns["bs"], level, rising=True),
+                            crossings(time, columns["bs"], level, rising=False)])
+    moves = moves[(moves > window[0]) & (moves < window[-1])]
+    for instant in moves:
+        if falling.size == 0 or np.min(np.abs(falling - instant)) > BS_DELAY_LIMIT:
+            raise WaveformError(f"bs moves at {instant * 1e6:.3f} us, away from a falling clock edge")
+
+    bits = sample(time, columns["bs"], window) > level
+    return window, bits
+
+
+def measure(columns):
+    window, bits = count_window(columns)
+    time = columns["time"]
+    start, stop = window[0], window[-1]
+    dr_ohm = float(np.median(columns["dr"]))
+    density = float(bits.mean())
+    int1 = peak_abs(time, columns["v1p"] - columns["v1n"], start, stop)
+    int2 = peak_abs(time, columns["v2p"] - columns["v2n"], start, stop)
+    return {
+        "density": density,
+        "error": abs(density - ideal_density(dr_ohm)),
+        "int1_mv": 1e3 * int1,
+        "int2_mv": 1e3 * int2,
+    }
+
+
+def main(argv):
+    if len(argv) > 1:
+        path = argv[1]
+    else:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("density: SIGNOFF_DIR is not set and no file was given", file=sys.stderr)
+            return 2
+        path = os.path.join(folder, "density.dat")
+    try:
+        figures = measure(read_wrdata(path, COLUMNS))
+    except WaveformError as error:
+        print(f"density: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,147 @@
+"""Gate-level Verilog from Yosys to a SPICE subcircuit of sky130_fd_sc_hd cells."""
+
+import re
+import sys
+from pathlib import Path
+
+POWER = {"VGND": "VSS", "VNB": "VSS", "VPWR": "VDD", "VPB": "VDD"}
+
+# every pin of the macro's logic sees about this much routing
+WIRE_FF_PER_PIN = 1.5
+
+OUTPUT_BUFFER = "sky130_fd_sc_hd__buf_4"
+INPUT_BUFFER = "sky130_fd_sc_hd__buf_2"
+
+
+class NetlistError(Exception):
+    pass
+
+
+def read_pin_orders(spice_text):
+    orders = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+)\s+([^\n]*)$", spice_text, re.MULTILINE | re.IGNORECASE):
+        orders[match.group(1)] = match.group(2).split()
+    return orders
+
+
+def net_name(text):
+    text = text.strip().lstrip("\\")
+    bit = re.fullmatch(r"(\w+)\[(\d+)\]", text)
+    if bit:
+        return f"{bit.group(1)}_{bit.group(2)}"
+    if not re.fullmatch(r"[\w$.]+", text):
+        raise NetlistError(f"net expression not supported: {text!r}")
+    return text.replace("$", "_").replace(".", "_")
+
+
+def parse_module(verilog):
+    header = re.search(r"\bmodule\s+(\w+)\s*\(([^)]*)\)\s*;", verilog)
+    if not header:
+        raise NetlistError("no module header")
+    name = header.group(1)
+    body = verilog[header.end():verilog.index("endmodule", header.end())]
+    directions = {}
+    for direction, names in re.findall(r"^\s*(input|output)\s+(?:\[[^\]]+\]\s*)?([^;]+);", body, re.MULTILINE):
+        for port in names.split(","):
+            directions[port.strip()] = direction
+    ports = [port.strip() for port in header.group(2).split(",")]
+    missing = [port for port in ports if port not in directions]
+    if missing:
+        raise NetlistError(f"ports without a direction: {missing}")
+
+    cells = []
+    for cell, instance, pins in re.findall(r"^\s*(\w+)\s+([\w\\$.\[\]]+)\s*\(((?:\s*\.\w+\([^)]*\)\s*,?)+)\s*\);", body, re.MULTILINE):
+        if cell in ("input", "output", "wire", "module", "assign"):
+            continue
+        connections = dict(re.findall(r"\.(\w+)\(([^)]*)\)", pins))
+        cells.append((cell, instance, connections))
+
+    assigns = re.findall(r"^\s*assign\s+([^=]+)=\s*([^;]+);", body, re.MULTILINE)
+    return name, ports, directions, cells, assigns
+
+
+def to_spice(verilog, pin_orders, port_map):
+    name, ports, directions, cells, assigns = parse_module(verilog)
+    if not cells:
+        raise NetlistError("no cells in the netlist")
+    for port in ports:
+        if port not in port_map:
+            raise NetlistError(f"port {port} has no macro pin name")
+
+    # Every port is buffered. The clock pin may arrive with a slow edge, and a flop clocked
+    # by it directly lets D race through while both of its latches are half open.
+    inner = {port: f"{port}_int" for port in ports if directions[port] == "output"}
+    buffered = {port: f"{port}_buf" for port in ports if directions[port] == "input"}
+    alias = {}
+    for target, source in assigns:
+        target, source = net_name(target), net_name(source)
+        if target not in inner:
+            raise NetlistError(f"assign to a non-output net: {target}")
+        alias[inner[target]] = source
+
+    def spice_net(net):
+        net = net_name(net)
+        net = inner.get(net, net)
+        net = alias.get(net, net)
+        return buffered.get(net, net)
+
+    lines = [f".subckt {name} VDD VSS " + " ".join(port_map[port] for port in ports)]
+    pins_on = {}
+    for cell, instance, connections in cells:
+        if cell not in pin_orders:
+            raise NetlistError(f"cell {cell} is not in the kit's SPICE")
+        nodes = []
+        for pin in pin_orders[cell]:
+            if pin in POWER:
+                nodes.append(POWER[pin])
+            elif pin in connections:
+                net = spice_net(connections[pin]) if connections[pin].strip() else f"{net_name(instance)}_{pin}_open"
+                nodes.append(net)
+                pins_on[net] = pins_on.get(net, 0) + 1
+            else:
+                nodes.append(f"{net_name(instance)}_{pin}_open")
+        lines.append(f"X{net_name(instance).lstrip('_')} " + " ".join(nodes) + f" {cell}")
+
+    def add_buffer(kind, cell, source, sink):
+        if cell not in pin_orders:
+            raise NetlistError(f"cell {cell} is not in the kit's SPICE")
+        pins = pin_orders[cell]
+        nodes = [POWER.get(pin, {"A": source, "X": sink}.get(pin)) for pin in pins]
+        if None in nodes:
+            raise NetlistError(f"{cell} has unexpected pins {pins}")
+        lines.append(f"X{kind}_{sink.lower()} " + " ".join(nodes) + f" {cell}")
+        for net in (source, sink):
+            pins_on[net] = pins_on.get(net, 0) + 1
+
+    for port, net in buffered.items():
+        add_buffer("in", INPUT_BUFFER, port_map[port], net)
+    for port, net in inner.items():
+        source = alias.get(net, net)
+        add_buffer("out", OUTPUT_BUFFER, buffered.get(source, source), port_map[port])
+
+    lines.append("* estimated wire loads")
+    for index, (net, count) in enumerate(sorted(pins_on.items())):
+        lines.append(f"Cwire{index} {net} VSS {WIRE_FF_PER_PIN * (count + 1):.1f}f")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 5:
+        print("usage: netlist.py GATES.v KIT_CELLS.spice PORTS OUT.spice", file=sys.stderr)
+        return 2
+    verilog = Path(argv[1]).read_text()
+    pin_orders = read_pin_orders(Path(argv[2]).read_text())
+    port_map = dict(pair.split("=") for pair in argv[3].split(","))
+    text = to_spice(verilog, pin_orders, port_map)
+    header = f"* Generated by panbrix/netlist.py from {argv[1]}; do not edit\n"
+    Path(argv[4]).write_text(header + text)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except NetlistError as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        sys.exit(1)

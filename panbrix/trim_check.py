@@ -1,0 +1,161 @@
+"""Trim search at one corner, then the transistor macro at each code it finds.
+
+Until the real-number model exists, the search runs on the ideal loop of panbrix.loop. The
+loop's inputs are the feedback DAC and trim ladder currents simulated at this corner with
+both bridge nodes held at VDD/2, and the bridge current computed from its four arms.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from panbrix import density, trim
+from panbrix.loop import IdealLoop
+from panbrix.waveform import WaveformError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+OFFSETS_OHM = (-12.0, -7.5, 0.0, 7.5, 12.0)
+ARM_OHM = 3500.0
+
+CURRENTS_DECK = """
+Vsupply vdd 0 {vdd}
+Vcode code 0 0
+Vq q 0 0
+Bqb qb 0 V = {vdd} - v(q)
+Vdac_p dac_p 0 {vdd/2}
+Vdac_n dac_n 0 {vdd/2}
+Vtrim_p trim_p 0 {vdd/2}
+Vtrim_n trim_n 0 {vdd/2}
+Xdac vdd 0 q qb dac_p dac_n pbx_fbdac
+Xtrim vdd 0 t6 t5 t4 t3 t2 t1 t0 trim_p trim_n pbx_trim
+BITS
+.control
+dc Vq 0 {vdd} {vdd}
+let dac_diff = i(vdac_p) - i(vdac_n)
+set wr_singlescale
+set wr_vecnames
+wrdata dac.dat dac_diff
+dc Vcode 0 127 1
+let trim_diff = i(vtrim_p) - i(vtrim_n)
+wrdata trim.dat trim_diff
+.endc
+.end
+"""
+
+
+class CheckError(Exception):
+    pass
+
+
+def bit_sources():
+    lines = []
+    for bit in range(trim.BITS):
+        value = f"floor(floor(v(code)+0.5)/{2 ** bit})-2*floor(floor(v(code)+0.5)/{2 ** (bit + 1)})"
+        lines.append(f"Bt{bit} t{bit} 0 V = {{vdd}}*({value})")
+    return "\n".join(lines)
+
+
+def run_ngspice(folder, deck_text):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    deck.write_text(deck_text)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", text, re.MULTILINE | re.IGNORECASE):
+        raise CheckError(f"ngspice failed in {folder}")
+
+
+def include_lines(header, netlist):
+    return f"* trim check\n.include {header}\n.include {netlist}\n"
+
+
+def simulated_currents(folder, header, netlist):
+    run_ngspice(folder, include_lines(header, netlist) + CURRENTS_DECK.replace("BITS", bit_sources()))
+    dac = read_wrdata(folder / "dac.dat", ["dac_diff"])["dac_diff"]
+    codes = read_wrdata(folder / "trim.dat", ["trim_diff"])
+    if dac.size != 2 or codes["trim_diff"].size != 1 << trim.BITS:
+        raise CheckError("the current sweeps are not the expected length")
+    return dac, codes["trim_diff"]
+
+
+def bridge_current(vdd, dr_ohm, arm=ARM_OHM):
+    """Differential current of the bridge into two nodes held at VDD/2."""
+    return 2 * vdd * dr_ohm / (arm**2 - dr_ohm**2)
+
+
+def find_codes(vdd, dac, trim_current):
+    """Code and residual arm change of each bridge offset on the ideal loop."""
+    full_scale = 0.5 * (dac[0] - dac[1])
+    if full_scale <= 0:
+        raise CheckError("the feedback DAC current has the wrong sign")
+    dac_mid = 0.5 * (dac[0] + dac[1])
+    per_ohm = bridge_current(vdd, 1.0) - bridge_current(vdd, 0.0)
+    results = []
+    for offset in OFFSETS_OHM:
+        loop = IdealLoop()
+
+        def normalised(code, offset=offset):
+            return (bridge_current(vdd, offset) + trim_current[code] + dac_mid) / full_scale
+
+        found = trim.search(trim.loop_reader(loop, normalised))
+        residual = (bridge_current(vdd, offset) + trim_current[found.code] + dac_mid) / per_ohm
+        results.append((offset, found.code, residual))
+    return results
+
+
+def macro_deck(header, netlist, offset, code):
+    bench = (ROOT / "benches" / "density.spice").read_text()
+    bench = bench.replace("$ROOT", str(ROOT))
+    body = bench.split("\n", 1)[1]
+    head, tail = body.rsplit(".end", 1)
+    body = head + f".param dr={offset} code={code}\n.end" + tail
+    return include_lines(header, netlist) + body
+
+
+def case_name(offset):
+    return ("m" if offset < 0 else "p") + f"{abs(offset):g}".replace(".", "p")
+
+
+def check_case(folder, header, netlist, offset, code):
+    run_ngspice(folder, macro_deck(header, netlist, offset, code))
+    figures = density.measure(read_wrdata(folder / "density.dat", density.COLUMNS))
+    return abs(figures["density"] - 0.5), figures
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"trim_check: environment incomplete: {error}", file=sys.stderr)
+        return 2
+    try:
+        dac, trim_current = simulated_currents(folder / "currents", header, netlist)
+        cases = find_codes(vdd, dac, trim_current)
+        with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+            runs = [pool.submit(check_case, folder / case_name(offset), header, netlist, offset, code) for offset, code, _ in cases]
+            checked = [run.result() for run in runs]
+    except (CheckError, WaveformError) as error:
+        print(f"trim_check: {error}", file=sys.stderr)
+        return 1
+
+    for (offset, code, residual), (error, figures) in zip(cases, checked):
+        name = case_name(offset)
+        print(f"code_{name} = {code}")
+        print(f"ideal_residual_ohm_{name} = {residual:.4f}")
+        print(f"density_{name} = {figures['density']:.6g}")
+        print(f"int1_mv_{name} = {figures['int1_mv']:.4g}")
+    print(f"density_error = {max(error for error, _ in checked):.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

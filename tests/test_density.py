@@ -1,0 +1,154 @@
+import numpy as np
+import pytest
+
+from panbrix import density
+from panbrix.waveform import WaveformError, crossings, peak_abs, read_wrdata
+
+PERIOD = 1e-6
+VDD = 1.8
+
+
+def synthetic(bits, dr=0.0, release=5.5e-6, swing1=0.1, swing2=0.05, step=10e-9):
+    """A clean run: clock, reset release, and bs updated at each falling edge."""
+    clocks = int(release / PERIOD) + len(bits) + 3
+    time = np.arange(0, clocks * PERIOD, step)
+    phase = (time % PERIOD) / PERIOD
+    clk = np.where(phase < 0.5, VDD, 0.0)
+    int_rst = np.where(time < release, VDD, 0.0)
+    bs = np.zeros_like(time)
+    first = int(np.ceil(release / PERIOD))
+    for index, bit in enumerate(bits):
+        # bit index k is read at rising edge first + k, so it lands at the falling edge before
+        edge = (first + index) * PERIOD - 0.5 * PERIOD + 20e-9
+        bs[time >= edge] = VDD * bit
+    v1 = swing1 * np.sin(2 * np.pi * time / (7 * PERIOD))
+    v2 = swing2 * np.cos(2 * np.pi * time / (5 * PERIOD))
+    return {
+        "time": time, "clk": clk, "bs": bs, "int_rst": int_rst,
+        "v1p": 0.9 + v1 / 2, "v1n": 0.9 - v1 / 2, "v2p": 0.9 + v2 / 2, "v2n": 0.9 - v2 / 2,
+        "dr": np.full_like(time, dr),
+    }
+
+
+def test_known_density_and_error():
+    pattern = [1, 1, 0, 1] * 68  # 0.75 over the counted 256 after 16 settling clocks
+    figures = density.measure(synthetic(pattern, dr=10.0))
+    assert figures["density"] == pytest.approx(0.75, abs=1e-9)
+    assert figures["error"] == pytest.approx(0.0, abs=1e-9)
+    figures = density.measure(synthetic(pattern, dr=-10.0))
+    assert figures["error"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_settling_clocks_are_skipped():
+    pattern = [1] * 16 + [0] * 256
+    assert density.measure(synthetic(pattern))["density"] == 0.0
+    pattern = [0] * 16 + [1] * 256
+    assert density.measure(synthetic(pattern))["density"] == 1.0
+
+
+def test_bits_read_at_rising_edges_not_falling():
+    # bs holds each bit from one falling edge to the next, so reading at the falling
+    # edge (the wrong one) would see the bit in transition and shift the pattern
+    pattern = ([1] * 16 + [0] * 16) * 8 + [0] * 16
+    columns = synthetic(pattern)
+    window, bits = density.count_window(columns)
+    assert list(bits.astype(int)) == pattern[16:272]
+    level = VDD / 2
+    assert np.all(np.isin(np.round(window / PERIOD, 6), np.round(crossings(columns["time"], columns["clk"], level) / PERIOD, 6)))
+
+
+def test_swings_pick_largest_magnitude_in_both_orders():
+    pattern = [1, 0] * 136
+    first = density.measure(synthetic(pattern, swing1=0.3, swing2=0.1))
+    second = density.measure(synthetic(pattern, swing1=0.1, swing2=0.3))
+    assert first["int1_mv"] == pytest.approx(300, rel=0.01)
+    assert first["int2_mv"] == pytest.approx(100, rel=0.01)
+    assert second["int1_mv"] == pytest.approx(100, rel=0.01)
+    assert second["int2_mv"] == pytest.approx(300, rel=0.01)
+
+
+def test_peak_abs_sees_negative_peak():
+    time = np.linspace(0, 1, 101)
+    value = np.where(time < 0.5, 0.2, -0.4)
+    assert peak_abs(time, value, 0.1, 0.9) == pytest.approx(0.4)
+    assert peak_abs(time, -value, 0.1, 0.9) == pytest.approx(0.4)
+
+
+def test_second_reset_fails():
+    columns = synthetic([1, 0] * 136)
+    time = columns["time"]
+    columns["int_rst"] = np.where((time > 100e-6) & (time < 102e-6), VDD, columns["int_rst"])
+    with pytest.raises(WaveformError, match="leave reset 2 times"):
+        density.measure(columns)
+
+
+def test_bitstream_moving_at_rising_edge_fails():
+    columns = synthetic([1, 0, 0, 1] * 68)
+    time = columns["time"]
+    # a glitch that follows the rising edge at 100 us
+    glitch = (time >= 100e-6) & (time < 100.3e-6)
+    columns["bs"] = np.where(glitch, VDD - columns["bs"], columns["bs"])
+    with pytest.raises(WaveformError, match="away from a falling clock edge"):
+        density.measure(columns)
+
+
+def test_bitstream_sampled_with_the_clock_passes():
+    # bs and clk both jump between the same two samples, and bs is seen first
+    columns = synthetic([1, 0, 0, 1] * 68, step=10e-9)
+    columns["bs"] = np.roll(columns["bs"], -1)
+    assert density.measure(columns)["density"] == 0.5
+
+
+def test_too_short_run_fails():
+    with pytest.raises(WaveformError):
+        density.measure(synthetic([1, 0] * 100))
+
+
+def test_no_reset_release_fails():
+    columns = synthetic([1, 0] * 136)
+    columns["int_rst"] = np.full_like(columns["time"], VDD)
+    with pytest.raises(WaveformError):
+        density.measure(columns)
+
+
+def write(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(columns[name] for name in names)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_file_round_trip_and_main(tmp_path, capsys):
+    path = tmp_path / "density.dat"
+    write(path, synthetic([1, 1, 0, 1] * 68, dr=10.0, step=50e-9))
+    assert density.main(["density", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "density = 0.75" in out
+    assert "error = 0" in out
+
+
+def test_missing_file_fails(tmp_path):
+    assert density.main(["density", str(tmp_path / "none.dat")]) == 1
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "density.dat"
+    columns = synthetic([1, 0] * 136, step=50e-9)
+    del columns["bs"]
+    write(path, columns)
+    with pytest.raises(WaveformError):
+        read_wrdata(path, density.COLUMNS)
+    assert density.main(["density", str(path)]) == 1
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "density.dat"
+    write(path, synthetic([1, 0] * 136, step=50e-9))
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert density.main(["density", str(path)]) == 1
+    lines[40] = "1.0 2.0"
+    path.write_text("\n".join(lines) + "\n")
+    assert density.main(["density", str(path)]) == 1

@@ -1,0 +1,13 @@
+# NMOS sizes that have no valid model
+
+## What failed
+
+Some `sky130_fd_pr__nfet_01v8` sizes stop ngspice with `Fatal: Pclm = ... is not positive` during BSIM4 parameter checking.
+
+## Cause
+
+Bin selection follows the total width, while the parameters are computed per finger. For example `w=6 l=4 nf=6` and `w=7 l=4 nf=7` fail at every corner, and `w=0.42 l=20` fails at ss only. `w=1 l=4` with `m=6` and `w=0.5 l=20` are fine.
+
+## Fix
+
+OTA2 builds every mirror from one unit device and sets ratios with `m`, so all mirror devices share one bin. Check a new size at tt, ss and ff before using it, because the failure can appear at one corner only.
