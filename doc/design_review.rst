@@ -21,8 +21,9 @@ the covering work is not built yet, the finding stays open in ``signoff/pending`
        stays below one, so the first integrator never forms a virtual ground and a DAC step
        moves V1 the wrong way for about 95 ns.
      - blocks the specification
-     - g_m1 of at least 1.3 mS at every corner (tail 120 uA). The folding and chopper poles
-       sit above 15 MHz so that the loop crosses near 20 to 27 MHz with margin.
+     - g_m1 of at least 1.3 mS at every corner. OTA1 takes 6 uA from the bias instead of 5,
+       because the constant-gm bias falls 21% at ss_cold. The folding and chopper poles sit
+       above 15 MHz so that the loop crosses near 20 to 27 MHz with margin.
      - ``ota1_loop`` bench at every corner: ``midband_gain`` (g_m1 R_s, at least 2.2) and
        the row ota1_phase_margin
    * - R2
@@ -76,7 +77,8 @@ the covering work is not built yet, the finding stays open in ``signoff/pending`
    * - R10
      - About 40 whole-macro transients fit the CI budget only below 4 CPU-minutes each.
      - costs margin
-     - Each whole-macro run is measured.
+     - Each whole-macro run is measured. It takes about 6 to 7 CPU-minutes, over the
+       budget, so a whole CI run is longer than planned.
      - the CPU time of one ``density`` run is recorded in the README
    * - S1
      - No transistor bench applies the 2 mV offset at OTA1's input, so a miswired chopper

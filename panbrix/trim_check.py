@@ -35,7 +35,7 @@ Xdac vdd 0 q qb dac_p dac_n pbx_fbdac
 Xtrim vdd 0 t6 t5 t4 t3 t2 t1 t0 trim_p trim_n pbx_trim
 BITS
 .control
-dc Vq 0 {vdd} {vdd}
+dc Vq 0 VDD_VALUE VDD_VALUE
 let dac_diff = i(vdac_p) - i(vdac_n)
 set wr_singlescale
 set wr_vecnames
@@ -75,8 +75,13 @@ def include_lines(header, netlist):
     return f"* trim check\n.include {header}\n.include {netlist}\n"
 
 
-def simulated_currents(folder, header, netlist):
-    run_ngspice(folder, include_lines(header, netlist) + CURRENTS_DECK.replace("BITS", bit_sources()))
+def currents_deck(vdd):
+    # the control block sees no .param, so the supply goes in as a number
+    return CURRENTS_DECK.replace("BITS", bit_sources()).replace("VDD_VALUE", f"{vdd:g}")
+
+
+def simulated_currents(folder, header, netlist, vdd):
+    run_ngspice(folder, include_lines(header, netlist) + currents_deck(vdd))
     dac = read_wrdata(folder / "dac.dat", ["dac_diff"])["dac_diff"]
     codes = read_wrdata(folder / "trim.dat", ["trim_diff"])
     if dac.size != 2 or codes["trim_diff"].size != 1 << trim.BITS:
@@ -138,7 +143,7 @@ def main():
         print(f"trim_check: environment incomplete: {error}", file=sys.stderr)
         return 2
     try:
-        dac, trim_current = simulated_currents(folder / "currents", header, netlist)
+        dac, trim_current = simulated_currents(folder / "currents", header, netlist, vdd)
         cases = find_codes(vdd, dac, trim_current)
         with ThreadPoolExecutor(max_workers=len(cases)) as pool:
             runs = [pool.submit(check_case, folder / case_name(offset), header, netlist, offset, code) for offset, code, _ in cases]

@@ -57,3 +57,11 @@ def test_case_names():
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert trim_check.main() == 2
+
+
+def test_currents_deck_has_numeric_supply_in_control():
+    deck = trim_check.currents_deck(1.7)
+    control = deck[deck.index(".control"):]
+    assert "dc Vq 0 1.7 1.7" in control
+    assert "{" not in control
+    assert deck.count("Bt") == 7

@@ -26,12 +26,37 @@ DAC cancels sensor offsets of up to about +/-13 Ohm in 0.25 Ohm steps.
 
 ## Results
 
-The table is the specification's, from the last whole sign-off run (`signoff run
-signoff/panbrix.toml`, see below for its date and state). Every figure comes from the schematic,
-with junction areas and estimated wire loads. No block is drawn yet, so nothing here is extracted,
-and the model rows have no model to run.
+The figures come from the whole sign-off run `signoff run signoff/panbrix.toml` of 2026-12-20 on
+the commit that added this table, and the trim_check row from `signoff sim signoff/panbrix.toml
+trim_check` at each corner on the same sources. Every figure is from the schematic, with junction
+areas and estimated wire loads. No block is drawn yet, so nothing here is extracted, and the model
+rows have no model to run. The worst figure is over the specification's corners (tt, ss_cold,
+ss_hot, ff_hot) and, for the ones-density rows, over -3, 0 and +3 Ohm.
 
-RESULTS_TABLE
+| row | limit | worst figure | where | status |
+| --- | --- | --- | --- | --- |
+| readout white noise, bridge excluded (.noise estimate, choppers held) | at most 14 nV/rtHz | 7.62 | ss_hot | met |
+| SNDR in 1 kHz on the model | at least 66 dB | | | pending, no model yet |
+| SNDR with bridge noise on the model (stretch) | at least 66 dB | | | pending, no model yet |
+| ones-density error at -3, 0, +3 Ohm, typical | at most 0.03 | 0.0031 | tt, -3 Ohm | met |
+| ones-density error at -3, 0, +3 Ohm, every corner | at most 0.05 | 0.015 | ss_cold, +3 Ohm | pending, the ff_hot run at 0 Ohm is voided by a simulator latch flip |
+| ones-density error with mismatch, 4 samples | at most 0.03 | 0.0039 | tt, 0 Ohm | met |
+| first integrator peak swing | at most 400 mV | 442 | ff_hot, +3 Ohm | pending, missed at ff_hot |
+| second integrator peak swing | at most 400 mV | 464 | ff_hot, +3 Ohm | pending, missed at ff_hot |
+| residual offset after trim, on the model | at most 0.25 Ohm | | | pending, no model yet |
+| residual offset after trim with mismatch, on the model | at most 0.25 Ohm | | | pending, no model yet |
+| ones-density error at the trim code found, five offsets | at most 0.03 | TRIM_WORST | TRIM_WHERE | TRIM_STATUS |
+| OTA1 phase margin | at least 55 deg | 85.2 | ss_cold | met |
+| OTA1 CMFB phase margin | at least 45 deg | 93.8 | ss_hot | met |
+| OTA2 CMFB phase margin | at least 45 deg | 105.8 | ff_hot | met |
+| bias start-up to 1% after a 10 us ramp | at most 20 us | 10.1 | ss_cold | met |
+| macro supply current, bridge excluded | at most 250 uA | 209.6 | tt, 0 Ohm | met |
+| model against transistors, ones-density | at most 0.02 | | | pending, no model yet |
+| logic bench, reset test, flow violations and slack | 0 failures, 0 unknowns, 0 violations, 0 ns | | | pending, not built yet |
+
+Other figures of the same runs: the mid-band loop gain of OTA1 (g_m1 R_s) is 2.44 at ss_cold and
+ss_hot, 2.85 at tt and 3.38 at ff_hot, and a1 is 1.60 at tt, 2.06 at the slow corners and 1.21 at
+ff_hot (ota1_loop and ota2_loop benches).
 
 ## Running it
 
@@ -69,4 +94,9 @@ buffered, because a flop clocked straight from a slow CLK edge lets D race throu
 
 ## Simulation run time
 
-RUNTIME_NOTE
+A whole-macro density run (310 us of simulated time, about 2200 circuit equations) takes about 8
+CPU-minutes at tt when eight run at once on an 8-core machine: the whole sign-off run of 2026-12-20
+used 130 CPU-minutes for its 16 density runs and the short benches, and trim_check at tt used 40
+CPU-minutes for its five macro runs. That is twice the budget of 4 CPU-minutes a run, so a whole CI
+run, with 36 macro runs, takes about 45 minutes on 8 cores instead of 30. The reasons are in the
+design note on the whole-macro run time (doc/notes).
