@@ -45,7 +45,7 @@ ss_hot, ff_hot) and, for the ones-density rows, over -3, 0 and +3 Ohm.
 | second integrator peak swing | at most 400 mV | 464 | ff_hot, +3 Ohm | pending, missed at ff_hot |
 | residual offset after trim, on the model | at most 0.25 Ohm | | | pending, no model yet |
 | residual offset after trim with mismatch, on the model | at most 0.25 Ohm | | | pending, no model yet |
-| ones-density error at the trim code found, five offsets | at most 0.03 | TRIM_WORST | TRIM_WHERE | TRIM_STATUS |
+| ones-density error at the trim code found, five offsets | at most 0.03 | 0.0078 | ss_hot | pending, the ss_cold and ff_hot runs are voided by simulator latch flips |
 | OTA1 phase margin | at least 55 deg | 85.2 | ss_cold | met |
 | OTA1 CMFB phase margin | at least 45 deg | 93.8 | ss_hot | met |
 | OTA2 CMFB phase margin | at least 45 deg | 105.8 | ff_hot | met |
