@@ -41,8 +41,8 @@ ss_hot, ff_hot) and, for the ones-density rows, over -3, 0 and +3 Ohm.
 | ones-density error at -3, 0, +3 Ohm, typical | at most 0.03 | 0.0031 | tt, -3 Ohm | met |
 | ones-density error at -3, 0, +3 Ohm, every corner | at most 0.05 | 0.015 | ss_cold, +3 Ohm | pending, the ff_hot run at 0 Ohm is voided by a simulator latch flip |
 | ones-density error with mismatch, 4 samples | at most 0.03 | 0.0039 | tt, 0 Ohm | met |
-| first integrator peak swing | at most 400 mV | 442 | ff_hot, +3 Ohm | pending, missed at ff_hot |
-| second integrator peak swing | at most 400 mV | 464 | ff_hot, +3 Ohm | pending, missed at ff_hot |
+| first integrator peak swing | at most 400 mV | 442 | ff_hot, +3 Ohm | pending, missed at ff_hot, and the ff_hot run at 0 Ohm is voided |
+| second integrator peak swing | at most 400 mV | 464 | ff_hot, +3 Ohm | pending, missed at ff_hot, and the ff_hot run at 0 Ohm is voided |
 | residual offset after trim, on the model | at most 0.25 Ohm | | | pending, no model yet |
 | residual offset after trim with mismatch, on the model | at most 0.25 Ohm | | | pending, no model yet |
 | ones-density error at the trim code found, five offsets | at most 0.03 | 0.0078 | ss_hot | pending, the ss_cold and ff_hot runs are voided by simulator latch flips |
@@ -98,5 +98,5 @@ A whole-macro density run (310 us of simulated time, about 2200 circuit equation
 CPU-minutes at tt when eight run at once on an 8-core machine: the whole sign-off run of 2026-12-20
 used 130 CPU-minutes for its 16 density runs and the short benches, and trim_check at tt used 40
 CPU-minutes for its five macro runs. That is twice the budget of 4 CPU-minutes a run, so a whole CI
-run, with 36 macro runs, takes about 45 minutes on 8 cores instead of 30. The reasons are in the
+run, with 36 macro runs, took 40 minutes on 8 cores instead of 30. The reasons are in the
 design note on the whole-macro run time (doc/notes).
