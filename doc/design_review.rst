@@ -77,8 +77,8 @@ the covering work is not built yet, the finding stays open in ``signoff/pending`
    * - R10
      - About 40 whole-macro transients fit the CI budget only below 4 CPU-minutes each.
      - costs margin
-     - Each whole-macro run is measured. It takes about 6 to 7 CPU-minutes, over the
-       budget, so a whole CI run is longer than planned.
+     - Each whole-macro run is measured. It takes about 6 to 7 CPU-minutes alone and about
+       8 when eight run at once, over the budget, so a whole CI run takes 40 minutes.
      - the CPU time of one ``density`` run is recorded in the README
    * - S1
      - No transistor bench applies the 2 mV offset at OTA1's input, so a miswired chopper

@@ -26,9 +26,9 @@ DAC cancels sensor offsets of up to about +/-13 Ohm in 0.25 Ohm steps.
 
 ## Results
 
-The figures come from the whole sign-off run `signoff run signoff/panbrix.toml` of 2026-12-20 on
-the commit that added this table, and the trim_check row from `signoff sim signoff/panbrix.toml
-trim_check` at each corner on the same sources. Every figure is from the schematic, with junction
+The figures come from the whole CI run (`.ci/run`, with `signoff run signoff/panbrix.toml`) of
+2026-12-20 in a fresh clone of commit 241a7b7. It gave the same figures as the earlier whole run on
+the same circuits, and its trim_check printed 0.0039 at tt and 0.0078 at ss_hot. Every figure is from the schematic, with junction
 areas and estimated wire loads. No block is drawn yet, so nothing here is extracted, and the model
 rows have no model to run. The worst figure is over the specification's corners (tt, ss_cold,
 ss_hot, ff_hot) and, for the ones-density rows, over -3, 0 and +3 Ohm.
