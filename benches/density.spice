@@ -49,8 +49,8 @@ Cbs bs 0 50f
 
 .control
 * 2 mV offset at OTA1's input, inside the choppers
-let vt_m1 = @m.xdut.xota1.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto]
-alter @m.xdut.xota1.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = vt_m1 + 2m
+let vt_m1 = @m.xdut.xota1.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto]
+alter @m.xdut.xota1.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto] = vt_m1 + 2m
 
 save v(clk) v(bs) v(xdut.int_rst) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(dr) i(vidd)
 tran 10n 310u 0 100n

@@ -36,7 +36,7 @@ rt1 TRIM1 0 1k
 rt0 TRIM0 0 1k
 
 * OTA1 with choppers held in phase A
-xota1 VDD 0 BRP BRN V1P V1N CHOP IB1 VCM pbx_ota1
+xota1 VDD 0 BRP BRN V1P V1N V1P V1N CHOP RST1 IB1 VCM pbx_ota1
 rchop CHOP 0 1k
 
 xcint1 BRP BRN V1P V1N RST1 0 pbx_cint1

@@ -2,9 +2,8 @@ OTA1 differential and common-mode loop gain in the first integrator
 
 * Both loops are measured by Tian's double injection (a 0 V series source and a shunt current
 * source at one break, run once with each). The differential loop is broken at OTA1's input
-* pins. The common-mode loop is internal, so a second copy of the circuit uses pbx_ota1_core,
-* whose CMFB sense gates pbx_ota1 ties to its outputs, and breaks it there. Neither break moves
-* the operating point.
+* pins. A second copy of the circuit breaks the common-mode loop at OTA1's CMFB sense pins.
+* Neither break moves the operating point.
 
 .param r_arm=3.5k
 .param dm_v=0 dm_i=0 cm_v=0 cm_i=0
@@ -48,7 +47,7 @@ idm_p 0 BRP dc 0 ac {0.5*dm_i}
 idm_n 0 BRN dc 0 ac {-0.5*dm_i}
 
 * OTA1 with choppers held in phase A
-xota1 VDDA 0 INP1 INN1 V1P V1N CHOP IB1 VCM pbx_ota1
+xota1 VDDA 0 INP1 INN1 V1P V1N V1P V1N CHOP RST1 IB1 VCM pbx_ota1
 rchop CHOP 0 1k
 
 xcint1 BRP BRN V1P V1N RST1 0 pbx_cint1
@@ -80,7 +79,7 @@ vcm_p SENP V1PC dc 0 ac {cm_v}
 vcm_n SENN V1NC dc 0 ac {cm_v}
 icm_p 0 V1PC dc 0 ac {cm_i}
 icm_n 0 V1NC dc 0 ac {cm_i}
-xota1c VDD 0 BRPC BRNC V1PC V1NC SENP SENN CHOP IB1C VCMC pbx_ota1_core
+xota1c VDD 0 BRPC BRNC V1PC V1NC SENP SENN CHOP RST1 IB1C VCMC pbx_ota1
 xcint1c BRPC BRNC V1PC V1NC RST1 0 pbx_cint1
 ldc_pc V1NC BRPC 1e6
 ldc_nc V1PC BRNC 1e6

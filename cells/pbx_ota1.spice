@@ -1,11 +1,7 @@
 * pbx_ota1: chopped folded cascode with continuous-time CMFB
-.subckt pbx_ota1 VDD VSS INP INN OUTP OUTN CHOP IB VCM
-Xcore VDD VSS INP INN OUTP OUTN OUTP OUTN CHOP IB VCM pbx_ota1_core
-.ends pbx_ota1
-
-* The CMFB sense gates are ports of the core so that a testbench can break the
-* common-mode loop there. pbx_ota1 ties them to the outputs.
-.subckt pbx_ota1_core VDD VSS INP INN OUTP OUTN SENSEP SENSEN CHOP IB VCM
+* The CMFB sense gates are pins, so that a testbench can break the common-mode loop
+* there. pbx_top ties them to the outputs.
+.subckt pbx_ota1 VDD VSS INP INN OUTP OUTN SENSEP SENSEN CHOP RST IB VCM
 
 * bias from the IB sink
 * PMOS unit 4/2 carries 5 uA and NMOS unit 4/2 carries 2.5 uA. Every mirror that sets a
@@ -26,6 +22,11 @@ XMNCR vci vci tail tail sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29
 * and that turns it into 7 nV/rtHz of differential input noise when unfiltered.
 XRF IB pbf VSS sky130_fd_pr__res_xhigh_po_0p35 l=175
 XMCF VDD pbf VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 3.4 pF, 3.4 us with XRF
+* The filter would take the mirrors about 20 us past the bias to settle at power-up, so it is
+* bypassed while the integrators are held in reset.
+XMRB rstb RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMRP rstb RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMFB IB rstb pbf VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a few kOhm, small so its charge moves pbf by 0.1 mV
 
 * input chopper, phase A while CHOP is low
 * LVT switches reach 200 Ohm at mid-rail at ss_cold, within the 240 Ohm the noise budget allows.
@@ -63,14 +64,15 @@ XMNL1 n1 nb VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.
 XMNL2 n2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74  $ 4 units
 
 * output chopper
-XMONA1 o1 chb OUTN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOPA1 o1 cha OUTN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMONA2 o2 chb OUTP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOPA2 o2 cha OUTP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMONB1 o1 cha OUTP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOPB1 o1 chb OUTP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMONB2 o2 cha OUTN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOPB2 o2 chb OUTN VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* LVT, because standard switches are below threshold at mid-rail at ss_cold.
+XMONA1 o1 chb OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOPA1 o1 cha OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMONA2 o2 chb OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOPA2 o2 cha OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMONB1 o1 cha OUTP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOPB1 o1 chb OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMONB2 o2 cha OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMOPB2 o2 chb OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * common-mode feedback, degenerated difference pairs
 * 150 kOhm between the sources keeps each pair linear over VCM +/- 0.3 V. The loads are LVT
@@ -108,4 +110,4 @@ Cwtail tail VSS 10fF
 Cwcmy cmy VSS 5fF
 Cwcha cha VSS 15fF
 Cwchb chb VSS 15fF
-.ends pbx_ota1_core
+.ends pbx_ota1

@@ -4,7 +4,7 @@
 Xbias VDD VSS VCM IB1 IB2 pbx_bias
 
 * first integrator, bridge outputs are its virtual grounds
-Xota1 VDD VSS BRP BRN V1P V1N CHOP IB1 VCM pbx_ota1
+Xota1 VDD VSS BRP BRN V1P V1N V1P V1N CHOP INT_RST IB1 VCM pbx_ota1
 Xcint1 BRP BRN V1P V1N INT_RST VSS pbx_cint1
 
 * second integrator with the feedforward zero
