@@ -43,7 +43,9 @@ XMNN N T VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.5
 .ends pbx_trim_bit
 
 * R-2R ladder, every leg two units in series
-* The unit is 330 kOhm (1314 um^2), so the worst code (85) draws 10 uA at tt.
+* The unit is 330 kOhm (1314 um^2), so the worst code (85) draws 10 uA at tt. The units that
+* set the top three bits are four times that area, because their mismatch sets the mid-scale step.
+* Their length gives the same resistance, heads included, at every resistor corner.
 .subckt pbx_trim_ladder VSS D6 D5 D4 D3 D2 D1 D0 DT OUT
 XRT1 DT MT VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=461.1
 XRT2 MT N0 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=461.1
@@ -58,15 +60,15 @@ XR2B M2 N2 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=461.1
 XRS2 N2 N3 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=461.1
 XR3A D3 M3 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=461.1
 XR3B M3 N3 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=461.1
-XRS3 N3 N4 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=461.1
-XR4A D4 M4 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=461.1
-XR4B M4 N4 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=461.1
-XRS4 N4 N5 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=461.1
-XR5A D5 M5 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=461.1
-XR5B M5 N5 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=461.1
-XRS5 N5 OUT VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=461.1
-XR6A D6 M6 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=461.1
-XR6B M6 OUT VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=461.1
+XRS3 N3 N4 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=936.43
+XR4A D4 M4 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=936.43
+XR4B M4 N4 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=936.43
+XRS4 N4 N5 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=936.43
+XR5A D5 M5 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=936.43
+XR5B M5 N5 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=936.43
+XRS5 N5 OUT VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=936.43
+XR6A D6 M6 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=936.43
+XR6B M6 OUT VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=936.43
 
 * wire load estimates
 CWN0 N0 VSS 10f
