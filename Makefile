@@ -7,7 +7,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 CTRL_PORTS := clk=CLK,rst_n=RST_N,chop_en=CHOP_EN,q=Q,cmp_clk=CMP_CLK,chop=CHOP,int_rst=INT_RST,bs=BS
 
-.PHONY: all build signoff test deps clean
+BENCH ?= density
+CORNER ?= tt
+
+.PHONY: all build signoff sim crossings untrimmed test deps clean
 
 all: signoff
 
@@ -22,6 +25,17 @@ build/ctrl/pbx_ctrl.spice: build/ctrl/pbx_ctrl.v panbrix/netlist.py Makefile
 
 signoff: build
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# one bench at one corner while designing, e.g. make sim BENCH=noise CORNER=ss_cold
+sim: build
+	signoff sim signoff/panbrix.toml $(BENCH) --corner $(CORNER)
+
+# recorded runs outside CI
+crossings: build
+	signoff run runs/crossings.toml
+
+untrimmed: build
+	signoff run runs/untrimmed.toml
 
 deps:
 	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
