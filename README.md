@@ -24,6 +24,18 @@ DAC cancels sensor offsets of up to about +/-13 Ohm in 0.25 Ohm steps.
    pbx_bias feeds OTA1 and OTA2 (beta multiplier with start-up, VCM = VDD/2)
 ```
 
+| pin | direction | domain | description |
+| --- | --- | --- | --- |
+| VDD | supply | 1.7 to 1.9 V | macro supply, and the bridge's excitation from the same rail |
+| VSS | supply | 0 V | ground, substrate |
+| BRP | analog inout | VDD/2 | bridge output with R1 to VDD and R2 to VSS, a virtual ground of the first integrator |
+| BRN | analog inout | VDD/2 | bridge output with R3 to VDD and R4 to VSS, the other virtual ground |
+| CLK | input | VDD | 1 MHz sampling clock with 50% duty, the comparator decides on its rising edge |
+| RST_N | input | VDD, asynchronous | active-low reset, released through a two-stage synchroniser |
+| CHOP_EN | input | VDD | high in operation, low holds OTA1's choppers in phase A (a test state) |
+| TRIM6 to TRIM0 | input | VDD, static | offset trim code in binary, code 64 is zero and one code is 0.25 Ohm of arm change |
+| BS | output | VDD, CLK | bitstream registered on the falling edge of CLK, ones-density 0.5 + dR/40 Ohm |
+
 ## Results
 
 The figures come from the whole CI run (`.ci/run`, with `signoff run signoff/panbrix.toml`) of
