@@ -7,11 +7,19 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 CTRL_PORTS := clk=CLK,rst_n=RST_N,chop_en=CHOP_EN,q=Q,cmp_clk=CMP_CLK,chop=CHOP,int_rst=INT_RST,bs=BS
 
-.PHONY: all build signoff test deps clean
+.PHONY: all build layout signoff test deps clean
 
 all: signoff
 
-build: build/ctrl/pbx_ctrl.spice
+build: build/ctrl/pbx_ctrl.spice layout
+
+layout: build/layout/pbx_ota1.gds
+
+build/layout/pbx_ota1.gds: layout/pbx_ota1.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/magic.log 2>&1
+	test -s $@
 
 build/ctrl/pbx_ctrl.v: rtl/pbx_ctrl.sv scripts/ctrl_synth.tcl
 	mkdir -p build/ctrl

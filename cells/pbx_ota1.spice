@@ -97,17 +97,4 @@ XMIP1 chb CHOP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 p
 XMIN2 cha chb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIP2 cha chb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* estimated wire loads
-Cwg1 g1 VSS 10fF
-Cwg2 g2 VSS 10fF
-Cwd1 d1 VSS 10fF
-Cwd2 d2 VSS 10fF
-Cwf1 f1 VSS 15fF
-Cwf2 f2 VSS 15fF
-Cwo1 o1 VSS 10fF
-Cwo2 o2 VSS 10fF
-Cwtail tail VSS 10fF
-Cwcmy cmy VSS 5fF
-Cwcha cha VSS 15fF
-Cwchb chb VSS 15fF
 .ends pbx_ota1

@@ -1,0 +1,504 @@
+# pbx_ota1 layout, drawn by Magic with the PDK's device generators
+#
+# Devices sit in rows. Every terminal is brought to a via stack beside its device,
+# a metal3 stub climbs from each stack to the channel above the row, and the
+# channel holds one metal2 track a net. Nets used in more than one channel also
+# get a metal3 riser on the right.
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+drc off
+snap internal
+load pbx_ota1 -force
+cellname rename pbx_ota1 pbx_ota1
+
+# grid and painting
+proc g {v} {expr {round($v * 200.0) / 200.0}}
+
+set shapes {}
+proc rect {layer x1 y1 x2 y2} {
+    global shapes
+    lappend shapes [list $layer [g $x1] [g $y1] [g $x2] [g $y2]]
+}
+
+# stack pitch and pad
+set pitch 0.8
+set pad 0.4
+
+# rows: every element, its stacks and its nets
+set stacks {}
+proc stack {x yc net} {
+    global stacks pad
+    rect m1 $x [expr {$yc - $pad / 2}] [expr {$x + $pad}] [expr {$yc + $pad / 2}]
+    lappend stacks [list [g $x] [g $yc] $net]
+}
+
+# strip nets of a device
+proc sd {source drain nf} {
+    set nets {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend nets [expr {$k % 2 ? $drain : $source}]
+    }
+    return $nets
+}
+
+# interleaved drains of two devices that share gate and source
+proc interleave {source a b nf} {
+    set nets {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2 == 0} {
+            lappend nets $source
+        } elseif {($k / 2) % 2 == 0} {
+            lappend nets $a
+        } else {
+            lappend nets $b
+        }
+    }
+    return $nets
+}
+
+proc place_gencell {name device x y params} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::$device $name {*}$params
+}
+
+# MOS device with its banks, returns its slot width
+proc mos {name device w l nf strips gate bulk x y} {
+    global pitch pad
+    set p [expr {$l + 0.29}]
+    set width [expr {$nf * $p + 1.14}]
+    set pmos [string match pfet* $device]
+    set gpad [expr {$pmos ? 0.205 : 0.16}]
+
+    # banks: source net on the left, the rest on the right
+    set left_net [lindex $strips 0]
+    set right_nets {}
+    foreach net $strips {
+        if {$net ne $left_net && [lsearch $right_nets $net] < 0} {lappend right_nets $net}
+    }
+    set left_width [expr {$pad + 0.5 + 0.4}]
+    set x0 [expr {$x + $left_width}]
+    place_gencell $name sky130_fd_pr__$device $x0 $y \
+        [list w $w l $l nf $nf botc 0 topc 1 viagb 100 guard 1]
+    set right_x [expr {$x0 + $width + 0.5}]
+
+    # strip levels
+    set nets [concat [list $left_net] $right_nets]
+    set level {}
+    if {$nf == 1} {
+        foreach net $nets {dict set level $net [expr {$y + 0.475 + $w / 2.0}]}
+    } else {
+        set j 0
+        foreach net $nets {
+            set yc [expr {$y + 0.475 + 0.4 + $j * 0.7}]
+            if {$yc + 0.16 > $y + 0.475 + $w} {error "$name: no room for strip level $j"}
+            dict set level $net $yc
+            incr j
+        }
+    }
+
+    # strips to their levels
+    set first {}
+    set last {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [lindex $strips $k]
+        set sx [expr {$x0 + 0.57 + $k * $p}]
+        set yc [dict get $level $net]
+        rect via1 [expr {$sx - 0.13}] [expr {$yc - 0.16}] [expr {$sx + 0.13}] [expr {$yc + 0.16}]
+        if {![dict exists $first $net]} {dict set first $net $sx}
+        dict set last $net $sx
+    }
+
+    # source level goes left
+    set yc [dict get $level $left_net]
+    set sx [expr {$x + 0.4}]
+    rect m2 $sx [expr {$yc - 0.16}] [expr {[dict get $last $left_net] + 0.13}] [expr {$yc + 0.16}]
+    stack $sx $yc $left_net
+
+    # gate bar along the top pads
+    set yp [expr {$y + 0.475 + $w + $gpad}]
+    set half [expr {max($l / 2.0 - 0.02, 0.145)}]
+    set gx1 [expr {$x0 + 0.715 + $l / 2.0 - $half}]
+    set gx2 [expr {$x0 + 0.715 + ($nf - 1) * $p + $l / 2.0 + $half}]
+    if {$gx2 - $gx1 < 0.32} {set gx2 [expr {$gx1 + 0.32}]}
+    rect m1 $gx1 $yp $gx2 [expr {$yp + 0.4}]
+    rect via1 [expr {$gx2 - 0.32}] [expr {$yp + 0.04}] $gx2 [expr {$yp + 0.36}]
+
+    # right bank: gate, bulk, then the drains
+    set i 0
+    set bx [expr {$right_x + $i * $pitch}]
+    rect m2 [expr {$gx2 - 0.32}] [expr {$yp + 0.04}] $bx [expr {$yp + 0.36}]
+    stack $bx [expr {$yp + 0.2}] $gate
+    incr i
+    set bx [expr {$right_x + $i * $pitch}]
+    rect m1 [expr {$x0 + 0.025}] [expr {$y - 0.115}] $bx [expr {$y + 0.115}]
+    stack $bx $y $bulk
+    incr i
+    foreach net $right_nets {
+        set bx [expr {$right_x + $i * $pitch}]
+        set yc [dict get $level $net]
+        rect m2 [expr {[dict get $first $net] - 0.13}] [expr {$yc - 0.16}] $bx [expr {$yc + 0.16}]
+        stack $bx $yc $net
+        incr i
+    }
+    set height [expr {$w + ($pmos ? 1.31 : 1.26)}]
+    return [list [expr {$right_x + $i * $pitch - $x + 0.1}] $height $pmos]
+}
+
+# serpentine xhigh_po resistor, ends at the lower left and upper right
+proc res {name device segments length a b bulk x y} {
+    global pitch pad
+    set rw [expr {[string match *0p35 $device] ? 0.35 : 0.69}]
+    set x0 [expr {$x + $pad + 0.9}]
+    place_gencell $name sky130_fd_pr__$device $x0 $y \
+        [list l $length nx $segments snake 1 viagb 100 guard 1]
+    # generator's outline for the two sizes used here
+    if {$rw < 0.5} {
+        set width 6.46
+        set height 31.49
+    } else {
+        set width 6.5
+        set height 16.89
+    }
+
+    # terminal heads to metal2
+    set ya [expr {$y + 1.645}]
+    set yb [expr {$y + $height - 1.645}]
+    set xa [expr {$x0 + 0.565}]
+    set xb [expr {$x0 + $width - 0.565 - $rw}]
+    foreach {hx yc} [list $xa $ya $xb $yb] {
+        rect m1 [expr {$hx - 0.05}] [expr {$yc - 0.35}] [expr {$hx + $rw + 0.05}] [expr {$yc + 0.35}]
+        rect mcon [expr {$hx + 0.04}] [expr {$yc - 0.25}] [expr {$hx + $rw - 0.04}] [expr {$yc + 0.25}]
+        rect via1 [expr {$hx + $rw / 2 - 0.16}] [expr {$yc - 0.16}] [expr {$hx + $rw / 2 + 0.16}] [expr {$yc + 0.16}]
+    }
+    set sx [expr {$x + 0.4}]
+    rect m2 $sx [expr {$ya - 0.16}] [expr {$xa + $rw / 2 + 0.16}] [expr {$ya + 0.16}]
+    stack $sx $ya $a
+    set right_x [expr {$x0 + $width + 0.5}]
+    rect m1 [expr {$x0 + 0.025}] [expr {$y - 0.115}] $right_x [expr {$y + 0.115}]
+    stack $right_x $y $bulk
+    set bx [expr {$right_x + $pitch}]
+    rect m2 [expr {$xb + $rw / 2 - 0.16}] [expr {$yb - 0.16}] $bx [expr {$yb + 0.16}]
+    stack $bx $yb $b
+    return [list [expr {$bx + $pitch - $x + 0.1}] $height 0]
+}
+
+# ring of tap: diffusion with contacts and metal1
+# The contacts run narrower than the diffusion, local interconnect and metal1 so
+# that every enclosure holds at the corners too.
+proc tap_ring {kind x1 y1 x2 y2 width} {
+    set diffusion [expr {$kind eq "psc" ? "psd" : "nsd"}]
+    foreach {inset layer} [list 0.0 $diffusion 0.1 li 0.1 m1 0.25 $kind 0.3 mcon] {
+        set w [expr {$width - 2 * $inset}]
+        set a [expr {$x1 + $inset}]
+        set b [expr {$y1 + $inset}]
+        set c [expr {$x2 - $inset}]
+        set d [expr {$y2 - $inset}]
+        rect $layer $a $b $c [expr {$b + $w}]
+        rect $layer $a [expr {$d - $w}] $c $d
+        rect $layer $a $b [expr {$a + $w}] $d
+        rect $layer [expr {$c - $w}] $b $c $d
+    }
+}
+
+# deep n-well with its n-well ring, tied to VDD by a stack on the top side
+proc iso_ring {x1 y1 x2 y2} {
+    rect dnwell [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 2.0}] \
+                          $x1 [expr {$y2 - 2.0}] $x2 $y2 \
+                          $x1 $y1 [expr {$x1 + 2.0}] $y2 \
+                          [expr {$x2 - 2.0}] $y1 $x2 $y2] {
+        rect nwell $a $b $c $d
+    }
+    tap_ring nsc [expr {$x1 + 0.55}] [expr {$y1 + 0.55}] [expr {$x2 - 0.55}] [expr {$y2 - 0.55}] 0.9
+    stack [expr {$x1 + 0.8}] [expr {$y2 - 1.0}] VDD
+}
+
+# one element: a device, a resistor or a device in its own isolated p-well
+proc element {spec x y} {
+    set kind [lindex $spec 0]
+    switch $kind {
+        mos {return [mos {*}[lrange $spec 1 end] $x $y]}
+        res {return [res {*}[lrange $spec 1 end] $x $y]}
+        iso {
+            set inner [lindex $spec 1]
+            set size [element $inner [expr {$x + 3.2}] $y]
+            set width [expr {[lindex $size 0] + 6.4}]
+            iso_ring $x [expr {$y - 3.4}] [expr {$x + $width}] [expr {$y + [lindex $size 1] + 3.2}]
+            return [list $width [expr {[lindex $size 1] + 3.2}] 0]
+        }
+    }
+}
+
+# a row of elements, returns its top
+set row_stacks {}
+proc row {elements x y {gap 0.0}} {
+    global stacks
+    set top $y
+    set pmos 0
+    set x_start $x
+    foreach spec $elements {
+        if {$spec eq "gap"} {
+            set x [expr {$x + 6.0}]
+            continue
+        }
+        set size [element $spec $x $y]
+        set x [expr {$x + [lindex $size 0] + $gap}]
+        set top [expr {max($top, $y + [lindex $size 1])}]
+        if {[lindex $size 2]} {set pmos 1}
+    }
+    if {$pmos} {
+        rect nwell [expr {$x_start - 0.2}] [expr {$y - 0.6}] [expr {$x + 0.2}] [expr {$top + 0.5}]
+        set top [expr {$top + 0.5}]
+    }
+    return [list $top $x]
+}
+
+# channel above a row: stubs from the row's stacks, one track a net
+set channels {}
+proc channel {first y} {
+    global stacks channels pitch pad
+    set nets {}
+    foreach s [lrange $stacks $first end] {
+        set net [lindex $s 2]
+        if {[lsearch $nets $net] < 0} {lappend nets $net}
+    }
+    set nets [lsort $nets]
+    set tracks {}
+    set t 0
+    foreach net $nets {
+        dict set tracks $net [list [expr {$y + 0.2 + $t * $pitch}] 1e9 -1e9]
+        incr t
+    }
+    foreach s [lrange $stacks $first end] {
+        lassign $s sx sy net
+        lassign [dict get $tracks $net] ty lo hi
+        rect m3 $sx [expr {$sy + $pad / 2}] [expr {$sx + $pad}] [expr {$ty - $pad / 2}]
+        rect via2 $sx [expr {$ty - $pad / 2}] [expr {$sx + $pad}] [expr {$ty + $pad / 2}]
+        dict set tracks $net [list $ty [expr {min($lo, $sx)}] [expr {max($hi, $sx + $pad)}]]
+    }
+    lappend channels $tracks
+    return [expr {$y + $t * $pitch + 0.4}]
+}
+
+# input pair and its cascodes, common centroid, in one isolated p-well on tail
+proc pair_unit {name side} {
+    set drain [expr {$side eq "A" ? "d1" : "d2"}]
+    set gate [expr {$side eq "A" ? "g1" : "g2"}]
+    return [list mos $name nfet_01v8_lvt 8 0.5 20 [sd tail $drain 20] $gate tail]
+}
+proc pair_row {index order} {
+    set elements [list [list mos xdummy_${index}l nfet_01v8_lvt 8 0.5 2 [sd tail tail 2] tail tail]]
+    set k 0
+    foreach side [split $order ""] {
+        lappend elements [pair_unit xm[expr {$side eq "A" ? 1 : 2}]_${index}$k $side]
+        incr k
+    }
+    lappend elements [list mos xdummy_${index}r nfet_01v8_lvt 8 0.5 2 [sd tail tail 2] tail tail]
+    return $elements
+}
+proc cascode_unit {name side} {
+    set source [expr {$side eq "A" ? "d1" : "d2"}]
+    set drain [expr {$side eq "A" ? "f1" : "f2"}]
+    return [list mos $name nfet_01v8_lvt 8 0.5 10 [sd $source $drain 10] vci tail]
+}
+
+# The generator puts every other gate contact of a 0.15 um multi-finger device on
+# the far side, so the NMOS input switches are drawn as single-finger units.
+proc switch_units {name source drain gate} {
+    set units {}
+    for {set k 0} {$k < 4} {incr k} {
+        lappend units [list mos ${name}_$k nfet_01v8_lvt 6 0.15 1 [sd $source $drain 1] $gate VSS]
+    }
+    return $units
+}
+
+set x_left 6.0
+set y 8.0
+set group_x [expr {$x_left + 3.2}]
+set group_y [expr {$y - 3.4}]
+set group_right 0
+
+foreach {index order} {0 ABBAABBA 1 BAABBAAB} {
+    set first [llength $stacks]
+    lassign [row [pair_row $index $order] $group_x $y] top right
+    set group_right [expr {max($group_right, $right)}]
+    set y [expr {[channel $first [expr {$top + 0.6}]] + 1.0}]
+}
+set first [llength $stacks]
+lassign [row [list \
+    [cascode_unit xmc1_0 A] [cascode_unit xmc2_0 B] [cascode_unit xmc2_1 B] [cascode_unit xmc1_1 A] \
+    [list mos xmncr nfet_01v8_lvt 1 4 1 [sd tail vci 1] vci tail]] $group_x $y] top right
+set group_right [expr {max($group_right, $right)}]
+iso_ring $x_left $group_y [expr {$group_right + 3.2}] [expr {$top + 3.2}]
+set y [expr {[channel $first [expr {$top + 3.8}]] + 3.0}]
+
+# tail source, output sinks and cascodes
+set first [llength $stacks]
+lassign [row [list \
+    [list mos xmnt nfet_01v8 4 2 49 [sd VSS tail 49] nb VSS] \
+    [list mos xmnl nfet_01v8 4 2 8 [interleave VSS n1 n2 8] nb VSS] \
+    [list mos xmnk1_0 nfet_01v8 5 0.5 1 [sd n1 o1 1] vcn VSS] \
+    [list mos xmnk2_0 nfet_01v8 5 0.5 1 [sd n2 o2 1] vcn VSS] \
+    [list mos xmnk2_1 nfet_01v8 5 0.5 1 [sd n2 o2 1] vcn VSS] \
+    [list mos xmnk1_1 nfet_01v8 5 0.5 1 [sd n1 o1 1] vcn VSS]] $x_left $y] top right
+set y [expr {[channel $first [expr {$top + 0.6}]] + 1.0}]
+
+# NMOS switches, CMFB tails and bias
+set first [llength $stacks]
+lassign [row [list \
+    {*}[switch_units xmsna1 g1 INP chb] \
+    {*}[switch_units xmsna2 g2 INN chb] \
+    {*}[switch_units xmsnb1 g2 INP cha] \
+    {*}[switch_units xmsnb2 g1 INN cha] \
+    [list mos xmona1 nfet_01v8_lvt 4 0.15 1 [sd OUTN o1 1] chb VSS] \
+    [list mos xmona2 nfet_01v8_lvt 4 0.15 1 [sd OUTP o2 1] chb VSS] \
+    [list mos xmonb1 nfet_01v8_lvt 4 0.15 1 [sd OUTP o1 1] cha VSS] \
+    [list mos xmonb2 nfet_01v8_lvt 4 0.15 1 [sd OUTN o2 1] cha VSS] \
+    [list mos xmdta1 nfet_01v8 4 2 1 [sd VSS sa1 1] nb VSS] \
+    [list mos xmdta2 nfet_01v8 4 2 1 [sd VSS sa2 1] nb VSS] \
+    [list mos xmdtb2 nfet_01v8 4 2 1 [sd VSS sb2 1] nb VSS] \
+    [list mos xmdtb1 nfet_01v8 4 2 1 [sd VSS sb1 1] nb VSS] \
+    [list mos xmnb0 nfet_01v8 4 2 2 [sd VSS nb 2] nb VSS] \
+    [list mos xmnb2 nfet_01v8 4 4 1 [sd VSS vcp 1] nb VSS] \
+    [list mos xmncb nfet_01v8 0.42 5 1 [sd VSS vcn 1] vcn VSS] \
+    [list mos xmrb nfet_01v8 0.42 0.15 1 [sd VSS rstb 1] RST VSS] \
+    [list mos xmin1 nfet_01v8 1 0.15 1 [sd VSS chb 1] CHOP VSS] \
+    [list mos xmin2 nfet_01v8 2 0.15 1 [sd VSS cha 1] chb VSS]] $x_left $y] top right
+set y [expr {[channel $first [expr {$top + 0.6}]] + 5.0}]
+
+# CMFB pairs, each device in its own p-well on its source, and the resistors
+set first [llength $stacks]
+lassign [row [list \
+    [list iso [list mos xmda1 nfet_01v8_lvt 8 1 1 [sd sa1 cmx 1] SENSEP sa1]] gap \
+    [list iso [list mos xmda2 nfet_01v8_lvt 8 1 1 [sd sa2 cmy 1] VCM sa2]] gap \
+    [list iso [list mos xmdb2 nfet_01v8_lvt 8 1 1 [sd sb2 cmy 1] VCM sb2]] gap \
+    [list iso [list mos xmdb1 nfet_01v8_lvt 8 1 1 [sd sb1 cmx 1] SENSEN sb1]] gap \
+    [list res xra res_xhigh_po_0p69 5 10.33 sa1 sa2 VSS] \
+    [list res xrb res_xhigh_po_0p69 5 10.33 sb1 sb2 VSS] \
+    [list res xrf res_xhigh_po_0p35 7 24.715 IB pbf VSS]] [expr {$x_left + 1.0}] [expr {$y + 3.4}]] top right
+set y [expr {[channel $first [expr {$top + 0.6}]] + 5.0}]
+
+# PMOS switches, folding sources and cascodes
+set first [llength $stacks]
+lassign [row [list \
+    [list mos xmspa1 pfet_01v8_lvt 8 0.35 6 [sd g1 INP 6] cha VDD] \
+    [list mos xmspa2 pfet_01v8_lvt 8 0.35 6 [sd g2 INN 6] cha VDD] \
+    [list mos xmspb1 pfet_01v8_lvt 8 0.35 6 [sd g2 INP 6] chb VDD] \
+    [list mos xmspb2 pfet_01v8_lvt 8 0.35 6 [sd g1 INN 6] chb VDD] \
+    [list mos xmopa1 pfet_01v8_lvt 4 0.35 2 [sd OUTN o1 2] cha VDD] \
+    [list mos xmopa2 pfet_01v8_lvt 4 0.35 2 [sd OUTP o2 2] cha VDD] \
+    [list mos xmopb1 pfet_01v8_lvt 4 0.35 2 [sd OUTP o1 2] chb VDD] \
+    [list mos xmopb2 pfet_01v8_lvt 4 0.35 2 [sd OUTN o2 2] chb VDD] \
+    [list mos xmpf pfet_01v8 4 2 16 [interleave VDD f1 f2 16] pbf VDD] \
+    [list mos xmpc pfet_01v8_lvt 4 2 12 [interleave VDD f1 f2 12] cmy VDD] \
+    [list mos xmpk1_0 pfet_01v8_lvt 10 0.5 2 [sd f1 o1 2] vcp VDD] \
+    [list mos xmpk2_0 pfet_01v8_lvt 10 0.5 2 [sd f2 o2 2] vcp VDD] \
+    [list mos xmpk2_1 pfet_01v8_lvt 10 0.5 2 [sd f2 o2 2] vcp VDD] \
+    [list mos xmpk1_1 pfet_01v8_lvt 10 0.5 2 [sd f1 o1 2] vcp VDD]] [expr {$x_left + 0.6}] [expr {$y + 0.6}]] top right
+set y [expr {[channel $first [expr {$top + 0.6}]] + 1.6}]
+
+# filter capacitor, bias mirrors, CMFB loads and phase drivers
+set first [llength $stacks]
+lassign [row [list \
+    [list mos xmcf pfet_01v8 20 20 1 [sd VDD VDD 1] pbf VDD] \
+    [list mos xmpb0 pfet_01v8 4 2 1 [sd VDD IB 1] IB VDD] \
+    [list mos xmpb1 pfet_01v8 4 2 1 [sd VDD nb 1] pbf VDD] \
+    [list mos xmpb2 pfet_01v8 2 4 1 [sd VDD vcn 1] pbf VDD] \
+    [list mos xmpb3 pfet_01v8 2 2 1 [sd VDD vci 1] pbf VDD] \
+    [list mos xmpcb pfet_01v8_lvt 0.42 2.5 1 [sd VDD vcp 1] vcp VDD] \
+    [list mos xmrp pfet_01v8 0.84 0.15 1 [sd VDD rstb 1] RST VDD] \
+    [list mos xmfb pfet_01v8 1 0.15 1 [sd pbf IB 1] rstb VDD] \
+    [list mos xmip1 pfet_01v8 2 0.15 1 [sd VDD chb 1] CHOP VDD] \
+    [list mos xmip2 pfet_01v8 4 0.15 1 [sd VDD cha 1] chb VDD] \
+    [list mos xmpx pfet_01v8_lvt 4 2 1 [sd VDD cmx 1] cmx VDD] \
+    [list mos xmpy pfet_01v8_lvt 4 2 1 [sd VDD cmy 1] cmy VDD]] [expr {$x_left + 0.6}] [expr {$y + 0.6}]] top right
+set y_top [channel $first [expr {$top + 0.6}]]
+
+# right edge of everything placed so far
+set x_right 0
+foreach s $shapes {set x_right [expr {max($x_right, [lindex $s 3])}]}
+
+# risers for nets that span channels, and for VSS down to the guard ring
+set riser_nets {}
+foreach net [lsort -unique [concat {*}[lmap c $channels {dict keys $c}]]] {
+    set n 0
+    foreach c $channels {if {[dict exists $c $net]} {incr n}}
+    if {$n > 1 || $net eq "VSS"} {lappend riser_nets $net}
+}
+set ring_y1 2.0
+set riser_x [expr {$x_right + 1.5}]
+set riser_at {}
+foreach net $riser_nets {
+    dict set riser_at $net $riser_x
+    set riser_x [expr {$riser_x + $pitch}]
+}
+set ring_x2 [expr {$riser_x + 1.0}]
+set ring_y2 [expr {$y_top + 1.5}]
+
+# tracks, extended to their risers
+set labelled {}
+foreach c $channels {
+    dict for {net track} $c {
+        lassign $track ty lo hi
+        if {[dict exists $riser_at $net]} {
+            set rx [dict get $riser_at $net]
+            set hi [expr {$rx + $pad}]
+            rect via2 $rx [expr {$ty - $pad / 2}] $hi [expr {$ty + $pad / 2}]
+        }
+        if {[lsearch $labelled $net] < 0} {set lo [expr {$lo - 2 * $pitch}]}
+        rect m2 $lo [expr {$ty - $pad / 2}] $hi [expr {$ty + $pad / 2}]
+        if {[lsearch $labelled $net] < 0} {
+            lappend labelled $net
+            lappend labels [list $net $lo $ty]
+        }
+    }
+}
+foreach net $riser_nets {
+    set rx [dict get $riser_at $net]
+    set ys {}
+    foreach c $channels {if {[dict exists $c $net]} {lappend ys [lindex [dict get $c $net] 0]}}
+    if {$net eq "VSS"} {
+        lappend ys [expr {$ring_y1 + 0.3}]
+        rect m1 $rx [expr {$ring_y1 + 0.1}] [expr {$rx + $pad}] [expr {$ring_y1 + 0.5}]
+        lappend stacks [list $rx [expr {$ring_y1 + 0.3}] VSS]
+    }
+    rect m3 $rx [expr {[tcl::mathfunc::min {*}$ys] - $pad / 2}] [expr {$rx + $pad}] [expr {[tcl::mathfunc::max {*}$ys] + $pad / 2}]
+}
+
+# guard ring around the core, on VSS
+tap_ring psc 2.0 $ring_y1 $ring_x2 $ring_y2 0.9
+
+# paint by layer, contacts last so that no metal covers them
+foreach s $stacks {
+    lassign $s sx sy net
+    rect via1 $sx [expr {$sy - $pad / 2}] [expr {$sx + $pad}] [expr {$sy + $pad / 2}]
+    rect via2 $sx [expr {$sy - $pad / 2}] [expr {$sx + $pad}] [expr {$sy + $pad / 2}]
+}
+foreach layer {dnwell nwell psd nsd li m1 m2 m3 psc nsc mcon via1 via2} {
+    foreach s $shapes {
+        lassign $s l x1 y1 x2 y2
+        if {$l ne $layer} continue
+        box ${x1}um ${y1}um ${x2}um ${y2}um
+        paint $layer
+    }
+}
+
+# port labels on their first track
+set index 1
+foreach port {VDD VSS INP INN OUTP OUTN SENSEP SENSEN CHOP RST IB VCM} {
+    foreach l $labels {
+        lassign $l net lx ly
+        if {$net ne $port} continue
+        box ${lx}um [g [expr {$ly - 0.2}]]um [g [expr {$lx + 0.4}]]um [g [expr {$ly + 0.2}]]um
+        label $net c metal2
+        port make $index
+        incr index
+        break
+    }
+}
+
+select top cell
+puts "pbx_ota1 size [box width] x [box height]"
+file mkdir $out_dir
+gds write $out_dir/pbx_ota1.gds
+quit -noprompt
