@@ -234,21 +234,36 @@ set row_stacks {}
 proc row {elements x y {gap 0.0}} {
     global stacks
     set top $y
-    set pmos 0
-    set x_start $x
+    set runs {}
+    set run {}
     foreach spec $elements {
         if {$spec eq "gap"} {
             set x [expr {$x + 6.0}]
             continue
         }
         set size [element $spec $x $y]
-        set x [expr {$x + [lindex $size 0] + $gap}]
-        set top [expr {max($top, $y + [lindex $size 1])}]
-        if {[lindex $size 2]} {set pmos 1}
+        set x_end [expr {$x + [lindex $size 0]}]
+        set y_end [expr {$y + [lindex $size 1]}]
+        set top [expr {max($top, $y_end)}]
+
+        # PMOS slots side by side share one n-well
+        if {[lindex $size 2]} {
+            if {$run eq ""} {
+                set run [list $x $x_end $y_end]
+            } else {
+                set run [list [lindex $run 0] $x_end [expr {max([lindex $run 2], $y_end)}]]
+            }
+        } elseif {$run ne ""} {
+            lappend runs $run
+            set run {}
+        }
+        set x [expr {$x_end + $gap}]
     }
-    if {$pmos} {
-        rect nwell [expr {$x_start - 0.2}] [expr {$y - 0.6}] [expr {$x + 0.2}] [expr {$top + 0.5}]
-        set top [expr {$top + 0.5}]
+    if {$run ne ""} {lappend runs $run}
+    foreach run $runs {
+        lassign $run x1 x2 y2
+        rect nwell [expr {$x1 - 0.2}] [expr {$y - 0.6}] [expr {$x2 + 0.2}] [expr {$y2 + 0.5}]
+        set top [expr {max($top, $y2 + 0.5)}]
     }
     return [list $top $x]
 }
@@ -366,7 +381,8 @@ lassign [row [list \
     [list mos xmin2 nfet_01v8 2 0.15 1 [sd VSS cha 1] chb VSS]] $x_left $y] top right
 set y [expr {[channel $first [expr {$top + 0.6}]] + 5.0}]
 
-# CMFB pairs, each device in its own p-well on its source, and the resistors
+# CMFB pairs, each device in its own p-well on its source, the resistors, the
+# filter capacitor, bias mirrors, CMFB loads and phase drivers
 set first [llength $stacks]
 lassign [row [list \
     [list iso [list mos xmda1 nfet_01v8_lvt 8 1 1 [sd sa1 cmx 1] SENSEP sa1]] gap \
@@ -375,7 +391,19 @@ lassign [row [list \
     [list iso [list mos xmdb1 nfet_01v8_lvt 8 1 1 [sd sb1 cmx 1] SENSEN sb1]] gap \
     [list res xra res_xhigh_po_0p69 5 10.33 sa1 sa2 VSS] \
     [list res xrb res_xhigh_po_0p69 5 10.33 sb1 sb2 VSS] \
-    [list res xrf res_xhigh_po_0p35 7 24.715 IB pbf VSS]] [expr {$x_left + 1.0}] [expr {$y + 3.4}]] top right
+    [list res xrf res_xhigh_po_0p35 7 24.625 IB pbf VSS] gap \
+    [list mos xmcf pfet_01v8 20 20 1 [sd VDD VDD 1] pbf VDD] \
+    [list mos xmpb0 pfet_01v8 4 2 1 [sd VDD IB 1] IB VDD] \
+    [list mos xmpb1 pfet_01v8 4 2 1 [sd VDD nb 1] pbf VDD] \
+    [list mos xmpb2 pfet_01v8 2 4 1 [sd VDD vcn 1] pbf VDD] \
+    [list mos xmpb3 pfet_01v8 2 2 1 [sd VDD vci 1] pbf VDD] \
+    [list mos xmpcb pfet_01v8_lvt 0.42 2.5 1 [sd VDD vcp 1] vcp VDD] \
+    [list mos xmrp pfet_01v8 0.84 0.15 1 [sd VDD rstb 1] RST VDD] \
+    [list mos xmfb pfet_01v8 1 0.15 1 [sd pbf IB 1] rstb VDD] \
+    [list mos xmip1 pfet_01v8 2 0.15 1 [sd VDD chb 1] CHOP VDD] \
+    [list mos xmip2 pfet_01v8 4 0.15 1 [sd VDD cha 1] chb VDD] \
+    [list mos xmpx pfet_01v8_lvt 4 2 1 [sd VDD cmx 1] cmx VDD] \
+    [list mos xmpy pfet_01v8_lvt 4 2 1 [sd VDD cmy 1] cmy VDD]] [expr {$x_left + 1.0}] [expr {$y + 3.4}]] top right
 set y [expr {[channel $first [expr {$top + 0.6}]] + 5.0}]
 
 # PMOS switches, folding sources and cascodes
@@ -395,23 +423,7 @@ lassign [row [list \
     [list mos xmpk2_0 pfet_01v8_lvt 10 0.5 2 [sd f2 o2 2] vcp VDD] \
     [list mos xmpk2_1 pfet_01v8_lvt 10 0.5 2 [sd f2 o2 2] vcp VDD] \
     [list mos xmpk1_1 pfet_01v8_lvt 10 0.5 2 [sd f1 o1 2] vcp VDD]] [expr {$x_left + 0.6}] [expr {$y + 0.6}]] top right
-set y [expr {[channel $first [expr {$top + 0.6}]] + 1.6}]
 
-# filter capacitor, bias mirrors, CMFB loads and phase drivers
-set first [llength $stacks]
-lassign [row [list \
-    [list mos xmcf pfet_01v8 20 20 1 [sd VDD VDD 1] pbf VDD] \
-    [list mos xmpb0 pfet_01v8 4 2 1 [sd VDD IB 1] IB VDD] \
-    [list mos xmpb1 pfet_01v8 4 2 1 [sd VDD nb 1] pbf VDD] \
-    [list mos xmpb2 pfet_01v8 2 4 1 [sd VDD vcn 1] pbf VDD] \
-    [list mos xmpb3 pfet_01v8 2 2 1 [sd VDD vci 1] pbf VDD] \
-    [list mos xmpcb pfet_01v8_lvt 0.42 2.5 1 [sd VDD vcp 1] vcp VDD] \
-    [list mos xmrp pfet_01v8 0.84 0.15 1 [sd VDD rstb 1] RST VDD] \
-    [list mos xmfb pfet_01v8 1 0.15 1 [sd pbf IB 1] rstb VDD] \
-    [list mos xmip1 pfet_01v8 2 0.15 1 [sd VDD chb 1] CHOP VDD] \
-    [list mos xmip2 pfet_01v8 4 0.15 1 [sd VDD cha 1] chb VDD] \
-    [list mos xmpx pfet_01v8_lvt 4 2 1 [sd VDD cmx 1] cmx VDD] \
-    [list mos xmpy pfet_01v8_lvt 4 2 1 [sd VDD cmy 1] cmy VDD]] [expr {$x_left + 0.6}] [expr {$y + 0.6}]] top right
 set y_top [channel $first [expr {$top + 0.6}]]
 
 # right edge of everything placed so far
