@@ -94,6 +94,9 @@ tool wrote, and are not part of any configuration.
 
 - The density bench still applies its offset to XM1 by name, so the macro's configuration keeps
   simulating the schematic OTA1 until that bench alters every finger.
+- OTA1's schematic has lost its estimated wire loads, because LVS refuses ideal capacitors. Until
+  the layout is simulated in the macro's benches, those benches run OTA1 without wiring
+  capacitance.
 - The ad, as, pd and ps values in the schematic are still the estimates of the first cut. The
   extracted netlist carries the drawn ones.
 - Antenna rules are not run by the sign-off tool.
