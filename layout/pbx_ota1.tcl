@@ -1,9 +1,4 @@
-# pbx_ota1 layout, drawn by Magic with the PDK's device generators
-#
-# Devices sit in rows. Every terminal is brought to a via stack beside its device,
-# a metal3 stub climbs from each stack to the channel above the row, and the
-# channel holds one metal2 track a net. Nets used in more than one channel also
-# get a metal3 riser on the right.
+# pbx_ota1 layout from the PDK's Magic device generators
 
 set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 drc off
@@ -269,6 +264,8 @@ proc row {elements x y {gap 0.0}} {
 }
 
 # channel above a row: stubs from the row's stacks, one track a net
+# Every stub has its own x, so metal3 never crosses metal3 and the tracks can run
+# under all of them.
 set channels {}
 proc channel {first y} {
     global stacks channels pitch pad
