@@ -17,7 +17,7 @@ build/ctrl/pbx_ctrl.v: rtl/pbx_ctrl.sv scripts/ctrl_synth.tcl
 	mkdir -p build/ctrl
 	HD_LIB=$(HD_LIB) TMPDIR=/tmp yosys -q -l build/ctrl/synth.log -c scripts/ctrl_synth.tcl
 
-build/ctrl/pbx_ctrl.spice: build/ctrl/pbx_ctrl.v panbrix/netlist.py Makefile
+build/ctrl/pbx_ctrl.spice: build/ctrl/pbx_ctrl.v $(HD)/spice/sky130_fd_sc_hd.spice panbrix/netlist.py Makefile
 	$(PYTHON) -m panbrix.netlist $< $(HD)/spice/sky130_fd_sc_hd.spice $(CTRL_PORTS) $@
 
 signoff: build

@@ -1,9 +1,11 @@
 import pytest
 
-from panbrix.netlist import NetlistError, read_pin_orders, to_spice
+from panbrix.netlist import NetlistError, kit_copies, main, read_pin_orders, to_spice, with_junctions
 
 KIT = """
 .subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
 .subckt sky130_fd_sc_hd__dfrtn_1 CLK_N D RESET_B VGND VNB VPB VPWR Q
 .ends
@@ -87,3 +89,61 @@ def test_garbled_netlist_fails():
     with pytest.raises(NetlistError):
         to_spice(GATES.replace(".A(d)", ".A(d & clk)"), read_pin_orders(KIT), PORTS)
 
+
+
+def sizes_of(line):
+    return dict(word.split("=") for word in line.split() if "=" in word)
+
+
+def test_junctions_follow_each_width():
+    text = with_junctions(".subckt cell A Y\n"
+                          "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+                          "X1 a_1# A VPWR VPB sky130_fd_pr__special_nfet_01v8 w=0.36 l=0.15\n"
+                          "XR0 VGND Y sky130_fd_pr__res_generic_po w=480000u l=45000u\n"
+                          ".ends\n")
+    rows = text.splitlines()
+    wide, narrow = sizes_of(rows[1]), sizes_of(rows[2])
+    assert float(wide["ad"]) == pytest.approx(0.1885) and float(wide["as"]) == pytest.approx(0.1885)
+    assert float(wide["pd"]) == pytest.approx(1.88) and float(wide["ps"]) == pytest.approx(1.88)
+    assert float(narrow["ad"]) == pytest.approx(0.1044) and float(narrow["pd"]) == pytest.approx(1.3)
+    assert "ad" not in sizes_of(rows[3])
+    assert rows[0] == ".subckt cell A Y" and rows[-1] == ".ends"
+
+
+def test_device_without_width_fails():
+    with pytest.raises(NetlistError):
+        with_junctions("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 l=150000u\n")
+
+
+def test_width_in_other_units_fails():
+    # unscaled metres would give areas 1e12 times too small
+    with pytest.raises(NetlistError):
+        with_junctions("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65u l=0.15u\n")
+    with pytest.raises(NetlistError):
+        with_junctions("X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=65O000u l=150000u\n")
+
+
+def test_copies_only_the_cells_used():
+    netlist = to_spice(GATES, read_pin_orders(KIT), PORTS)
+    copies = kit_copies(netlist, KIT)
+    names = [line.split()[1] for line in copies.splitlines() if line.startswith(".subckt")]
+    assert names == ["sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__dfrtn_1", "sky130_fd_sc_hd__inv_1"]
+    assert "ad=0.1885" in copies and "ad=0.29 " in copies
+
+
+def test_copy_of_a_missing_cell_fails():
+    netlist = to_spice(GATES, read_pin_orders(KIT), PORTS)
+    with pytest.raises(NetlistError):
+        kit_copies(netlist, KIT.replace("sky130_fd_sc_hd__buf_4 A", "sky130_fd_sc_hd__buf_8 A"))
+
+
+def test_written_file_holds_the_copies(tmp_path):
+    (tmp_path / "gates.v").write_text(GATES)
+    (tmp_path / "kit.spice").write_text(KIT)
+    out = tmp_path / "ctl.spice"
+    ports = ",".join(f"{port}={pin}" for port, pin in PORTS.items())
+    assert main(["netlist.py", str(tmp_path / "gates.v"), str(tmp_path / "kit.spice"), ports, str(out)]) == 0
+    text = out.read_text()
+    assert text.index(".subckt ctl ") < text.index(".subckt sky130_fd_sc_hd__inv_1 ")
+    inverter = text[text.index(".subckt sky130_fd_sc_hd__inv_1 "):]
+    assert "w=1e+06u l=150000u ad=0.29 as=0.29 pd=2.58 ps=2.58" in inverter
