@@ -12,11 +12,37 @@ COUNT_CLOCKS = 256
 BS_DELAY_LIMIT = 100e-9
 FULL_SCALE_OHM = 20.0
 
+# The comparator and the flops resolve within about a nanosecond of a clock edge. ngspice now and
+# then skips the breakpoint at the end of a clock ramp and steps across the whole decision at once,
+# and Newton may then land a latch in either state, so such a run is refused.
+EDGE_WINDOW = 1e-9
+EDGE_STEP_LIMIT = 0.5e-9
+
 COLUMNS = ["time", "clk", "bs", "int_rst", "v1p", "v1n", "v2p", "v2n", "dr"]
 
 
 def ideal_density(dr_ohm):
     return 0.5 + dr_ohm / (2 * FULL_SCALE_OHM)
+
+
+def edge_steps(time, clock, level):
+    """Clock edges (both ways) and the longest time step across each one or in EDGE_WINDOW after it."""
+    edges = np.sort(np.concatenate([crossings(time, clock, level, rising=True),
+                                    crossings(time, clock, level, rising=False)]))
+    steps = np.diff(time)
+    longest = np.empty_like(edges)
+    for index, edge in enumerate(edges):
+        touching = (time[1:] > edge) & (time[:-1] < edge + EDGE_WINDOW)
+        longest[index] = steps[touching].max()
+    return edges, longest
+
+
+def check_edge_steps(time, clock, level):
+    edges, longest = edge_steps(time, clock, level)
+    if edges.size and longest.max() > EDGE_STEP_LIMIT:
+        worst = int(np.argmax(longest))
+        raise WaveformError(f"a {longest[worst] * 1e9:.3g} ns time step at the clock edge at "
+                            f"{edges[worst] * 1e6:.4f} us, where a latch may resolve inside one step")
 
 
 def count_window(columns, settle=SETTLE_CLOCKS, count=COUNT_CLOCKS):
@@ -29,6 +55,7 @@ def count_window(columns, settle=SETTLE_CLOCKS, count=COUNT_CLOCKS):
     level = 0.5 * (clock.max() + clock.min())
     if clock.max() - clock.min() < 0.5:
         raise WaveformError("the clock does not toggle")
+    check_edge_steps(time, clock, level)
     releases = crossings(time, columns["int_rst"], level, rising=False)
     if releases.size != 1:
         raise WaveformError(f"the integrators leave reset {releases.size} times, once expected")

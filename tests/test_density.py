@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -8,10 +10,16 @@ PERIOD = 1e-6
 VDD = 1.8
 
 
-def synthetic(bits, dr=0.0, release=5.5e-6, swing1=0.1, swing2=0.05, step=10e-9):
-    """A clean run: clock, reset release, and bs updated at each falling edge."""
+def synthetic(bits, dr=0.0, release=5.5e-6, swing1=0.1, swing2=0.05, step=10e-9, edge_step=0.1e-9):
+    """A clean run: clock, reset release, and bs updated at each falling edge.
+
+    The time points crowd around every clock edge, as ngspice's do.
+    """
     clocks = int(release / PERIOD) + len(bits) + 3
     time = np.arange(0, clocks * PERIOD, step)
+    edges = np.arange(0, clocks * PERIOD, PERIOD / 2)
+    crowd = (edges[:, None] + np.arange(-1e-9, 2e-9, edge_step)[None, :]).ravel()
+    time = np.unique(np.round(np.concatenate([time, crowd[crowd > 0]]), 15))
     phase = (time % PERIOD) / PERIOD
     clk = np.where(phase < 0.5, VDD, 0.0)
     int_rst = np.where(time < release, VDD, 0.0)
@@ -152,3 +160,26 @@ def test_garbled_line_fails(tmp_path):
     lines[40] = "1.0 2.0"
     path.write_text("\n".join(lines) + "\n")
     assert density.main(["density", str(path)]) == 1
+
+
+def test_coarse_step_at_a_clock_edge_fails():
+    columns = synthetic([1, 0] * 136)
+    assert density.measure(columns)["density"] == 0.5
+    time = columns["time"]
+    for edge in (20.5e-6, 200e-6):
+        # drop the points of one edge, so one step of about 3 ns spans it
+        keep = (time < edge - 1.5e-9) | (time > edge + 1.5e-9)
+        coarse = {name: values[keep] for name, values in columns.items()}
+        with pytest.raises(WaveformError, match="time step at the clock edge") as caught:
+            density.measure(coarse)
+        where = float(re.search(r"edge at (\S+) us", str(caught.value)).group(1))
+        assert where == pytest.approx(edge * 1e6, abs=0.02)
+
+
+def test_edge_steps_pick_the_longest_of_each_edge():
+    time = np.array([0, 1, 1.2, 1.4, 1.6, 1.8, 2, 2.2, 2.4, 5, 6, 6.2, 6.4, 6.6, 9]) * 1e-9
+    clock = np.array([0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0])
+    edges, longest = density.edge_steps(time, clock, 0.5)
+    assert edges == pytest.approx([1.1e-9, 5.5e-9])
+    # the step across an edge counts, one that starts after the window does not
+    assert longest == pytest.approx([0.2e-9, 1e-9])

@@ -6,26 +6,47 @@ The first whole-macro density runs at tt read ones-density errors of 0.016 to 0.
 some runs lost their count window because INT_RST rose again in the middle of the run (density
 bench, schematic). The bitstream showed the cause: BS sometimes changed right after a rising clock
 edge, following the new comparator decision half a clock early, and in a few runs all four reset and
-hold flops of pbx_ctrl cleared at once with RST_N high.
+hold flops of pbx_ctrl cleared at once with RST_N high. Later the same happened in the ff_hot run at
+0 Ohm and in one trim_check macro run at ss_cold and one at ff_hot, which voided those runs.
 
 ## Cause
 
 Saving the flop's inner nodes around one event showed ngspice taking a single 0.9 ns step from the
-start of the 2 ns clock ramp. Within that one step the SR latch of the comparator and the closed
-master latch of the bitstream flop both settled in their other state, with the comparator clock
-still low. The kit's logic cells carry no junction areas, so their storage nodes hold only a few fF,
-and over such a step Newton is free to land on either stable state of a latch. Tightening the charge
-tolerance (chgtol 1e-16) did not help, and reltol 1e-4 made each run three times slower.
+start of the clock ramp, and within that step the comparator's SR latch and the closed master latch
+of the bitstream flop both settled in their other state. Over such a step Newton is free to land on
+either stable state of a latch.
+
+Writing every time point of an 80 us run at tt (density bench, schematic, run by hand) showed why the
+step was that long. The clock was a PULSE source, and at 15 of 60 rising edges ngspice lost the
+breakpoint at the end of the 0.5 ns ramp: it stepped from the start of the ramp straight to 1.3 to
+2.8 ns after it, over the whole comparator decision. At the other edges the steps stay at 0.2 ns or
+less for the nanosecond after the edge. The lost breakpoints come from the source's own period
+arithmetic, which puts a time point that lies exactly on a period start into the period before. A
+PULSE with another delay lost 11 of 69 edges, and a PWL with repeat (r=) lost 15 of 69.
+
+The kit's logic cells also had no junction areas, so their latch nodes held gate charge only. That
+is against the rule for schematics, but adding the areas changed neither the lost breakpoints nor
+the run time.
 
 ## Fix
 
-The density testbench drives CLK with 0.5 ns edges through 50 Ohm, which keeps the steps across the
-edge short, and damps the trapezoidal rule slightly (xmu 0.4). An 80 us run at tt that showed seven
-flips before showed none after, in 119 CPU-seconds against 99. The density measurement also refuses
-a run in which BS moves away from a falling clock edge or the integrators leave reset more than
-once, so a flip can no longer pass as a figure.
+- The density testbench (and with it every trim_check macro run) drives CLK from a PWL source that
+  lists every corner of every clock period, written by `panbrix/clock.py`. A PWL corner is always a
+  breakpoint, so none was lost in the runs below.
+- The density measurement refuses a run in which any step across a clock edge, or within 1 ns after
+  it, is longer than 0.5 ns. It already refused a run in which BS moves away from a falling clock
+  edge or the integrators leave reset more than once.
+- `panbrix/netlist.py` writes a copy of each kit cell that pbx_ctrl uses, with ad = as = 0.29 w and
+  pd = ps = 2 (w + 0.29), into the pbx_ctrl netlist at build time.
 
-Every port of pbx_ctrl is now buffered as well, so its flops see a sharp internal clock whatever
-the pad edge is. A delay cell in CMP_CLK was tried too and taken out again. It moved the comparator
-decision past the end of the clock ramp, where the steps grow again, and a 90 us run at ss_cold
-flipped the bitstream flop once with it and not at all without it.
+An earlier attempt, a delay cell in CMP_CLK, moved the comparator decision past the end of the clock
+ramp and made things worse. Tightening chgtol to 1e-16 did not help either, because the lost
+breakpoint, not the charge tolerance, set the step.
+
+## Runs
+
+| run | clock | edges with a step over 0.5 ns | longest step at an edge |
+| --- | --- | --- | --- |
+| density, tt, 80 us, schematic | PULSE | 15 of 120 | 2.8 ns |
+| density, tt, 80 us, schematic | PWL, every corner | 0 of 120 | 0.20 ns |
+| density, tt, 80 us, schematic, trtol=30 | PWL, every corner | 0 of 120 | 0.36 ns |
