@@ -12,10 +12,10 @@ COUNT_CLOCKS = 256
 BS_DELAY_LIMIT = 100e-9
 FULL_SCALE_OHM = 20.0
 
-# The comparator and the flops resolve within about a nanosecond of a clock edge. ngspice now and
-# then skips the breakpoint at the end of a clock ramp and steps across the whole decision at once,
-# and Newton may then land a latch in either state, so such a run is refused.
-EDGE_WINDOW = 1e-9
+# The comparator and the flops resolve within about 2 ns of a clock edge, later at ss_cold. A
+# time step much longer than that lets Newton land a latch in either state, so a run with one is
+# refused. A PULSE clock source did it by losing the breakpoint at the end of its ramp.
+EDGE_WINDOW = 2e-9
 EDGE_STEP_LIMIT = 0.5e-9
 
 COLUMNS = ["time", "clk", "bs", "int_rst", "v1p", "v1n", "v2p", "v2n", "dr"]
@@ -25,14 +25,14 @@ def ideal_density(dr_ohm):
     return 0.5 + dr_ohm / (2 * FULL_SCALE_OHM)
 
 
-def edge_steps(time, clock, level):
-    """Clock edges (both ways) and the longest time step across each one or in EDGE_WINDOW after it."""
+def edge_steps(time, clock, level, window=EDGE_WINDOW):
+    """Clock edges (both ways) and the longest time step across each one or in the window after it."""
     edges = np.sort(np.concatenate([crossings(time, clock, level, rising=True),
                                     crossings(time, clock, level, rising=False)]))
     steps = np.diff(time)
     longest = np.empty_like(edges)
     for index, edge in enumerate(edges):
-        touching = (time[1:] > edge) & (time[:-1] < edge + EDGE_WINDOW)
+        touching = (time[1:] > edge) & (time[:-1] < edge + window)
         longest[index] = steps[touching].max()
     return edges, longest
 

@@ -18,7 +18,7 @@ def synthetic(bits, dr=0.0, release=5.5e-6, swing1=0.1, swing2=0.05, step=10e-9,
     clocks = int(release / PERIOD) + len(bits) + 3
     time = np.arange(0, clocks * PERIOD, step)
     edges = np.arange(0, clocks * PERIOD, PERIOD / 2)
-    crowd = (edges[:, None] + np.arange(-1e-9, 2e-9, edge_step)[None, :]).ravel()
+    crowd = (edges[:, None] + np.arange(-1e-9, 3e-9, edge_step)[None, :]).ravel()
     time = np.unique(np.round(np.concatenate([time, crowd[crowd > 0]]), 15))
     phase = (time % PERIOD) / PERIOD
     clk = np.where(phase < 0.5, VDD, 0.0)
@@ -167,8 +167,8 @@ def test_coarse_step_at_a_clock_edge_fails():
     assert density.measure(columns)["density"] == 0.5
     time = columns["time"]
     for edge in (20.5e-6, 200e-6):
-        # drop the points of one edge, so one step of about 3 ns spans it
-        keep = (time < edge - 1.5e-9) | (time > edge + 1.5e-9)
+        # drop the points of one edge, so one step of a few ns spans it
+        keep = (time < edge - 0.5e-9) | (time > edge + 1.5e-9)
         coarse = {name: values[keep] for name, values in columns.items()}
         with pytest.raises(WaveformError, match="time step at the clock edge") as caught:
             density.measure(coarse)
@@ -179,7 +179,22 @@ def test_coarse_step_at_a_clock_edge_fails():
 def test_edge_steps_pick_the_longest_of_each_edge():
     time = np.array([0, 1, 1.2, 1.4, 1.6, 1.8, 2, 2.2, 2.4, 5, 6, 6.2, 6.4, 6.6, 9]) * 1e-9
     clock = np.array([0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0, 0])
-    edges, longest = density.edge_steps(time, clock, 0.5)
+    edges, longest = density.edge_steps(time, clock, 0.5, window=1e-9)
     assert edges == pytest.approx([1.1e-9, 5.5e-9])
     # the step across an edge counts, one that starts after the window does not
     assert longest == pytest.approx([0.2e-9, 1e-9])
+
+
+def test_late_coarse_step_after_an_edge_fails():
+    # the flops settle up to about 2 ns after the edge at slow corners
+    columns = synthetic([1, 0] * 136)
+    time = columns["time"]
+    edge = 100.5e-6
+    for gap, fails in ((0.7e-9, True), (0.35e-9, False)):
+        keep = (time < edge + 1.2e-9) | (time > edge + 1.2e-9 + gap - 0.05e-9)
+        thinned = {name: values[keep] for name, values in columns.items()}
+        if fails:
+            with pytest.raises(WaveformError, match="time step at the clock edge"):
+                density.measure(thinned)
+        else:
+            assert density.measure(thinned)["density"] == 0.5
