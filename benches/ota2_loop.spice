@@ -106,7 +106,7 @@ alter vbrkn acmag = 0
 alter vinp acmag = 0.5
 alter vinn acmag = 0.5
 alter vinn acphase = 180
-ac dec 20 0.01 100meg
+ac dec 20 0.01 1g
 let h = (v(outp)-v(outn))/(v(inp1)-v(inn1))
 let hre = real(h)
 let him = imag(h)

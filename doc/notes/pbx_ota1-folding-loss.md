@@ -3,7 +3,7 @@
 ## What failed
 
 The mid-band loop gain of the first integrator came out at 2.19 at tt, where g_m1 R_s predicts 2.52
-(schematic, loop bench). The short-circuit transconductance of OTA1 was 0.88 of the input-pair gm.
+(schematic, ota1_loop bench). The short-circuit transconductance of OTA1 was 0.88 of the input-pair gm.
 
 ## Cause
 
@@ -17,4 +17,4 @@ An LVT cascode (MC1, MC2) is placed on the input pair. Its gate (vci) comes from
 whose source is the tail, so the pair keeps about 0.25 V of drain-source voltage at every corner
 while the input common mode follows VDD/2. The PMOS folding cascodes are LVT and twice as wide, and
 the cascode bias keeps the folding sources 0.4 V from VDD. The short-circuit transconductance is now
-0.95 of the pair's gm and the mid-band loop gain is 2.40 at tt (schematic, loop bench).
+0.95 of the pair's gm and the mid-band loop gain is 2.40 at tt (schematic, ota1_loop bench).

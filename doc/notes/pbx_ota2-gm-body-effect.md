@@ -10,4 +10,4 @@ A degenerated device whose bulk is fixed gives i = gm v / (1 + (gm + gmb) R), so
 
 ## Fix
 
-The pair (and its replica in the CMFB) sits in its own p-well in deep n-well with bulk tied to source. G_m2 is then 2/(R_deg + 2/gm), and R_deg is ten of the same 40 kOhm xhigh_po units that make up R_Z2. The product G_m2 R_Z2 now stays within 2% over the four signoff corners (ota2_loop testbench, schematic). The layout needs a deep n-well for the two input devices and the replica device, each in its own p-well. The p-well junctions (roughly 30 fF on each source node) are not in the schematic yet, because the PDK's pw2dn parasitic diode made the ngspice operating point fail.
+The pair (and its replica in the CMFB) sits in its own p-well in deep n-well with bulk tied to source. G_m2 is then 2/(R_deg + 2/gm), and R_deg is fifteen of the same 40 kOhm xhigh_po units that make up R_Z2 (ten in the first cut, before the integrator swings asked for a lower G_m2). The product G_m2 R_Z2, read as the integrator's flat gain above the zero, now stays within 0.476 to 0.479 over the four signoff corners (ota2_loop testbench, schematic). The layout needs a deep n-well for the two input devices and the replica device, each in its own p-well. The p-well junctions (roughly 30 fF on each source node) are not in the schematic yet, because the PDK's pw2dn parasitic diode made the ngspice operating point fail.

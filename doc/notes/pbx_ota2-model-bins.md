@@ -10,4 +10,4 @@ Bin selection follows the total width, while the parameters are computed per fin
 
 ## Fix
 
-OTA2 builds every mirror from one unit device and sets ratios with `m`, so all mirror devices share one bin. Check a new size at tt, ss and ff before using it, because the failure can appear at one corner only.
+OTA2 builds every ratio that matters from one unit geometry a type (PMOS LVT 5/8, NMOS 5/8), each unit its own instance, so all of them share one bin. Instances rather than `m` copies are used because copies made with `m` share one mismatch draw. Check a new size at tt, ss and ff before using it, because the failure can appear at one corner only.
