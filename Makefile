@@ -14,7 +14,7 @@ CORNER ?= tt
 
 all: signoff
 
-build: build/ctrl/pbx_ctrl.spice layout
+build: build/ctrl/pbx_ctrl.spice build/ota1/pbx_ota1.spice
 
 layout: build/layout/pbx_ota1.gds
 
@@ -23,6 +23,12 @@ build/layout/pbx_ota1.gds: layout/pbx_ota1.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/magic.log 2>&1
 	test -s $@
+
+# Magic writes one device a finger, and the macro benches simulate OTA1 with its fingers merged
+build/ota1/pbx_ota1.spice: build/layout/pbx_ota1.gds panbrix/merge.py signoff/pbx_ota1.toml
+	mkdir -p build/ota1
+	signoff extract signoff/pbx_ota1.toml pbx_ota1 > build/ota1/extract.log
+	$(PYTHON) -m panbrix.merge build/extracted/pbx_ota1.spice $@
 
 build/ctrl/pbx_ctrl.v: rtl/pbx_ctrl.sv scripts/ctrl_synth.tcl
 	mkdir -p build/ctrl

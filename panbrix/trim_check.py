@@ -117,6 +117,10 @@ def find_codes(vdd, dac, trim_current):
 def macro_deck(header, netlist, offset, code):
     bench = (ROOT / "benches" / "density.spice").read_text()
     bench = bench.replace("$ROOT", str(ROOT))
+    # the deck looks up OTA1's input fingers in the netlist that signoff gives a deck run
+    if " cells.spice " not in bench:
+        raise CheckError("the density deck no longer names cells.spice")
+    bench = bench.replace(" cells.spice ", f" {netlist} ")
     body = bench.split("\n", 1)[1]
     head, tail = body.rsplit(".end", 1)
     body = head + f".param dr={offset} code={code}\n.end" + tail

@@ -50,6 +50,12 @@ def test_macro_deck_sets_case_last(tmp_path):
     assert text.rstrip().endswith(".end")
 
 
+def test_macro_deck_looks_up_fingers_in_its_own_netlist():
+    text = trim_check.macro_deck("/h.spice", "/n.spice", 0.0, 64)
+    assert "fingers.py /n.spice pbx_ota1 g1 d1" in text
+    assert "cells.spice" not in text
+
+
 def test_case_names():
     assert [trim_check.case_name(offset) for offset in trim_check.OFFSETS_OHM] == ["m12", "m7p5", "p0", "p7p5", "p12"]
 
