@@ -32,12 +32,17 @@ the run time.
 
 - The density testbench (and with it every trim_check macro run) drives CLK from a PWL source that
   lists every corner of every clock period, written by `panbrix/clock.py`. A PWL corner is always a
-  breakpoint, so none was lost in the runs below.
-- The density measurement refuses a run in which any step across a clock edge, or within 1 ns after
-  it, is longer than 0.5 ns. It already refused a run in which BS moves away from a falling clock
-  edge or the integrators leave reset more than once.
+  breakpoint, and none was lost in the runs below.
+- The density measurement refuses a run in which any step across a clock edge, or within 2 ns
+  after it, is longer than 0.5 ns. It already refused a run in which BS moves away from a falling
+  clock edge or the integrators leave reset more than once.
 - `panbrix/netlist.py` writes a copy of each kit cell that pbx_ctrl uses, with ad = as = 0.29 w and
   pd = ps = 2 (w + 0.29), into the pbx_ctrl netlist at build time.
+
+The time-step control must keep the steps short for a few nanoseconds after an edge, not only
+across it. With trtol 30 the steps grew to 0.6 ns within 3 ns of the edge, and a trim_check macro
+run at ss_cold (+12 Ohm, code 9) had its bitstream flop flip 2.5 ns after a rising edge. The
+testbench therefore stays at trtol 14 (see the design note on the whole-macro run time).
 
 An earlier attempt, a delay cell in CMP_CLK, moved the comparator decision past the end of the clock
 ramp and made things worse. Tightening chgtol to 1e-16 did not help either, because the lost
@@ -45,8 +50,19 @@ breakpoint, not the charge tolerance, set the step.
 
 ## Runs
 
-| run | clock | edges with a step over 0.5 ns | longest step at an edge |
-| --- | --- | --- | --- |
-| density, tt, 80 us, schematic | PULSE | 15 of 120 | 2.8 ns |
-| density, tt, 80 us, schematic | PWL, every corner | 0 of 120 | 0.20 ns |
-| density, tt, 80 us, schematic, trtol=30 | PWL, every corner | 0 of 120 | 0.36 ns |
+All runs are of the density bench or of trim_check's macro deck, on the schematic.
+
+| run | clock, trtol | edges with a step over 0.5 ns | longest step within 2 ns of an edge | outcome |
+| --- | --- | --- | --- | --- |
+| density, tt, 0 Ohm, 80 us | PULSE, 7 | 15 of 120 | 2.8 ns | (profile only) |
+| density, tt, 0 Ohm, 80 us | PWL, 7 | 0 of 120 | 0.36 ns | (profile only) |
+| density, ff_hot, 0 Ohm | PWL, 30 | 0 of 558 | 0.49 ns | clean, error 0.0039 |
+| trim_check, ss_cold, +12 Ohm (code 9) | PWL, 30 | 459 of 558 | 0.56 ns | refused, BS moved at 57.003 us |
+| trim_check, ss_cold, +12 Ohm (code 9) | PWL, 14 | 0 of 558 | 0.38 ns | clean, density 0.5 |
+| density, tt, 0 Ohm | PWL, 14 | 0 of 558 | 0.42 ns | clean, error 0 |
+| density, ff_hot, 0 Ohm | PWL, 14 | 0 of 558 | 0.45 ns | clean, error 0 |
+| trim_check, ff_hot, -12 Ohm (code 105) | PWL, 14 | 0 of 558 | 0.48 ns | clean, density 0.5 |
+
+The trim_check rows are single macro runs made by hand with trim_check's own deck and code search,
+one case a corner, not the whole five-case command. The longest step at ff_hot, 0.48 ns, is close to
+the 0.5 ns limit, so another case at ff_hot could be refused rather than measured.

@@ -2,20 +2,85 @@
 
 ## What failed
 
-With reltol 1e-4 a 310 us whole-macro density run had not finished after 16 CPU-minutes at tt,
-against a budget of 4 CPU-minutes (density bench, schematic).
+A 310 us whole-macro density run took 6 to 7 CPU-minutes at tt alone and about 8 with several runs
+at once, against a budget of 4 CPU-minutes (density bench, schematic). With reltol 1e-4 it had not
+finished after 16 CPU-minutes.
 
 ## Cause
 
-The macro has about 2200 circuit equations. Most come from the internal nodes of the kit MOS models
-and from about 70 res_xhigh_po instances, whose body is a voltage-dependent behavioural resistor.
-Every clock period has two clock edges, the comparator decision and the chopper and DAC edges, and
-reltol 1e-4 tripled the time points. KLU took more Newton iterations than the default solver on this
-circuit.
+The macro has 2340 circuit equations, most of them internal nodes of the kit's MOS models and of
+about 70 res_xhigh_po instances, whose body is a voltage-dependent behavioural resistor. Loading
+the devices takes about 75% of the CPU time, so the cost is the number of Newton iterations.
+
+We profiled 80 us runs at tt with `rusage all` and with every time point written out. A clocked
+period took about 80 accepted time points and 400 iterations, and 52 of those points fell in the
+3 ns after the two clock edges, where the comparator decides, the flops switch and the choppers
+and the DAC move. The 100 ns maximum step only set about 9 points a period. These levers did not
+help:
+
+| change (80 us at tt, PULSE clock) | time points | rejected | iterations |
+| --- | --- | --- | --- |
+| as before (trtol 7, 100 ns maximum step) | 5973 | 996 | 25193 |
+| no junction areas on the logic cells | 6013 | 1136 | 25299 |
+| 1 us maximum step | 5562 | 992 | 25166 |
+| itl4=30 | 5973 | 996 | 25193 |
+| xmu=0.5 | 6229 | 1160 | 26215 |
+
+The rejected points are truncation-error rejections, since allowing more Newton iterations a point
+changed nothing. After an edge the step grows by at most a factor of two a point, and trtol sets
+how soon the truncation error lets it grow:
+
+| change (80 us at tt, PWL clock, 250 ns maximum step) | time points | rejected | iterations | longest step within 2 ns of an edge |
+| --- | --- | --- | --- | --- |
+| trtol 7 (100 ns maximum step) | 6432 | 1081 | 26646 | 0.36 ns |
+| trtol 14 | 4333 | 478 | 19176 | 0.32 ns |
+| trtol 20 | 3865 | 312 | 17838 | 0.55 ns |
+| trtol 30 | 3370 | 153 | 15990 | 0.49 ns |
+
+The PWL clock takes about 6% more iterations than the PULSE clock, because it no longer skips the
+breakpoints that the PULSE source lost (see the design note on latch flips).
+
+trtol 30 was too far. In a full trim_check macro run at ss_cold (+12 Ohm, code 9) the bitstream flop
+changed state 2.5 ns after a rising edge, where the steps had grown to 0.6 ns, and the run was
+refused. At tt and 0 Ohm its bit pattern drifted away from the tight run's after a few clocks, and
+both swings came out about 90 mV higher.
 
 ## Fix
 
-The density testbench keeps the default reltol (1e-3) and a 100 ns maximum step. One run then takes
-about 6 to 7 CPU-minutes, still above the budget, and the time is recorded in the README with each
-whole sign-off run. The remaining cost is spread over the whole circuit: replacing the trim DAC or the
-logic with ideal stand-ins saved only about 20% each.
+The density testbench runs with trtol 14 and a 250 ns maximum step, and the density measurement
+refuses a run with a step over 0.5 ns within 2 ns of a clock edge. The clock starts at 11 us and
+RST_N is released at 12.5 us, once pbx_bias has settled (the startup testbench gives 10.1 us to
+1% at ss_cold), so the run ends at 290 us with 279 clocked periods instead of 290. The saved nodes
+were already the nine that the measurement needs.
+
+| run (density bench, schematic, 290 us) | time points | rejected | iterations | CPU time |
+| --- | --- | --- | --- | --- |
+| tt, 0 Ohm, trtol 7 | 27834 | 4859 | 115602 | 664 s |
+| tt, -3 Ohm, trtol 14 | 19543 | 2119 | 84830 | 534 s |
+| tt, 0 Ohm, trtol 14 | 19540 | 2166 | 84523 | 481 s |
+| tt, +3 Ohm, trtol 14 | 19555 | 2154 | 85294 | 505 s |
+
+These CPU times were taken with five to nine other ngspice runs on the 8-core machine, at 5.7 to
+6.3 ms an iteration. The earlier 6 to 7 CPU-minutes alone, for an estimated 117000 iterations (400
+a period over 290 periods), suggest about 3.3 ms an iteration alone, which would put a trtol 14 run
+alone at about 4.6 CPU-minutes, still above the budget. No run could be made alone on this
+machine. The rest of the cost is in the devices themselves, and the behavioural res_xhigh_po
+bodies are the next lever.
+
+## Check against a tight run
+
+The figures of the three tt cases are compared with runs of the same deck at reltol 1e-4 (trtol 7,
+100 ns maximum step). One bit of 256 is 0.0039.
+
+| case | ones-density | first integrator (mV) | second integrator (mV) | iterations at reltol 1e-4 |
+| --- | --- | --- | --- | --- |
+| -3 Ohm | 0.42188 against 0.42188 | 146.3 against 144.8 | 104.0 against 103.5 | 282392 |
+| 0 Ohm | 0.5 against 0.5 | 108.2 against 109.7 | 86.6 against 89.7 | 278853 |
+| +3 Ohm | 0.57812 against 0.57422 | 132.3 against 132.4 | 103.0 against 100.3 | 274699 |
+
+Both swings stay within 3.2 mV of the tight runs. The ones-density agrees exactly at -3 and 0 Ohm
+and is one bit higher at +3 Ohm, which misses the 0.002 that this check allows. A count over 256 clocks can
+only move in steps of 0.0039, so a single decision that comes out the other way near a threshold is
+enough. The tight runs took 274699 to 282392 iterations, 28 to 29 CPU-minutes each under the same
+load. The 0 Ohm trtol 14 run was made by hand from the signoff deck of that case with trtol set to
+14, so only the testbench's comments differ from the committed one.
