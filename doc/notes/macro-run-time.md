@@ -78,9 +78,21 @@ The figures of the three tt cases are compared with runs of the same deck at rel
 | 0 Ohm | 0.5 against 0.5 | 108.2 against 109.7 | 86.6 against 89.7 | 278853 |
 | +3 Ohm | 0.57812 against 0.57422 | 132.3 against 132.4 | 103.0 against 100.3 | 274699 |
 
-Both swings stay within 3.2 mV of the tight runs. The ones-density agrees exactly at -3 and 0 Ohm
-and is one bit higher at +3 Ohm, which misses the 0.002 that this check allows. A count over 256 clocks can
-only move in steps of 0.0039, so a single decision that comes out the other way near a threshold is
-enough. The tight runs took 274699 to 282392 iterations, 28 to 29 CPU-minutes each under the same
-load. The 0 Ohm trtol 14 run was made by hand from the signoff deck of that case with trtol set to
-14, so only the testbench's comments differ from the committed one.
+The same three cases at the default trtol of 7 (250 ns maximum step) did no better:
+
+| case | ones-density | first integrator (mV) | second integrator (mV) | iterations at trtol 7 |
+| --- | --- | --- | --- | --- |
+| -3 Ohm | 0.42578 | 142.1 | 104.1 | 117713 |
+| 0 Ohm | 0.5 | 106.2 | 86.7 | 115602 |
+| +3 Ohm | 0.57812 | 141.9 | 116.8 | 117194 |
+
+At trtol 14 both swings stay within 3.2 mV of the tight runs. The ones-density agrees exactly at
+-3 and 0 Ohm and is one bit higher at +3 Ohm, which misses the 0.002 that this check allows. A count
+over 256 clocks can only move in steps of 0.0039, so a single decision that comes out the other way
+near a threshold is enough. At trtol 7 the ones-density is one bit off at both -3 and +3 Ohm and the
+second integrator is 16.4 mV off at +3 Ohm. The swing is the peak over the bit pattern, and the
+pattern of a run drifts with any change of the time points, so on these three cases trtol 14 is no
+less accurate than trtol 7. The tight runs took 274699 to 282392 iterations, 28 to 29 CPU-minutes
+each under the same load. The trtol 7 runs and the 0 Ohm trtol 14 run were made by hand from the
+signoff decks of those cases with only trtol changed, so only the testbench's comments differ from
+the committed one.
