@@ -19,10 +19,11 @@ either stable state of a latch.
 Writing every time point of an 80 us run at tt (density bench, schematic, run by hand) showed why the
 step was that long. The clock was a PULSE source, and at 15 of 60 rising edges ngspice lost the
 breakpoint at the end of the 0.5 ns ramp: it stepped from the start of the ramp straight to 1.3 to
-2.8 ns after it, over the whole comparator decision. At the other edges the steps stay at 0.2 ns or
-less for the nanosecond after the edge. The lost breakpoints come from the source's own period
-arithmetic, which puts a time point that lies exactly on a period start into the period before. A
-PULSE with another delay lost 11 of 69 edges, and a PWL with repeat (r=) lost 15 of 69.
+2.8 ns after it, over the whole comparator decision. At the other edges the steps stayed at
+0.32 ns or less for the nanosecond after the edge. We think the source's own period arithmetic
+(the time modulo the period) puts some time points that lie exactly on a period start into the
+period before, so the next corner is never set. A PULSE with another delay lost 11 of 69 rising
+edges, and a PWL with repeat (r=) lost 15 of 69.
 
 The kit's logic cells also had no junction areas, so their latch nodes held gate charge only. That
 is against the rule for schematics, but adding the areas changed neither the lost breakpoints nor
@@ -31,8 +32,8 @@ the run time.
 ## Fix
 
 - The density testbench (and with it every trim_check macro run) drives CLK from a PWL source that
-  lists every corner of every clock period, written by `panbrix/clock.py`. A PWL corner is always a
-  breakpoint, and none was lost in the runs below.
+  lists every corner of every clock period, written by `panbrix/clock.py`. Every one of its corners
+  became a breakpoint in the runs below.
 - The density measurement refuses a run in which any step across a clock edge, or within 2 ns
   after it, is longer than 0.5 ns. It already refused a run in which BS moves away from a falling
   clock edge or the integrators leave reset more than once.
@@ -45,8 +46,8 @@ run at ss_cold (+12 Ohm, code 9) had its bitstream flop flip 2.5 ns after a risi
 testbench therefore stays at trtol 14 (see the design note on the whole-macro run time).
 
 An earlier attempt, a delay cell in CMP_CLK, moved the comparator decision past the end of the clock
-ramp and made things worse. Tightening chgtol to 1e-16 did not help either, because the lost
-breakpoint, not the charge tolerance, set the step.
+ramp and made things worse. Tightening chgtol to 1e-16 had not helped either, which fits a step set
+by the lost breakpoint rather than by the charge tolerance.
 
 ## Runs
 
