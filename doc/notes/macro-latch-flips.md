@@ -19,10 +19,11 @@ either stable state of a latch.
 Writing every time point of an 80 us run at tt (density bench, schematic, run by hand) showed why the
 step was that long. The clock was a PULSE source, and at 15 of 60 rising edges ngspice lost the
 breakpoint at the end of the 0.5 ns ramp: it stepped from the start of the ramp straight to 1.3 to
-2.8 ns after it, over the whole comparator decision. At the other edges the steps stay at 0.2 ns or
-less for the nanosecond after the edge. The lost breakpoints come from the source's own period
-arithmetic, which puts a time point that lies exactly on a period start into the period before. A
-PULSE with another delay lost 11 of 69 edges, and a PWL with repeat (r=) lost 15 of 69.
+2.8 ns after it, over the whole comparator decision. At the other edges the steps stayed at
+0.32 ns or less for the nanosecond after the edge. We think the source's own period arithmetic
+(the time modulo the period) puts some time points that lie exactly on a period start into the
+period before, so the next corner is never set. A PULSE with another delay lost 11 of 69 rising
+edges, and a PWL with repeat (r=) lost 15 of 69.
 
 The kit's logic cells also had no junction areas, so their latch nodes held gate charge only. That
 is against the rule for schematics, but adding the areas changed neither the lost breakpoints nor
@@ -31,22 +32,38 @@ the run time.
 ## Fix
 
 - The density testbench (and with it every trim_check macro run) drives CLK from a PWL source that
-  lists every corner of every clock period, written by `panbrix/clock.py`. A PWL corner is always a
-  breakpoint, so none was lost in the runs below.
-- The density measurement refuses a run in which any step across a clock edge, or within 1 ns after
-  it, is longer than 0.5 ns. It already refused a run in which BS moves away from a falling clock
-  edge or the integrators leave reset more than once.
+  lists every corner of every clock period, written by `panbrix/clock.py`. Every one of its corners
+  became a breakpoint in the runs below.
+- The density measurement refuses a run in which any step across a clock edge, or within 2 ns
+  after it, is longer than 0.5 ns. It already refused a run in which BS moves away from a falling
+  clock edge or the integrators leave reset more than once.
 - `panbrix/netlist.py` writes a copy of each kit cell that pbx_ctrl uses, with ad = as = 0.29 w and
   pd = ps = 2 (w + 0.29), into the pbx_ctrl netlist at build time.
 
+The time-step control must keep the steps short for a few nanoseconds after an edge, not only
+across it. With trtol 30 the steps grew to 0.6 ns within 3 ns of the edge, and a trim_check macro
+run at ss_cold (+12 Ohm, code 9) had its bitstream flop flip 2.5 ns after a rising edge. The
+testbench therefore stays at trtol 14 (see the design note on the whole-macro run time).
+
 An earlier attempt, a delay cell in CMP_CLK, moved the comparator decision past the end of the clock
-ramp and made things worse. Tightening chgtol to 1e-16 did not help either, because the lost
-breakpoint, not the charge tolerance, set the step.
+ramp and made things worse. Tightening chgtol to 1e-16 had not helped either, which fits a step set
+by the lost breakpoint rather than by the charge tolerance.
 
 ## Runs
 
-| run | clock | edges with a step over 0.5 ns | longest step at an edge |
-| --- | --- | --- | --- |
-| density, tt, 80 us, schematic | PULSE | 15 of 120 | 2.8 ns |
-| density, tt, 80 us, schematic | PWL, every corner | 0 of 120 | 0.20 ns |
-| density, tt, 80 us, schematic, trtol=30 | PWL, every corner | 0 of 120 | 0.36 ns |
+All runs are of the density bench or of trim_check's macro deck, on the schematic.
+
+| run | clock, trtol | edges with a step over 0.5 ns | longest step within 2 ns of an edge | outcome |
+| --- | --- | --- | --- | --- |
+| density, tt, 0 Ohm, 80 us | PULSE, 7 | 15 of 120 | 2.8 ns | (profile only) |
+| density, tt, 0 Ohm, 80 us | PWL, 7 | 0 of 120 | 0.36 ns | (profile only) |
+| density, ff_hot, 0 Ohm | PWL, 30 | 0 of 558 | 0.49 ns | clean, error 0.0039 |
+| trim_check, ss_cold, +12 Ohm (code 9) | PWL, 30 | 459 of 558 | 0.56 ns | refused, BS moved at 57.003 us |
+| trim_check, ss_cold, +12 Ohm (code 9) | PWL, 14 | 0 of 558 | 0.38 ns | clean, density 0.5 |
+| density, tt, 0 Ohm | PWL, 14 | 0 of 558 | 0.42 ns | clean, error 0 |
+| density, ff_hot, 0 Ohm | PWL, 14 | 0 of 558 | 0.45 ns | clean, error 0 |
+| trim_check, ff_hot, -12 Ohm (code 105) | PWL, 14 | 0 of 558 | 0.48 ns | clean, density 0.5 |
+
+The trim_check rows are single macro runs made by hand with trim_check's own deck and code search,
+one case a corner, not the whole five-case command. The longest step at ff_hot, 0.48 ns, is close to
+the 0.5 ns limit, so another case at ff_hot could be refused rather than measured.
