@@ -16,7 +16,7 @@ A pull-up of long pfet_01v8 (0.42/20) also stopped ngspice at the ss corners wit
 
 ## Fix
 
-The divider-leg detector gives X a static high level without any extra current, and the gate of XMS is the only load on X. The gate reservoirs XCP (VGP to VDD) and XCN (VGN to VSS) hold the zero-current state through the ramp. With XMS disconnected the core stays off at every corner, so settle_us reads 60, the run length, and the bias_startup row fails as it should.
+The divider-leg detector gives X a static high level without any extra current, and the gate of XMS is the only load on X. The gate reservoirs XCP (VGP to VDD) and XCN (VGN to VSS) hold the zero-current state through the ramp. With XMS disconnected the core stays off at every corner, so settle_us reads 60, the run length, and the bias_startup row fails as it should. That still holds with OTA1 and OTA2 as the loads (startup bench, all four corners, with the planted fault applied to a copy).
 
 ## Start-up of the consumers
 
@@ -24,7 +24,7 @@ The startup testbench now loads pbx_bias with pbx_ota1 (with C1 and a balanced b
 
 ### What failed
 
-OTA1's supply current settles at 32.2 us at tt, 38.4 us at ss_cold, 35.0 us at ss_hot and 14.1 us at ff_hot, against the specification's 20 us (startup bench, schematic). The bias lines themselves settle by 10.9 us and OTA2 by 11 us at every corner.
+OTA1's supply current settles at 32.2 us at tt, 38.4 us at ss_cold, 35.0 us at ss_hot and 14.1 us at ff_hot, against the specification's 20 us (startup bench, schematic). OTA2's supply current settles by 11.0 us at every corner.
 
 ### Cause
 
@@ -32,4 +32,4 @@ OTA1's mirror gates (pbf) sit behind its 1 MOhm, 3.4 pF bias filter. The bypass 
 
 ### Fix
 
-The bypass has to be an NMOS (or a transmission gate) with its gate on RST, for example `XMFB IB RST pbf VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15`. pbx_ota1 is outside this change, so the fix is not in the cell yet and the bias_startup row stays missed. The same bench run on a copy of the netlist with that one device changed settles at 10.6 us at tt, 10.9 us at ss_cold, 10.5 us at ss_hot and 10.2 us at ff_hot, and the release at 15 us does not move any current by 1%. The datasheet can then give 15 us from the start of the supply ramp as the least time before INT_RST falls.
+The bypass has to be an NMOS (or a transmission gate) with its gate on RST, for example `XMFB IB RST pbf VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15`. pbx_ota1 is outside this change, so the fix is not in the cell yet and the bias_startup row stays missed. The same bench run on a copy of the netlist with that one device changed settles at 10.6 us at tt, 11.0 us at ss_cold, 10.7 us at ss_hot and 10.2 us at ff_hot, and the release at 15 us does not move any current by 1%. The datasheet can then give 15 us from the start of the supply ramp as the least time before INT_RST falls.
