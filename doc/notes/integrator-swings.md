@@ -23,6 +23,11 @@ Results of the density bench with the final circuits (schematic). The untrimmed 
 | ff_hot | +3 | 0.0125 | 275 | 193 | 289.0 |
 | tt | -3 | 0.0008 | 135 | 103 | 213.6 |
 | tt | 0 | 0.0039 | 177 | 122 | 213.4 |
+| ss_cold | -3 | 0.0109 | 111 | 73 | 168.3 |
+| ss_cold | 0 | 0 | 69 | 34 | 168.4 |
+| ss_cold | +3 | 0.0109 | 100 | 61 | 168.3 |
+| ss_hot | -3 | 0.0109 | 78 | 46 | 202.5 |
+| ss_hot | 0 | 0 | 71 | 33 | 202.5 |
 | tt, untrimmed | -12 | 0.0008 | 162 | 237 | 213.5 |
 | tt, untrimmed | +12 | 0.0047 | 119 | 105 | 213.5 |
 | ff_hot, untrimmed | -12 | voided | 249 | 319 | 287.6 |
@@ -30,4 +35,6 @@ Results of the density bench with the final circuits (schematic). The untrimmed 
 
 Three runs were voided by the density measurement itself, all by the logic's latch flips described in the design note on latch flips. The swings of the two voided untrimmed runs were read by hand over the same 256 clocks, because the loop itself ran on (the flip at -12 Ohm re-asserted INT_RST for one clock at 33 us, before the window, and the one at +12 Ohm moved BS at 81 us). Their raw ones-densities are 0.246 and 0.758 against 0.2 and 0.8, which may be the flips' doing and is not a figure. At tt and +3 Ohm INT_RST rose again at 71 us, and V2P then stayed at 2.65 V, above the supply, for the rest of the run. A node above VDD is a false solution of the behavioural xhigh_po (R_Z2) rather than a circuit state, so that run has no figure.
 
-Not run: ss_hot and ss_cold at plus and minus 12 Ohm, and the tt run at +3 Ohm again. The ss_cold untrimmed runs were started but stopped before they finished.
+The ss_hot run at +3 Ohm stopped on an ngspice error from the behavioural xhigh_po ("out of range for ^") and has no figure either.
+
+Not run: ss_hot and ss_cold at plus and minus 12 Ohm (the ss_cold runs were started but stopped before they finished), the mismatch samples at tt, and the voided cases again.
