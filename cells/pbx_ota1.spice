@@ -24,9 +24,7 @@ XRF IB pbf VSS sky130_fd_pr__res_xhigh_po_0p35 l=175
 XMCF VDD pbf VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 3.4 pF, 3.4 us with XRF
 * The filter would take the mirrors about 20 us past the bias to settle at power-up, so it is
 * bypassed while the integrators are held in reset.
-XMRB rstb RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMRP rstb RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XMFB IB rstb pbf VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ a few kOhm, small so its charge moves pbf by 0.1 mV
+XMFB IB RST pbf VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ NMOS, IB sits near 0.4 V at ss_cold; small so its charge moves pbf by 0.2 mV
 
 * input chopper, phase A while CHOP is low
 * LVT switches reach 200 Ohm at mid-rail at ss_cold, within the 240 Ohm the noise budget allows.

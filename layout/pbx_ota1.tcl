@@ -373,7 +373,7 @@ lassign [row [list \
     [list mos xmnb0 nfet_01v8 4 2 2 [sd VSS nb 2] nb VSS] \
     [list mos xmnb2 nfet_01v8 4 4 1 [sd VSS vcp 1] nb VSS] \
     [list mos xmncb nfet_01v8 0.42 5 1 [sd VSS vcn 1] vcn VSS] \
-    [list mos xmrb nfet_01v8 0.42 0.15 1 [sd VSS rstb 1] RST VSS] \
+    [list mos xmfb nfet_01v8 0.42 0.15 1 [sd pbf IB 1] RST VSS] \
     [list mos xmin1 nfet_01v8 1 0.15 1 [sd VSS chb 1] CHOP VSS] \
     [list mos xmin2 nfet_01v8 2 0.15 1 [sd VSS cha 1] chb VSS]] $x_left $y] top right
 set y [expr {[channel $first [expr {$top + 0.6}]] + 5.0}]
@@ -395,8 +395,6 @@ lassign [row [list \
     [list mos xmpb2 pfet_01v8 2 4 1 [sd VDD vcn 1] pbf VDD] \
     [list mos xmpb3 pfet_01v8 2 2 1 [sd VDD vci 1] pbf VDD] \
     [list mos xmpcb pfet_01v8_lvt 0.42 2.5 1 [sd VDD vcp 1] vcp VDD] \
-    [list mos xmrp pfet_01v8 0.84 0.15 1 [sd VDD rstb 1] RST VDD] \
-    [list mos xmfb pfet_01v8 1 0.15 1 [sd pbf IB 1] rstb VDD] \
     [list mos xmip1 pfet_01v8 2 0.15 1 [sd VDD chb 1] CHOP VDD] \
     [list mos xmip2 pfet_01v8 4 0.15 1 [sd VDD cha 1] chb VDD] \
     [list mos xmpx pfet_01v8_lvt 4 2 1 [sd VDD cmx 1] cmx VDD] \

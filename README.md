@@ -76,33 +76,51 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the logic into kit cells and runs `signoff run` on every configuration in `signoff/` |
+| `make` | builds the logic into kit cells and OTA1's layout, extracts it, and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | installs pytest if needed and runs the measurement tests |
 
 CI runs `bash .ci/run`, which installs the Debian and Python packages it uses, prints the pending
-list, then runs `make test` and `make`.
+list, runs `make test` and `make`, and prints its wall time and CPU time at the end.
 
 The project needs `signoff`, the sign-off tool of this design flow, on the PATH, with ngspice,
-Yosys and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason.
-While designing, one bench at one corner runs with `signoff sim signoff/panbrix.toml BENCH --corner
-tt`.
+Yosys, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
+`signoff/pending` with its reason.
+
+| command | what it does |
+| --- | --- |
+| `make sim BENCH=noise CORNER=ss_cold` | one bench at one corner, with its mismatch samples where a row has them |
+| `make layout` | OTA1's GDS, `build/layout/pbx_ota1.gds` |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`runs/crossings.toml`, recorded in `doc/crossings.rst`) |
+| `make untrimmed` | the whole macro at -12 and +12 Ohm and code 64 at ss_cold and ff_hot (`runs/untrimmed.toml`) |
 
 ## Layout of the project
 
 | path | contents |
 | --- | --- |
 | `cells/` | one SPICE subcircuit a block, and the wiring-only `pbx_top` |
+| `layout/pbx_ota1.tcl` | OTA1's layout, drawn by Magic's device generators at build time |
 | `rtl/pbx_ctrl.sv` | clock, reset and bitstream logic |
-| `benches/` | ngspice testbenches that the sign-off configuration names |
-| `panbrix/` | measurements on simulation output, the trim search and the logic netlister |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `benches/` | ngspice testbenches that the sign-off configurations name |
+| `panbrix/` | measurements on simulation output, the trim search, the logic netlister, the clock writer and the extracted-netlist tools |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `runs/` | configurations of the recorded runs outside CI |
+| `scripts/` | synthesis and the layout picture |
 | `tests/` | tests of the measurements (`tests/cases/` for inputs the project writes, `tests/faults/` for planted faults) |
-| `doc/` | design review, and short notes on each design failure met |
+| `doc/` | design review, OTA1's layout, the crossing runs, and short notes on each design failure met |
 
 The logic is synthesised to sky130_fd_sc_hd at build time and turned into a subcircuit of kit cells
-by `panbrix/netlist.py`, so every macro bench simulates it as transistors. Each port of the logic is
-buffered, because a flop clocked straight from a slow CLK edge lets D race through.
+by `panbrix/netlist.py`, so every macro bench simulates it as transistors. The netlister also
+writes a copy of each kit cell it uses with junction areas, because the kit's cells have none. Each
+port of the logic is buffered, because a flop clocked straight from a slow CLK edge lets D race
+through.
+
+OTA1 is drawn, and every bench of `signoff/panbrix.toml` simulates its extracted netlist. Magic
+writes one device a finger (548 devices), which made a whole-macro run several times slower, so
+`panbrix/merge.py` writes the fingers of each transistor back as one multi-finger device, with
+every parasitic capacitor kept. The sign-off tool checks that netlist against the schematic and
+against Magic's capacitance. On the ota1_loop bench at tt the merged netlist gives the same phase
+margin (83.6 against 83.5 degrees) and input capacitance (4.26 against 4.24 pF) as Magic's own.
 
 ## Simulation run time
 
