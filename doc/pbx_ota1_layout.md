@@ -18,8 +18,8 @@ The rows, from the bottom:
 | input pair, two rows | XM1 and XM2 as sixteen units of 20 fingers (8/0.5 each), ABBAABBA over BAABBAAB, so both sides share one centroid; a 2-finger dummy at each end of each row |
 | cascodes | XMC1 and XMC2 as two 10-finger units each in ABBA order, and XMNCR |
 | NMOS sinks | XMNT (49 fingers), XMNL1 and XMNL2 interdigitated in one 8-finger device, XMNK1 and XMNK2 as 5 um units in ABBA order |
-| NMOS switches and bias | input and output chopper NMOS, CMFB tails, bias NMOS, reset and phase-driver NMOS |
-| CMFB, resistors, bias PMOS | the four CMFB sense devices, XRA, XRB, XRF, the filter capacitor XMCF and the bias, reset and driver PMOS |
+| NMOS switches and bias | input and output chopper NMOS, CMFB tails, bias NMOS, the filter bypass XMFB and the phase-driver NMOS |
+| CMFB, resistors, bias PMOS | the four CMFB sense devices, XRA, XRB, XRF, the filter capacitor XMCF and the bias and driver PMOS |
 | PMOS | input and output chopper PMOS, XMPF1 and XMPF2 interdigitated in one 16-finger device, XMPC1 and XMPC2 in one 12-finger device, XMPK1 and XMPK2 as 2-finger units in ABBA order |
 
 The input pair, its cascodes and XMNCR sit in one p-well isolated by deep n-well, with tail as the
@@ -44,7 +44,7 @@ riser to the right of the rows. Each port is labelled on metal2 at the left end 
 
 | width | height | area |
 | --- | --- | --- |
-| 249.49 um | 189.75 um | 47,341 um^2 |
+| 236.93 um | 188.95 um | 44,768 um^2 |
 
 The area is mostly wiring channels, because every row has a track for each of its nets.
 
@@ -82,21 +82,22 @@ moves by up to 7 mV between schematic and extraction at ss_cold and ff_hot.
 
 The extracted netlist is flat and its devices are renumbered, one device a finger. XM1 becomes 160
 devices with gate g1 between d1 and tail (for example `X2 d1 g1 tail tail`), and the numbers follow
-Magic's extraction order, so they can change whenever the layout changes. An `alter` of
-`@m.xdut.xota1.xm1.msky130_fd_pr__nfet_01v8_lvt[delvto]` therefore finds no device once the
-extracted OTA1 is simulated. The 2 mV input offset has to go on every finger instead, as
-`@m.xdut.xota1.x2.msky130_fd_pr__nfet_01v8_lvt[delvto]` and so on. On the ota1_op deck at tt, raising
-delvto by 2 mV on all 160 fingers of the extracted OTA1 moved the output by -81.39 mV, the same as
-raising it on the schematic's XM1. Those two runs were made by hand on the deck that the sign-off
-tool wrote, and are not part of any configuration.
+Magic's extraction order, so they can change whenever the layout changes. A whole-macro run with
+548 transistors in OTA1 alone was several times slower than with the schematic, so the build
+merges the fingers again. `make build` runs `signoff extract` and then `panbrix/merge.py`, which
+writes every group of fingers with the same model, size, gate, bulk and channel nets as one device
+with nf fingers, and keeps every parasitic capacitor. That netlist, `build/ota1/pbx_ota1.spice`, is
+what the macro's configuration simulates. On the ota1_loop bench at tt it gives 83.6 degrees of
+phase margin and 4.26 pF of input capacitance, against 83.5 degrees and 4.24 pF with Magic's own
+netlist (both extracted).
+
+The density bench applies the specification's 2 mV input offset by raising delvto on every finger
+of XM1. It looks the fingers up with `panbrix/fingers.py` in the netlist of its own run, so the
+same deck works on the schematic, on Magic's netlist and on the merged one, and a netlist without
+XM1 stops the run with an error.
 
 ## Not done
 
-- The density bench still applies its offset to XM1 by name, so the macro's configuration keeps
-  simulating the schematic OTA1 until that bench alters every finger.
-- OTA1's schematic has lost its estimated wire loads, because LVS refuses ideal capacitors. Until
-  the layout is simulated in the macro's benches, those benches run OTA1 without wiring
-  capacitance.
 - The ad, as, pd and ps values in the schematic are still the estimates of the first cut. The
   extracted netlist carries the drawn ones.
 - Antenna rules are not run by the sign-off tool.
