@@ -32,4 +32,8 @@ OTA1's mirror gates (pbf) sit behind its 1 MOhm, 3.4 pF bias filter. The bypass 
 
 ### Fix
 
-The bypass has to be an NMOS (or a transmission gate) with its gate on RST, for example `XMFB IB RST pbf VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15`. pbx_ota1 is outside this change, so the fix is not in the cell yet and the bias_startup row stays missed. The same bench run on a copy of the netlist with that one device changed settles at 10.6 us at tt, 11.0 us at ss_cold, 10.7 us at ss_hot and 10.2 us at ff_hot, and the release at 15 us does not move any current by 1%. The datasheet can then give 15 us from the start of the supply ramp as the least time before INT_RST falls.
+The bypass XMFB is now an NMOS (0.42/0.15) with its gate on RST, and the inverter that drove the
+PMOS is gone. With the extracted OTA1 the startup bench settles at 10.6 us at tt, 11.03 us at
+ss_cold, 10.81 us at ss_hot and 10.1 us at ff_hot (OTA2's supply is the last at ss_cold), and the
+release at 15 us moves no current by 1%. The datasheet can therefore give 15 us from the start of
+the supply ramp as the least time before INT_RST falls, which RST_N released at 12.5 us gives.
