@@ -1,0 +1,153 @@
+Crossing runs
+=============
+
+The signed-off corners put process, supply and temperature together in the usual way: slow
+devices with the low supply, fast devices with the high one, and the resistor and capacitor
+spread in step with the devices. The specification's ranges allow other combinations, and a
+block that only works on the usual ones would fail on silicon. We therefore run the shortest
+bench of each block once at four crossings. ``make crossings`` runs them from
+``runs/crossings.toml``, which CI does not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - supply
+     - temperature
+     - resistors and capacitors
+     - what it crosses
+   * - slow_cold
+     - ss
+     - 1.7 V
+     - 0 C
+     - high
+     - slow and cold, the same as ss_cold
+   * - fast_hot_low
+     - ff
+     - 1.7 V
+     - 70 C
+     - low
+     - fast and hot at the low supply
+   * - slow_rc_low
+     - ss
+     - 1.7 V
+     - 70 C
+     - low
+     - slow devices against low passives
+   * - fast_rc_high
+     - ff
+     - 1.9 V
+     - 0 C
+     - high
+     - fast devices against high passives
+
+Results
+-------
+
+OTA1 is the merged extracted netlist, and every other block is schematic. The figures come from
+the run of ``runs/crossings.toml`` at commit 892f172, except the start-up row, which comes from
+``signoff sim runs/crossings.toml startup`` at each corner at commit 29c9473. The limits are
+those of the specification or of the project's own rows in ``signoff/panbrix.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - slow_cold
+     - fast_hot_low
+     - slow_rc_low
+     - fast_rc_high
+   * - bias_startup (us)
+     - at most 20
+     - 11.03
+     - 9.96
+     - 10.21
+     - 10.75
+   * - ota1_phase_margin (deg)
+     - at least 55
+     - 85.5
+     - 81.2
+     - 76.1
+     - 89.0
+   * - ota1_cmfb_phase_margin (deg)
+     - at least 45
+     - 94.1
+     - 95.3
+     - 95.4
+     - 94.1
+   * - OTA1 mid-band loop gain g_m1 R_s
+     - at least 2.2
+     - 2.46
+     - 3.20
+     - 3.35
+     - 2.51
+   * - noise_white (nV/rtHz)
+     - at most 14
+     - 7.02
+     - 6.66
+     - 6.72
+     - 6.67
+   * - ota2_cmfb_phase_margin (deg)
+     - at least 45
+     - 118.1
+     - 115.8
+     - 148.0
+     - 102.3
+   * - ota2_cm_error (mV)
+     - at most 30
+     - 1.8
+     - 2.8
+     - 18.4
+     - 4.9
+   * - trim_ladder_dnl (LSB)
+     - at most 0.1
+     - 0.014
+     - 0.019
+     - 0.021
+     - 0.011
+   * - trim step against the feedback DAC (LSB)
+     - 0.99 to 1.01
+     - 1.000
+     - 1.000
+     - 1.001
+     - 0.999
+   * - cmp_decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - cmp_hysteresis (uV)
+     - at most 500
+     - 50
+     - 50
+     - 50
+     - 50
+   * - ota1_swing (mV)
+     - at least 580
+     - 608
+     - 657
+     - 738
+     - 657
+   * - ota1_output_chopper_drop (mV)
+     - at most 20
+     - 6.0
+     - 2.8
+     - 5.2
+     - 5.0
+
+Every row holds at every crossing. The comparator's hysteresis reads the bench's step of 50 uV,
+so it is below that. The least margins are at slow_rc_low, where OTA2's common-mode error is
+18.4 mV (1.8 to 4.9 mV at the other crossings) and OTA1's phase margin is 76.1 degrees. We have
+not yet looked into why that corner stands out.
+
+The run at commit 892f172 missed bias_startup at every crossing (27.2 to 39.5 us). OTA1's filter
+bypass was then a PMOS whose gate could not go low enough against the IB node at about 0.4 V, so it
+never turned on, and the mirrors settled at the filter's pace. The bypass is now an NMOS, and the
+design note on the bias start-up gives the cause and the fix. The start-up figures above are from
+after that change.
+
+Not run at the crossings: the whole-macro density bench, whose run time is too long to repeat at
+four more corners. The logic has no bench of its own here, and the macro runs carry it.
