@@ -67,3 +67,19 @@ All runs are of the density bench or of trim_check's macro deck, on the schemati
 The trim_check rows are single macro runs made by hand with trim_check's own deck and code search,
 one case a corner, not the whole five-case command. The longest step at ff_hot, 0.48 ns, is close to
 the 0.5 ns limit, so another case at ff_hot could be refused rather than measured.
+
+## Steps near the edge with OTA1 extracted
+
+With OTA1's extracted netlist, C1 at 70 pF and OTA2's new common-mode loop, the whole-macro runs of
+a CI run at commit 5502d1e were refused at early edges, before the counted clocks: 0.627 ns at
+11.0 us (ss_cold, +3 Ohm), 0.607 and 0.606 ns at 17.0 and 20.0 us (ss_hot, -3 and 0 Ohm) and
+0.518 ns at 15.5 us (tt, 0 Ohm). The untrimmed runs at ss_cold (+/-12 Ohm) were refused the same
+way at 15.0 us, where INT_RST falls. trtol 14 leaves too little margin once the circuit changes,
+because the step after a breakpoint is chosen by the truncation error of whatever moves at that
+moment.
+
+The clock now has corners of unchanged level every 0.4 ns for 2 ns after the end of each ramp.
+Each corner is a breakpoint, so no step inside that window can be longer than 0.4 ns, whatever the
+truncation error allows. The two ss_cold untrimmed runs then passed the check (density bench,
+`runs/untrimmed.toml`, commit 29c9473, merged extracted OTA1) with 31,100 time points and 119,500
+iterations each, against 22,700 and 103,000 before, which is 16% more iterations.
