@@ -124,9 +124,12 @@ margin (83.6 against 83.5 degrees) and input capacitance (4.26 against 4.24 pF) 
 
 ## Simulation run time
 
-A whole-macro density run (310 us of simulated time, about 2200 circuit equations) takes about 8
-CPU-minutes at tt when eight run at once on an 8-core machine: the whole sign-off run of 2026-12-20
-used 130 CPU-minutes for its 16 density runs and the short benches, and trim_check at tt used 40
-CPU-minutes for its five macro runs. That is twice the budget of 4 CPU-minutes a run, so a whole CI
-run, with 36 macro runs, took 40 minutes on 8 cores instead of 30. The reasons are in the
-design note on the whole-macro run time (doc/notes).
+A whole-macro density run is 290 us of simulated time: the 10 us supply ramp, reset released at
+12.5 us, then 16 settling and 256 counted clocks. In the CI run of commit 29c9473, the run at tt
+and 0 Ohm took 29,331 time points (1,181 rejected) and 116,301 Newton iterations, and 835
+CPU-seconds with eight runs at once on 8 cores. That is well over the plan's budget of 4
+CPU-minutes a run, and no run could be timed alone on this machine. The whole CI run has 36 such
+runs (16 density runs and 20 in trim_check) and printed CI_TIME at its end, against the 30
+minutes on 8 cores and 200 CPU-minutes that it should take. Both stay open in `signoff/pending`
+(item ci_time). The design notes on the whole-macro run time and on latch flips give the profile,
+the levers tried and the check against a run at reltol 1e-4.

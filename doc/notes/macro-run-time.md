@@ -96,3 +96,13 @@ less accurate than trtol 7. The tight runs took 274699 to 282392 iterations, 28 
 each under the same load. The trtol 7 runs and the 0 Ohm trtol 14 run were made by hand from the
 signoff decks of those cases with only trtol changed, so only the testbench's comments differ from
 the committed one.
+
+## With OTA1 extracted
+
+Magic's netlist of OTA1 has one device a finger, 548 in all, and a density run at tt with it had
+passed 19 CPU-minutes without finishing when it was stopped. The build now merges the fingers of
+each transistor into one multi-finger device (`panbrix/merge.py`), which brings OTA1 back to 62
+devices with all 433 parasitic capacitors. The held clock corners of the design note on latch
+flips add about 16% to the iterations. In the CI run of commit 29c9473 the tt runs took 29,200 to
+29,350 time points, 115,000 to 116,300 iterations and 824 to 835 CPU-seconds, with eight runs at
+once on 8 cores.
