@@ -37,20 +37,24 @@ the covering work is not built yet, the finding stays open in ``signoff/pending`
    * - R3
      - At ff_hot a1 falls to 1.13 and the first integrator swings past 400 mV with 36 pF.
      - blocks the specification
-     - C1 is 45 pF per side and a1 is 1.6 nominal.
-     - rows int1_swing and int2_swing at every corner; the crossing runs at the ends of the
-       resistor and capacitor spread are still to be made
+     - C1 is 70 pF per side and a1 is 1.6 nominal (1.21 at ff_hot). G_m2 is 0.73 of the
+       first cut's with R_Z2 C2 kept.
+     - rows int1_swing and int2_swing at every corner (worst 176 and 114 mV at ff_hot in the CI
+       run of commit 29c9473); the crossing runs in ``doc/crossings.rst``
    * - R4
      - An untrimmed 11.4 Ohm die read at code 64 puts V2 near 470 mV.
      - costs margin
-     - C2/G_m2 of 2.5 us keeps it near 343 mV.
-     - not built yet: a recorded run of the macro at plus and minus 12 Ohm and code 64
+     - C2/G_m2 of 3.4 us at tt, with C1 at 70 pF.
+     - ``make untrimmed``: at ss_cold both integrators stay within 63 mV at plus and minus 12 Ohm
+       (commit 29c9473), at ff_hot within 156 mV at +12 Ohm (commit 892f172). The ff_hot run at
+       -12 Ohm has no figure, see F6
    * - R5
      - Rounding, ladder mismatch, bit-buffer resistance and read noise together exceed the
        0.25 Ohm residual at ff_hot.
      - can block residual_after_trim
-     - Ladder units of at least 600 um2, bit buffers sized to their legs, each read one sinc3
-       output with a decimation of 512, rounding to the nearest code.
+     - Ladder units of at least 1314 um2, and four times that for the top three bits, bit
+       buffers sized to their legs, each read one sinc3 output with a decimation of 512,
+       rounding to the nearest code.
      - ``trim_check`` on transistors at every corner; the residual rows on the model are not
        built yet
    * - R6
@@ -77,15 +81,16 @@ the covering work is not built yet, the finding stays open in ``signoff/pending`
    * - R10
      - About 40 whole-macro transients fit the CI budget only below 4 CPU-minutes each.
      - costs margin
-     - Each whole-macro run is measured. It takes about 6 to 7 CPU-minutes alone and about
-       8 when eight run at once, over the budget, so a whole CI run takes 40 minutes.
-     - the CPU time of one ``density`` run is recorded in the README
+     - Each whole-macro run is measured with ngspice's own statistics. It is still over the
+       budget, see F7.
+     - the CPU time and statistics of one ``density`` run are recorded in the README
    * - S1
      - No transistor bench applies the 2 mV offset at OTA1's input, so a miswired chopper
        would pass every ones-density row.
      - can hide a fault
-     - The ``density`` deck, and with it ``trim_check``, raises the threshold of one OTA1
-       input device by 2 mV, inside the choppers.
+     - The ``density`` deck, and with it ``trim_check``, raises the threshold of every finger of
+       OTA1's input device XM1 by 2 mV, inside the choppers. It finds the fingers in the
+       netlist of its own run, so it works on the extracted OTA1.
      - rows ones_density, ones_density_tt and trim_density
    * - S2
      - CHOP follows CLK, so the chopper duty is the user's clock duty. A 45% clock leaves
@@ -94,3 +99,82 @@ the covering work is not built yet, the finding stays open in ``signoff/pending`
      - A duty limit on CLK in the datasheet and the residual budget, with the model's trim
        case run at opposite duty limits.
      - not built yet (datasheet and model)
+
+Review of the first cut
+-----------------------
+
+The first cut was reviewed again after it landed, by reading every cell, bench and note and by
+simulation. Its findings are F1 to F8, and the runs named here are the CI run of commit
+29c9473 unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - F1
+     - OTA2's output common mode sat up to +285 mV from VCM over eight mismatch samples at tt,
+       because its mirrors were m copies sharing one draw, its replica was one fifth of a half
+       circuit and its triode sense pair was tiny.
+     - blocks the specification with mismatch
+     - Every matched device is its own instance of 1.25 uA units, the replica is a whole half
+       circuit, and the sense devices are LVT 0.5/3.5. The design note on OTA2's common mode
+       has the failed steps.
+     - rows ota2_cm_mismatch (8 samples at tt and ff_hot, worst 20.7 mV against 30) and
+       ota2_cm_error at every corner
+   * - F2
+     - OTA1's mirrors sat behind the 3.4 us bias filter and settled at 33 us, and the startup
+       bench never looked inside the consumers.
+     - blocks the specification
+     - The filter is bypassed while INT_RST is high, by an NMOS whose gate is RST. The startup
+       bench loads pbx_bias with OTA1, C1 and OTA2 and takes the last of the bias and supply
+       currents. A first bypass, a PMOS, never turned on (design note on the bias start-up).
+     - row bias_startup at every corner, worst 11.03 us; the crossing runs
+   * - F3
+     - The kit's logic cells had no junction areas, and runs at ss_cold and ff_hot were voided
+       by latches that flipped inside one time step.
+     - blocks the specification at ss_cold and ff_hot
+     - The netlister writes a copy of each kit cell with ad, as, pd and ps. The flips came from
+       steps of 1 to 3 ns across the comparator decision, which a PULSE clock allowed by losing
+       breakpoints. The clock is a full PWL with corners every 0.4 ns for 2 ns after each edge,
+       and the density measurement refuses a run with a longer step there (design note on latch
+       flips).
+     - rows ones_density and trim_density at every corner: every density run of the CI run was clean, and ones_density holds at every corner (worst 0.0188 at ss_hot, +3 Ohm); trim_density TRIM_F3
+   * - F4
+     - OTA1's output chopper was below threshold at mid-rail at ss_cold and dropped up to 188 mV.
+     - costs margin
+     - The output chopper is LVT (4/0.15 NMOS, 8/0.35 PMOS).
+     - row ota1_output_chopper_drop from the ota1_swing bench, 6.0 mV at ss_cold in the crossing run of commit 892f172 (slow_cold is ss_cold), at most 5.0 mV at the other corners in the CI run; the CI run's ss_cold sweep stopped on a model overflow and is pending
+   * - F5
+     - The trim ladder's 63 to 64 step had a 3-sigma error of 0.31 LSB against the 0.3 LSB that
+       the steps and the read error share.
+     - costs margin
+     - The units of the top three bits are four times the area (5.73 um wide), at the same
+       resistance heads included. Over 40 samples at tt the mid-scale step's sigma went from
+       0.050 to 0.025 LSB and the worst step error from 0.150 to 0.082 LSB (trim_ladder bench,
+       signoff sim at tt with 40 samples, commits before and after the change).
+     - rows trim_ladder_dnl (0.054 LSB worst of 8 samples) and trim_ladder_monotonic
+   * - F6
+     - An untrimmed +12 Ohm read at code 64 put the second integrator at 452 mV at tt.
+     - costs margin
+     - C1 is 70 pF a side and G_m2 is 0.73 of the first cut's, with R_Z2 C2 kept (design note on
+       the integrator swings).
+     - ``make untrimmed`` (runs/untrimmed.toml): at ss_cold (commit 29c9473) both integrators within 63 mV at plus and minus 12 Ohm; at ff_hot (commit 892f172) within 156 mV at +12 Ohm, while -12 Ohm hit the false solution of R_Z2 and is pending as untrimmed_reads
+   * - F7
+     - A whole-macro run took 12 to 14 CPU-minutes and a CI run about 300 CPU-minutes, more
+       than a 2-core CI machine can finish.
+     - blocks CI on a small machine
+     - The reset wait is 12.5 us instead of 30, the run 290 us instead of 310, and trtol 14 with
+       the held clock corners. The extracted OTA1 is simulated with its fingers merged. The run is
+       still over its 4 CPU-minute budget (design note on the whole-macro run time).
+     - the CI run printed 61 minutes and 260 CPU-minutes; a tt run took 116,301 iterations and 835 CPU-seconds with eight at once (README); pending as ci_time
+   * - F8
+     - Two design notes cited runs that no committed bench made.
+     - cosmetic
+     - The comparator hysteresis and OTA1's open-loop swing are the cmp and ota1_swing benches.
+     - rows cmp_decisions, cmp_hysteresis, ota1_swing and ota1_output_chopper_drop at every corner
+

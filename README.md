@@ -38,37 +38,64 @@ DAC cancels sensor offsets of up to about +/-13 Ohm in 0.25 Ohm steps.
 
 ## Results
 
-The figures come from the whole CI run (`.ci/run`, with `signoff run signoff/panbrix.toml`) of
-2026-12-20 in a fresh clone of commit 241a7b7. It gave the same figures as the earlier whole run on
-the same circuits, and its trim_check printed 0.0039 at tt and 0.0078 at ss_hot. Every figure is from the schematic, with junction
-areas and estimated wire loads. No block is drawn yet, so nothing here is extracted, and the model
-rows have no model to run. The worst figure is over the specification's corners (tt, ss_cold,
-ss_hot, ff_hot) and, for the ones-density rows, over -3, 0 and +3 Ohm.
+The figures come from the whole CI run (`.ci/run` in a fresh clone with an empty HOME) of commit
+29c9473 on 2026-12-21, except trim_density, which comes from `signoff sim signoff/panbrix.toml
+trim_check` at each corner at commit TRIM_COMMIT, because the CI run's trim_check timed out. OTA1 is
+simulated from its extracted layout, with its fingers merged, in every bench of
+`signoff/panbrix.toml`, and every other block is schematic, with junction areas and estimated wire
+loads. The model rows have no model to run yet. The worst figure is over the specification's
+corners (tt, ss_cold, ss_hot, ff_hot) and, for the ones-density rows, over -3, 0 and +3 Ohm.
 
-| row | limit | worst figure | where | status |
-| --- | --- | --- | --- | --- |
-| readout white noise, bridge excluded (.noise estimate, choppers held) | at most 14 nV/rtHz | 7.62 | ss_hot | met |
-| SNDR in 1 kHz on the model | at least 66 dB | | | pending, no model yet |
-| SNDR with bridge noise on the model (stretch) | at least 66 dB | | | pending, no model yet |
-| ones-density error at -3, 0, +3 Ohm, typical | at most 0.03 | 0.0031 | tt, -3 Ohm | met |
-| ones-density error at -3, 0, +3 Ohm, every corner | at most 0.05 | 0.015 | ss_cold, +3 Ohm | pending, the ff_hot run at 0 Ohm is voided by a simulator latch flip |
-| ones-density error with mismatch, 4 samples | at most 0.03 | 0.0039 | tt, 0 Ohm | met |
-| first integrator peak swing | at most 400 mV | 442 | ff_hot, +3 Ohm | pending, missed at ff_hot, and the ff_hot run at 0 Ohm is voided |
-| second integrator peak swing | at most 400 mV | 464 | ff_hot, +3 Ohm | pending, missed at ff_hot, and the ff_hot run at 0 Ohm is voided |
-| residual offset after trim, on the model | at most 0.25 Ohm | | | pending, no model yet |
-| residual offset after trim with mismatch, on the model | at most 0.25 Ohm | | | pending, no model yet |
-| ones-density error at the trim code found, five offsets | at most 0.03 | 0.0078 | ss_hot | pending, the ss_cold and ff_hot runs are voided by simulator latch flips |
-| OTA1 phase margin | at least 55 deg | 85.2 | ss_cold | met |
-| OTA1 CMFB phase margin | at least 45 deg | 93.8 | ss_hot | met |
-| OTA2 CMFB phase margin | at least 45 deg | 105.8 | ff_hot | met |
-| bias start-up to 1% after a 10 us ramp | at most 20 us | 10.1 | ss_cold | met |
-| macro supply current, bridge excluded | at most 250 uA | 209.6 | tt, 0 Ohm | met |
-| model against transistors, ones-density | at most 0.02 | | | pending, no model yet |
-| logic bench, reset test, flow violations and slack | 0 failures, 0 unknowns, 0 violations, 0 ns | | | pending, not built yet |
+| row | limit | tt | worst | where | status |
+| --- | --- | --- | --- | --- | --- |
+| noise_white (.noise estimate, choppers held) | at most 14 nV/rtHz | 6.61 | 8.00 | ss_hot | met |
+| sndr | at least 66 dB | | | | pending, no model yet |
+| sndr_bridge (stretch) | at least 66 dB | | | | not built, no model yet |
+| ones_density_tt | at most 0.03 | 0.0039 | 0.0039 | tt, 0 Ohm | met |
+| ones_density | at most 0.05 | 0.0039 | 0.0188 | ss_hot, +3 Ohm | met |
+| ones_density_mismatch (4 samples) | at most 0.03 | 0.168 | 0.168 | tt, sample 2 | pending, a false solution of R_Z2's xhigh_po model in sample 2 |
+| int1_swing | at most 400 mV | 104.7 | 175.8 | ff_hot, -3 Ohm | met |
+| int2_swing | at most 400 mV | 55.7 | 114.4 | ff_hot, +3 Ohm | met |
+| residual_after_trim, residual_after_trim_mismatch | at most 0.25 Ohm | | | | pending, no model yet |
+| trim_density | at most 0.03 | TRIM_TT | TRIM_WORST | TRIM_WHERE | TRIM_STATUS |
+| ota1_phase_margin | at least 55 deg | 83.8 | 80.5 | ff_hot | met |
+| ota1_cmfb_phase_margin | at least 45 deg | 94.6 | 94.1 | ss_cold | met |
+| ota2_cmfb_phase_margin | at least 45 deg | 110.5 | 107.6 | ff_hot | met |
+| bias_startup | at most 20 us | 10.6 | 11.03 | ss_cold | met |
+| supply_current | at most 250 uA | 213.9 | 213.9 | tt, 0 Ohm | met |
+| model_agreement | at most 0.02 | | | | pending, no model yet |
+| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | 0, 0, 0, 0 ns, 0 ns | | | | pending, not built yet |
 
-Other figures of the same runs: the mid-band loop gain of OTA1 (g_m1 R_s) is 2.44 at ss_cold and
-ss_hot, 2.85 at tt and 3.38 at ff_hot, and a1 is 1.60 at tt, 2.06 at the slow corners and 1.21 at
-ff_hot (ota1_loop and ota2_loop benches).
+The project's own rows, in the same run:
+
+| row | limit | tt | worst | where | status |
+| --- | --- | --- | --- | --- | --- |
+| trim_ladder_dnl (8 samples) | at most 0.1 LSB | 0.054 | 0.054 | tt, sample 7 | met |
+| trim_ladder_monotonic (8 samples) | 0 falling steps | 0 | 0 | | met |
+| ota1_offset_unchopped (8 samples) | at most 2 mV | 0.72 | 0.72 | tt, sample 4 | met |
+| ota2_cm_error | at most 30 mV | 3.2 | 5.4 | ff_hot | met |
+| ota2_cm_mismatch (8 samples) | at most 30 mV | 20.7 | 20.7 | tt, sample 4 | met |
+| cmp_decisions | 0 | 0 | 0 | | met |
+| cmp_hysteresis | at most 500 uV | 50 | 50 | every corner, the bench's step | met |
+| ota1_swing | at least 580 mV | 680 | 643 | ss_hot | pending, no value at ss_cold |
+| ota1_output_chopper_drop | at most 20 mV | 2.9 | 5.0 | ss_hot | pending, no value at ss_cold |
+
+OTA1 alone (`signoff/pbx_ota1.toml`, extracted, run at commit 5502d1e) passes DRC and LVS, and its
+rows read an output common-mode error of at most 7.3 mV (limit 20 mV) and a supply current of at
+most 166.9 uA (limit 180 uA) over tt, ss_cold and ff_hot. Its layout fault is caught by LVS.
+
+Other figures of the same run: the mid-band loop gain of OTA1 (g_m1 R_s) is 2.87 at tt, 2.47 at
+ss_cold, 2.45 at ss_hot and 3.39 at ff_hot, and its crossover lies between 20.2 and 29.4 MHz
+(ota1_loop bench). OTA1's area is 44,768 um^2 (236.93 by 188.95 um). The crossing runs are in
+`doc/crossings.rst`.
+
+The untrimmed reads of the trim search (`make untrimmed`) at ss_cold, at commit 29c9473, read
+0.160 at -12 Ohm and 0.852 at +12 Ohm, with both integrators within 63 mV. A read follows R_DAC,
+which is xhigh_po against a bridge of fixed resistance, so its resistor corner moves it by 15%. The
+trim_ladder bench's DAC swing puts the expected reads at 0.155 and 0.845 at ss_cold. At ff_hot, at
+commit 892f172, +12 Ohm read 0.758 (0.755 expected) with both integrators within 156 mV, and -12 Ohm
+hit the false solution of R_Z2 that the design note on OTA2's outputs above the supply describes,
+so it has no figure.
 
 ## Running it
 
@@ -129,7 +156,9 @@ A whole-macro density run is 290 us of simulated time: the 10 us supply ramp, re
 and 0 Ohm took 29,331 time points (1,181 rejected) and 116,301 Newton iterations, and 835
 CPU-seconds with eight runs at once on 8 cores. That is well over the plan's budget of 4
 CPU-minutes a run, and no run could be timed alone on this machine. The whole CI run has 36 such
-runs (16 density runs and 20 in trim_check) and printed CI_TIME at its end, against the 30
-minutes on 8 cores and 200 CPU-minutes that it should take. Both stay open in `signoff/pending`
-(item ci_time). The design notes on the whole-macro run time and on latch flips give the profile,
+runs (16 density runs and 20 in trim_check). The CI run of commit 29c9473 printed 61 minutes and
+260 CPU-minutes at its end, against the 30 minutes on 8 cores and 200 CPU-minutes that it should
+take, and its trim_check, with twenty macro runs at once, reached its 30 minute time-out. That
+bench now has 90 minutes, which makes a whole CI run longer still. Both budgets stay open in
+`signoff/pending` (item ci_time). The design notes on the whole-macro run time and on latch flips give the profile,
 the levers tried and the check against a run at reltol 1e-4.
