@@ -143,6 +143,10 @@ so it is below that. The least margins are at slow_rc_low, where OTA2's common-m
 18.4 mV (1.8 to 4.9 mV at the other crossings) and OTA1's phase margin is 76.1 degrees. We have
 not yet looked into why that corner stands out.
 
+After the bypass change the ota1_swing bench stops at ss_cold, which is slow_cold, on an overflow
+of the behavioural res_xhigh_po in pbx_bias's VCM divider during its dc sweep (CI run of commit
+29c9473). That case is pending, and the figures above for it are from commit 892f172.
+
 The run at commit 892f172 missed bias_startup at every crossing (27.2 to 39.5 us). OTA1's filter
 bypass was then a PMOS whose gate could not go low enough against the IB node at about 0.4 V, so it
 never turned on, and the mirrors settled at the filter's pace. The bypass is now an NMOS, and the
