@@ -143,7 +143,7 @@ simulation. Its findings are F1 to F8, and the runs named here are the CI run of
        breakpoints. The clock is a full PWL with corners every 0.4 ns for 2 ns after each edge,
        and the density measurement refuses a run with a longer step there (design note on latch
        flips).
-     - rows ones_density and trim_density at every corner: every density run of the CI run was clean, and ones_density holds at every corner (worst 0.0188 at ss_hot, +3 Ohm); trim_density TRIM_F3
+     - rows ones_density and trim_density at every corner: every density run of the CI run was clean, and ones_density holds at every corner (worst 0.0188 at ss_hot, +3 Ohm); trim_density is met at tt (0.0039) and ss_hot (0.0078) in signoff sim at commit 29c9473, and pending at ss_cold and ff_hot
    * - F4
      - OTA1's output chopper was below threshold at mid-rail at ss_cold and dropped up to 188 mV.
      - costs margin

@@ -40,7 +40,7 @@ DAC cancels sensor offsets of up to about +/-13 Ohm in 0.25 Ohm steps.
 
 The figures come from the whole CI run (`.ci/run` in a fresh clone with an empty HOME) of commit
 29c9473 on 2026-12-21, except trim_density, which comes from `signoff sim signoff/panbrix.toml
-trim_check` at each corner at commit TRIM_COMMIT, because the CI run's trim_check timed out. OTA1 is
+trim_check` at each corner at commit 29c9473, because the CI run's trim_check timed out. OTA1 is
 simulated from its extracted layout, with its fingers merged, in every bench of
 `signoff/panbrix.toml`, and every other block is schematic, with junction areas and estimated wire
 loads. The model rows have no model to run yet. The worst figure is over the specification's
@@ -57,7 +57,7 @@ corners (tt, ss_cold, ss_hot, ff_hot) and, for the ones-density rows, over -3, 0
 | int1_swing | at most 400 mV | 104.7 | 175.8 | ff_hot, -3 Ohm | met |
 | int2_swing | at most 400 mV | 55.7 | 114.4 | ff_hot, +3 Ohm | met |
 | residual_after_trim, residual_after_trim_mismatch | at most 0.25 Ohm | | | | pending, no model yet |
-| trim_density | at most 0.03 | TRIM_TT | TRIM_WORST | TRIM_WHERE | TRIM_STATUS |
+| trim_density | at most 0.03 | 0.0039 | 0.0078 | ss_hot | pending, ss_cold stopped on an xhigh_po overflow at -7.5 Ohm, ff_hot not rerun |
 | ota1_phase_margin | at least 55 deg | 83.8 | 80.5 | ff_hot | met |
 | ota1_cmfb_phase_margin | at least 45 deg | 94.6 | 94.1 | ss_cold | met |
 | ota2_cmfb_phase_margin | at least 45 deg | 110.5 | 107.6 | ff_hot | met |
