@@ -27,12 +27,13 @@ XMS VGP X VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.4
 XMO1 IB_OTA1 VGN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 6 uA, keeps g_m1 above 1.3 mS at the slow corners
 XMO2 IB_OTA2 VGN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA
 
-* VCM divider, 0.9 uA at 1.8 V
-* XMD on-resistance raises VCM by about 2 mV.
-XRV1 VDD VCM VSS sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=345 $ 1 MOhm each
-XRV2 VCM X VSS sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=345
-XRV3 X LEG VSS sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=345
-XRV4 LEG VSS VSS sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=345
+* VCM divider, 0.4 uA at 1.8 V
+* XMD on-resistance raises VCM by about 2 mV. high_po, because the behavioural xhigh_po gave
+* false operating points in dc sweeps at ss_cold.
+XRV1 VDD VCM VSS sky130_fd_pr__res_high_po w=0.35 l=1090 $ 1.1 MOhm each
+XRV2 VCM X VSS sky130_fd_pr__res_high_po w=0.35 l=1090
+XRV3 X LEG VSS sky130_fd_pr__res_high_po w=0.35 l=1090
+XRV4 LEG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1090
 XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF against kickback from the CMFB gates
 
 * wire load estimates

@@ -85,9 +85,11 @@ Cwsa SA VSS 10f
 Cwsb SB VSS 10f
 .ends pbx_ota2_core
 
-* 40 kOhm xhigh_po unit, shared by R_Z2 and the degeneration so that G_m2 tracks 1/R_Z2
+* 40 kOhm unit, shared by R_Z2 and the degeneration so that G_m2 tracks 1/R_Z2
+* high_po, because the kit's behavioural xhigh_po turns negative near 100 V across a unit and
+* let Newton settle on false solutions above the supply.
 .subckt pbx_ota2_unit A B SUB
-XR A B SUB sky130_fd_pr__res_xhigh_po_0p69 l=12.7
+XR A B SUB sky130_fd_pr__res_high_po w=0.69 l=83.9
 .ends pbx_ota2_unit
 
 .subckt pbx_ota2_r160k A B SUB
