@@ -6,7 +6,7 @@ from pathlib import Path
 START_NS = 11000
 PERIOD_NS = 1000
 EDGE_NS = 0.5
-PERIODS = 280
+PERIODS = 268
 
 # The comparator and the flops resolve in the 2 ns after an edge. Corners of equal level every
 # 0.4 ns there are breakpoints, so ngspice can take no step longer than that across a decision.

@@ -7,7 +7,7 @@ import numpy as np
 
 from panbrix.waveform import WaveformError, crossings, peak_abs, read_wrdata, sample
 
-SETTLE_CLOCKS = 16
+SETTLE_CLOCKS = 4
 COUNT_CLOCKS = 256
 BS_DELAY_LIMIT = 100e-9
 FULL_SCALE_OHM = 20.0

@@ -27,7 +27,7 @@ def test_held_corners_past_a_quarter_period_fail():
 def test_times_keep_their_half_nanosecond():
     lines = clock.source_lines(clock.corners())
     text = " ".join(lines)
-    assert "290502.5n 0)" in text
+    assert "278502.5n 0)" in text
     assert "11000.5n {vdd} 11000.9n {vdd}" in text
     assert "11502.5n 0 12000n 0" in text
     assert lines[0] == clock.BEGIN and lines[-1] == clock.END
@@ -38,8 +38,8 @@ def test_clock_covers_the_run():
     assert len(points) == 1 + 2 * (2 + clock.HOLD_POINTS) * clock.PERIODS
     times = [time for time, _ in points]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
-    # the transient stops at 290 us, after the last rising edge the count needs (288 us)
-    assert times[-1] > 290000
+    # the transient stops at 278 us, after the last rising edge the count needs (276 us)
+    assert times[-1] > 278000
 
 
 def test_committed_deck_holds_the_generated_clock():

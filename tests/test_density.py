@@ -48,19 +48,21 @@ def test_known_density_and_error():
 
 
 def test_settling_clocks_are_skipped():
-    pattern = [1] * 16 + [0] * 256
+    settle = density.SETTLE_CLOCKS
+    pattern = [1] * settle + [0] * 256
     assert density.measure(synthetic(pattern))["density"] == 0.0
-    pattern = [0] * 16 + [1] * 256
+    pattern = [0] * settle + [1] * 256
     assert density.measure(synthetic(pattern))["density"] == 1.0
 
 
 def test_bits_read_at_rising_edges_not_falling():
     # bs holds each bit from one falling edge to the next, so reading at the falling
     # edge (the wrong one) would see the bit in transition and shift the pattern
-    pattern = ([1] * 16 + [0] * 16) * 8 + [0] * 16
+    settle = density.SETTLE_CLOCKS
+    pattern = ([1] * 16 + [0] * 16) * 8 + [0] * settle
     columns = synthetic(pattern)
     window, bits = density.count_window(columns)
-    assert list(bits.astype(int)) == pattern[16:272]
+    assert list(bits.astype(int)) == pattern[settle:settle + 256]
     level = VDD / 2
     assert np.all(np.isin(np.round(window / PERIOD, 6), np.round(crossings(columns["time"], columns["clk"], level) / PERIOD, 6)))
 
