@@ -16,14 +16,18 @@ XBIT0 VDD VSS TRIM0 GN0 pbx_trim_bit
 * included. Each leg is 2R less 84 Ohm, which centres the 63/64 step. 53 Ohm of that is its switch
 * at tt, and the rest is the model's substrate term, because the series elements end higher above
 * VSS than the legs. The top three bits use the widest xhigh_po, because their mismatch sets the
-* mid-scale step.
-XRS6 VDD N5 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=542.91
+* mid-scale step. The bit-6 series resistor and leg are each two resistors of twice the value in
+* parallel, which doubles their area, because 5.73 um is the widest xhigh_po and the bit-6 leg alone
+* set a mid-scale step sigma of about 0.04 LSB.
+XRS6A VDD N5 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=1085.91
+XRS6B VDD N5 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=1085.91
 XRS5 N5 N4 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=542.91
 XRS4 N4 N3 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=542.91
 XRS3 N3 N2 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=267.32
 XRS2 N2 N1 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=267.32
 XRS1 N1 N0 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=267.32
-XR6 VDD L6 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=1085.67
+XR6A VDD L6 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=2171.43
+XR6B VDD L6 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=2171.43
 XR5 N5 L5 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=1085.67
 XR4 N4 L4 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=1085.67
 XR3 N3 L3 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=534.59

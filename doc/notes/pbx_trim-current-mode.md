@@ -20,8 +20,10 @@ ladders had 383 kOhm of output resistance each.
 
 | part | count | size |
 | --- | --- | --- |
-| series R, bits 6 to 4 | 3 | xhigh_po_5p73, l = 542.91 um |
-| legs, bits 6 to 4 | 3 | xhigh_po_5p73, l = 1085.67 um |
+| series R, bit 6 | 2 in parallel | xhigh_po_5p73, l = 1085.91 um |
+| leg, bit 6 | 2 in parallel | xhigh_po_5p73, l = 2171.43 um |
+| series R, bits 5 and 4 | 2 | xhigh_po_5p73, l = 542.91 um |
+| legs, bits 5 and 4 | 2 | xhigh_po_5p73, l = 1085.67 um |
 | series R, bits 3 to 1 | 3 | xhigh_po_2p85, l = 267.32 um |
 | legs, bits 3 to 0, and the termination | 5 | xhigh_po_2p85, l = 534.59 um |
 | switches | 15 | nfet_01v8_lvt, w = 60 um in 12 fingers, l = 0.15 um |
@@ -34,7 +36,7 @@ small inverter.
 
 The kit's res_xhigh_po is a behavioural resistor in ngspice and costs about 40 us of CPU per
 instance per Newton iteration. The 28 resistors of the two voltage-mode ladders were about a
-third of the cost of a whole-macro run. The new ladder has 14 resistors. It also has 15 switches
+third of the cost of a whole-macro run. The new ladder has 16 resistors. It also has 15 switches
 in place of 30 rail drivers, and 29 MOS in all against 44. An off switch sits between two nodes
 that are within millivolts of each other, so it leaks almost nothing (7 pA from all seven P
 switches at code 0 at ff_hot).
@@ -96,12 +98,13 @@ Worst |step - 1 LSB| over 128 codes and 8 samples at tt (trim_ladder, schematic)
 | seed 3 | 0.049 | 0.053 | 0.067 |
 | seed 4 | 0.036 | 0.111 | 0.049 |
 
-The trim_ladder_dnl row is met at its own draw (0.046 LSB, limit 0.1), and trim_ladder_monotonic
-reads 0 falling steps in every draw. The margin is not there, though. Two of the four other draws
-exceed 0.1 LSB at the 63/64 step. Drawing the bit-6 leg and its series resistor each as two
-parallel resistors of twice the value (16 resistors in all) brings the new ladder back to the old
-cell's spread. That variant was only simulated, and the committed cell keeps one resistor per
-element.
+With one resistor per element the trim_ladder_dnl row was met at its own draw (0.046 LSB, limit
+0.1), but two of the four other draws exceeded 0.1 LSB at the 63/64 step. The bit-6 leg and its
+series resistor are therefore each drawn as two parallel resistors of twice the value, 16
+resistors in all, which brings the spread back to that of the old cell. Over 40 samples at tt
+(`signoff sim signoff/panbrix.toml trim_ladder --corner tt --samples 40`, schematic) the worst
+step error is 0.058 LSB and the mid-scale step's sigma 0.028 LSB, against 0.082 and 0.025 LSB for
+the old cell in the same run of 40 samples.
 
 ## Failures met
 
@@ -121,4 +124,5 @@ by the substrate term (0.995 LSB).
 The whole-macro density and trim_check testbenches were not run with the new cell, so the
 ones-density rows, the trim search and the supply current are not yet known for it. The noise
 bench was run at tt and ss_hot only, ota1_loop at tt only, and the trim_ladder mismatch samples
-at tt only.
+at tt only. The figures in the results table are for the cell with one resistor per element,
+before the bit-6 pair was added.
