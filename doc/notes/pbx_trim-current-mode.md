@@ -104,7 +104,7 @@ series resistor are therefore each drawn as two parallel resistors of twice the 
 resistors in all, which brings the spread back to that of the old cell. Over 40 samples at tt
 (`signoff sim signoff/panbrix.toml trim_ladder --corner tt --samples 40`, schematic) the worst
 step error is 0.058 LSB and the mid-scale step's sigma 0.028 LSB, against 0.082 and 0.025 LSB for
-the old cell in the same run of 40 samples.
+the two-ladder cell over 40 samples (design review, finding F5).
 
 ## Failures met
 
