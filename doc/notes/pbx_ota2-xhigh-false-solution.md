@@ -22,7 +22,17 @@ ones that jumped.
 
 ## Fix
 
-Not made yet. The plan is to build R_Z2 and OTA2's degeneration from res_high_po, which the kit
-models as a plain resistor, keeping the two in one material so that G_m2 still tracks 1/R_Z2.
-The specification asks for res_xhigh_po only in the feedback and trim DACs. Until then
-ones_density_mismatch stays in the pending list with this cause.
+R_Z2 and OTA2's degeneration are now built from res_high_po units of 40 kOhm (w 0.69 um,
+l 83.9 um), which the kit models as a plain resistor, so both stay in one material and G_m2 still
+tracks 1/R_Z2. The specification asks for res_xhigh_po only in the feedback and trim DACs.
+pbx_bias's VCM divider, whose xhigh_po stopped the ota1_swing dc sweep at ss_cold on an overflow,
+is res_high_po too.
+
+The same mismatch sample then ran clean (density bench at tt, 0 Ohm, sample 2, `signoff sim
+signoff/panbrix.toml density --corner tt --at dr=0` at commit f13f984, schematic with OTA1
+extracted): V2P and V2N stayed below 0.96 V, and the ones-density read 0.5039. That run's
+measurement stopped first on a waveform file whose time column repeated, because a step onto a
+held clock corner was under a picosecond and wrdata printed it with nine digits. The figure above
+was taken from the same file with the repeated rows dropped, and the density bench now writes 15
+digits. At ss_cold the ota1_swing bench reads 606.5 mV and a chopper drop of 5.9 mV (`signoff sim
+signoff/panbrix.toml ota1_swing` at commit 8184ce9).
