@@ -1,11 +1,15 @@
 Readout white noise at OTA1, referred to the bridge's open-circuit voltage
 
 .param r_arm=3.5k
-.param r_dac=306k r_trim=383k
+.param r_dac=306k
+* The trim ladder's differential noise current depends on the code. It is that of 383 kOhm at
+* each virtual ground at codes 0 and 64, and 1.52 times larger at codes 63 and 127, the worst,
+* so the stand-in is 383k/1.52^2.
+.param r_trim=166k
 .param comp=1
 
-* The direct Newton start overflows the behavioural xhigh_po in OTA2 at ss_hot. Starting from
-* gmin stepping avoids that error and reaches the same operating point.
+* The direct Newton start overflowed the behavioural xhigh_po that OTA2 once had, at ss_hot.
+* Starting from gmin stepping avoids that and reaches the same operating point.
 .option noopiter
 
 vdd VDD 0 {vdd}
@@ -57,8 +61,7 @@ rrst2 RST2 VDD 1k
 * through a noiseless F source, standing in for the DAC and trim paths. comp is set below from
 * a lone kit resistor measured against an ideal one. Nominal values are used, which slightly
 * overstates the noise at the res-high corners. The other silent xhigh_po (OTA1's CMFB
-* degeneration, the VCM divider, OTA2) act in common mode or behind the first integrator and
-* are left out.
+* degeneration) act in common mode and are left out.
 rn_dac_p NDP 0 {r_dac}
 vn_dac_p NDP 0 0
 fn_dac_p 0 BRP vn_dac_p {comp}
