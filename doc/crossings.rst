@@ -46,9 +46,11 @@ Results
 -------
 
 OTA1 is the merged extracted netlist, and every other block is schematic. The figures come from
-the run of ``runs/crossings.toml`` at commit 892f172, except the start-up row, which comes from
-``signoff sim runs/crossings.toml startup`` at each corner at commit 29c9473. The limits are
-those of the specification or of the project's own rows in ``signoff/panbrix.toml``.
+the run of ``runs/crossings.toml`` at commit d2a0008, except noise_white, which comes from
+``signoff sim runs/crossings.toml noise`` at commit b9f847d, after the noise bench's stand-in for
+the trim ladder was set to its worst codes. That commit has OTA2's resistors and the VCM divider in
+res_high_po and the current-mode trim ladder. The limits are those of the specification or of the
+project's own rows in ``signoff/panbrix.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -61,16 +63,16 @@ those of the specification or of the project's own rows in ``signoff/panbrix.tom
      - fast_rc_high
    * - bias_startup (us)
      - at most 20
-     - 11.03
-     - 9.96
-     - 10.21
-     - 10.75
+     - 10.98
+     - 10.01
+     - 10.22
+     - 10.77
    * - ota1_phase_margin (deg)
      - at least 55
-     - 85.5
-     - 81.2
-     - 76.1
-     - 89.0
+     - 89.5
+     - 84.3
+     - 79.6
+     - 92.5
    * - ota1_cmfb_phase_margin (deg)
      - at least 45
      - 94.1
@@ -79,40 +81,40 @@ those of the specification or of the project's own rows in ``signoff/panbrix.tom
      - 94.1
    * - OTA1 mid-band loop gain g_m1 R_s
      - at least 2.2
-     - 2.46
-     - 3.20
-     - 3.35
-     - 2.51
+     - 2.47
+     - 3.21
+     - 3.36
+     - 2.52
    * - noise_white (nV/rtHz)
      - at most 14
-     - 7.02
-     - 6.66
+     - 7.12
      - 6.72
-     - 6.67
+     - 6.79
+     - 6.76
    * - ota2_cmfb_phase_margin (deg)
      - at least 45
-     - 118.1
-     - 115.8
-     - 148.0
-     - 102.3
+     - 116.9
+     - 117.0
+     - 149.2
+     - 102.2
    * - ota2_cm_error (mV)
      - at most 30
      - 1.8
      - 2.8
-     - 18.4
+     - 18.6
      - 4.9
    * - trim_ladder_dnl (LSB)
      - at most 0.1
-     - 0.014
-     - 0.019
-     - 0.021
-     - 0.011
+     - 0.010
+     - 0.006
+     - 0.012
+     - 0.003
    * - trim step against the feedback DAC (LSB)
      - 0.99 to 1.01
-     - 1.000
-     - 1.000
      - 1.001
-     - 0.999
+     - 1.001
+     - 1.002
+     - 1.000
    * - cmp_decisions
      - 0
      - 0
@@ -127,31 +129,35 @@ those of the specification or of the project's own rows in ``signoff/panbrix.tom
      - 50
    * - ota1_swing (mV)
      - at least 580
-     - 608
-     - 657
+     - 607
+     - 659
      - 738
-     - 657
+     - 595
    * - ota1_output_chopper_drop (mV)
      - at most 20
-     - 6.0
+     - 5.9
      - 2.8
      - 5.2
-     - 5.0
+     - 3.9
 
 Every row holds at every crossing. The comparator's hysteresis reads the bench's step of 50 uV,
 so it is below that. The least margins are at slow_rc_low, where OTA2's common-mode error is
-18.4 mV (1.8 to 4.9 mV at the other crossings) and OTA1's phase margin is 76.1 degrees. We have
-not yet looked into why that corner stands out.
+18.6 mV (1.8 to 4.9 mV at the other crossings) and OTA1's phase margin is 79.6 degrees, and at
+fast_rc_high, where OTA1's swing is 595 mV against 580. We have not yet looked into why
+slow_rc_low stands out.
 
-After the bypass change the ota1_swing bench stops at ss_cold, which is slow_cold, on an overflow
-of the behavioural res_xhigh_po in pbx_bias's VCM divider during its dc sweep (CI run of commit
-29c9473). That case is pending, and the figures above for it are from commit 892f172.
+Earlier runs
+------------
+
+After OTA1's bias bypass became an NMOS, the ota1_swing bench stopped at ss_cold, which is
+slow_cold, on an overflow of the behavioural res_xhigh_po in pbx_bias's VCM divider during its dc
+sweep (CI run of commit 29c9473). The divider is now res_high_po, and the sweep runs at every
+crossing.
 
 The run at commit 892f172 missed bias_startup at every crossing (27.2 to 39.5 us). OTA1's filter
 bypass was then a PMOS whose gate could not go low enough against the IB node at about 0.4 V, so it
 never turned on, and the mirrors settled at the filter's pace. The bypass is now an NMOS, and the
-design note on the bias start-up gives the cause and the fix. The start-up figures above are from
-after that change.
+design note on the bias start-up gives the cause and the fix.
 
 Not run at the crossings: the whole-macro density bench, whose run time is too long to repeat at
 four more corners. The logic has no bench of its own here, and the macro runs carry it.
