@@ -178,3 +178,84 @@ simulation. Its findings are F1 to F8, and the runs named here are the CI run of
      - The comparator hysteresis and OTA1's open-loop swing are the cmp and ota1_swing benches.
      - rows cmp_decisions, cmp_hysteresis, ota1_swing and ota1_output_chopper_drop at every corner
 
+
+Review of the trim DAC change
+-----------------------------
+
+The trim DAC was two voltage-mode R-2R ladders, one into each virtual ground. It is now one
+current-mode R-2R ladder whose top node is on VDD and whose legs are steered by LVT switches to
+BRP (bit high) or BRN (bit low), with the termination always on BRN. The differential current is
+2 I (code - 64)/128 with I = (VDD - V_vg)/R and R = 191.5 kOhm, so code 64 is exactly zero. We
+made the change because each behavioural res_xhigh_po costs a whole-macro run about as much as
+forty transistors, and the ladder went from 28 resistors to 16 (design note on the current-mode
+trim ladder). The change was reviewed as the plan was, by working cases through it from the
+requirements and the plan alone. The severities are those of the first table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - T1
+     - With one ladder in place of two, and R halved, each resistor of the same width has half
+       the area, so the mid-scale step's sigma doubles. By hand, the worst code over a large
+       sample reaches 0.28 LSB against the 0.3 LSB that the steps and the read error share.
+     - costs margin
+     - The top three bits use 5.73 um, the widest xhigh_po, and the bit-6 leg and series
+       resistor are each two resistors of twice the value in parallel. Over 40 samples at tt
+       the worst step error is 0.058 LSB and the mid-scale step's sigma 0.028 LSB, against 0.082
+       and 0.025 LSB for the two-ladder cell.
+     - rows trim_ladder_dnl and trim_ladder_monotonic (8 samples); ``signoff sim
+       signoff/panbrix.toml trim_ladder --corner tt --samples 40`` at commit b1c4a20
+   * - T2
+     - The switches' junctions now load BRP and BRN by an amount that depends on the code, from
+       0.2 pF on one side and 2.6 pF on the other at code 0 to the mirror image at code 127,
+       where the two-ladder cell gave 1.9 pF on each side at every code. A loop bench run at
+       code 64 alone would not see it.
+     - costs margin
+     - None needed. The ota1_loop deck of ff_hot, the corner of least phase margin, was rerun
+       by hand at codes 0 and 127: 83.6 and 83.2 degrees against 83.4 at code 64, with the
+       common-mode margin at 95.4 degrees in all three.
+     - row ota1_phase_margin (code 64); the hand runs of the ota1_loop deck at commit b9f847d
+   * - T3
+     - The ladder's noise current depends on the code. At codes 0 and 64 it equals that of
+       383 kOhm at each virtual ground, and at codes 63 and 127 it is 1.52 times larger, while
+       the noise bench stood in 383 kOhm at every code.
+     - cosmetic
+     - The noise bench's stand-in for the trim ladder is set to the worst codes (166 kOhm a
+       side). The factor comes from a nodal analysis of the ladder's 16 resistors.
+     - row noise_white, worst 8.09 nV/rtHz at ss_hot (``signoff sim signoff/panbrix.toml
+       noise`` at commit b9f847d)
+   * - T4
+     - The ladder's constant 4.7 uA of common-mode current raises the virtual grounds by about
+       4 mV, so I depends on VDD - V_vg and the step is 0.2489 Ohm instead of 0.25 Ohm, the same
+       at every supply.
+     - cosmetic
+     - None. The step is 0.45% short, 0.001 Ohm a code, well inside the residual budget, and the
+       model is to take the trim currents from the block simulation at each corner.
+     - trim_ladder bench, trim_step_ohm (virtual grounds held at VDD/2)
+   * - T5
+     - With its source near VDD/2 and the body at VSS, a 40 um switch is 175 Ohm at ss, 0 C and
+       1.7 V, above the 150 Ohm that keeps the switch's share of each leg negligible.
+     - cosmetic
+     - The switches are 60 um LVT in 12 fingers, 115 Ohm at ss_cold and 36 Ohm at ff_hot, and
+       the legs are shortened by the switch's tt value.
+     - trim_ladder bench, trim_switch_ohm at every corner
+
+Cases worked through that did not fail: the span at the resistor corners still covers
++/-12 Ohm; the common-mode current (3.8 to 6.2 uA over the resistor spread) goes into the
+bridge's 875 Ohm common-mode path and moves OTA1's input common mode by 4 to 5 mV, which its
+CMFB does not see; an off switch leaks about 5 pA at ff_hot; switch mismatch is about 1.5 Ohm
+against 383 kOhm; during the supply ramp and reset the leg nodes float up and discharge about
+0.2 pC into the virtual grounds once the switches turn on, while the integrators are still shorted.
+
+The same review read the kit's res_xhigh_po with its own decks and saw only +/-0.5% at the
+resistor corners and the body's temperature coefficient applied. In the sign-off flow the
+resistor corners move the trim step from 60.4 nA (ss) through 73.5 nA (tt) to 91.3 nA (ff) with
+the supply, and ss_cold and ss_hot read the same, so there the corners act and the temperature
+coefficient is lost, as the kit notes on this machine say. The difference lies in how the two sets
+of decks load the kit.
