@@ -106,3 +106,49 @@ devices with all 433 parasitic capacitors. The held clock corners of the design 
 flips add about 16% to the iterations. In the CI run of commit 29c9473 the tt runs took 29,200 to
 29,350 time points, 115,000 to 116,300 iterations and 824 to 835 CPU-seconds, with eight runs at
 once on 8 cores.
+
+## Fewer behavioural resistors, bypass and a shorter run
+
+A tt run at 0 Ohm of the density bench at commit c18391d, made with `signoff sim signoff/panbrix.toml
+density --corner tt --samples 0 --at dr=0` while the machine was otherwise almost idle, took 29,331
+time points, 116,301 iterations and 859 CPU-seconds, 7.4 ms an iteration. Running alone is therefore
+no faster than running eight at once (835 s in the CI run of commit 29c9473).
+
+We then profiled 45 us of the same deck (the supply ramp, reset and 34 clocked periods), made by
+hand from that run's deck with only the named change. Four to six of them ran at once, so their
+CPU times scatter by about 15% between identical runs, while their iteration counts repeat
+exactly.
+
+| change (45 us at tt, 0 Ohm) | iterations | CPU time |
+| --- | --- | --- |
+| none, 78 res_xhigh_po instances | 14,528 | 108.5 s |
+| every res_xhigh_po replaced by a linear resistor of its value (diagnostic only) | 14,463 | 48.6 s |
+| the same, with bypass=1 | 14,314 | 44.4 s |
+| OTA2's R_Z2 and degeneration and the VCM divider in res_high_po, the trim ladders one resistor a leg (33 res_xhigh_po) | 14,585 | 82.5 s |
+| the same, with bypass=1 | 14,579 | 69.0 s |
+| with the current-mode trim ladder (21 res_xhigh_po) and bypass=1 | 14,484 | 64.3 to 75.0 s |
+| no held clock corners | 12,411 | 88.0 s |
+| trtol 20 | 13,898 | 71.0 s |
+| 1 us maximum step | 14,770 | 74.5 s |
+
+The behavioural res_xhigh_po bodies were more than half of the CPU time: each instance costs about
+as much as 40 MOS devices, in the evaluation of its voltage-dependent expression. The held clock
+corners cost about 15% of the iterations, but they are what keeps every latch decision out of a
+long step (design note on latch flips). trtol and the maximum step moved little, and a lower
+abstol and chgtol (not in the table) moved nothing.
+
+The changes made:
+
+- R_Z2 and OTA2's degeneration, and pbx_bias's VCM divider, are res_high_po, which the kit models as a
+  plain resistor. The specification asks for res_xhigh_po only in the two DACs. This also removed the
+  false solutions of the design note on OTA2's outputs above the supply.
+- The trim DAC is one current-mode ladder of 16 resistors in place of two ladders of 23 (design note
+  on the current-mode trim ladder). With the feedback DAC's two and OTA1's three, 21 instances are
+  left.
+- bypass=1, which skips devices whose terminals have not moved, mostly the logic cells between edges.
+- Four settling clocks after INT_RST falls instead of sixteen, so the run ends at 278 us.
+
+At commit f13f984 (OTA2 and the divider in res_high_po, the two-ladder trim with one resistor a leg,
+bypass and the 278 us run), five tt runs at 0 Ohm with and without mismatch took 111,152 to 120,076
+iterations and 583 to 638 CPU-seconds each, five at once (`signoff sim signoff/panbrix.toml density
+--corner tt --at dr=0`).
