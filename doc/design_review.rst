@@ -163,7 +163,7 @@ simulation. Its findings are F1 to F8, and the runs named here are the CI run of
      - costs margin
      - C1 is 70 pF a side and G_m2 is 0.73 of the first cut's, with R_Z2 C2 kept (design note on
        the integrator swings).
-     - ``make untrimmed`` (runs/untrimmed.toml): at ss_cold (commit 29c9473) both integrators within 63 mV at plus and minus 12 Ohm; at ff_hot (commit 892f172) within 156 mV at +12 Ohm, while -12 Ohm hit the false solution of R_Z2 and is pending as untrimmed_reads
+     - ``make untrimmed`` (runs/untrimmed.toml) at commit 119a39a: at ss_cold and ff_hot, at -12 and +12 Ohm, the loop stays stable and both integrators stay within 185 mV (worst +12 Ohm at ff_hot)
    * - F7
      - A whole-macro run took 12 to 14 CPU-minutes and a CI run about 300 CPU-minutes, more
        than a 2-core CI machine can finish.

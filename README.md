@@ -89,13 +89,11 @@ ss_cold, 2.45 at ss_hot and 3.39 at ff_hot, and its crossover lies between 20.2 
 (ota1_loop bench). OTA1's area is 44,768 um^2 (236.93 by 188.95 um). The crossing runs are in
 `doc/crossings.rst`.
 
-The untrimmed reads of the trim search (`make untrimmed`) at ss_cold, at commit 29c9473, read
-0.160 at -12 Ohm and 0.852 at +12 Ohm, with both integrators within 63 mV. A read follows R_DAC,
-which is xhigh_po against a bridge of fixed resistance, so its resistor corner moves it by 15%. The
-trim_ladder bench's DAC swing puts the expected reads at 0.155 and 0.845 at ss_cold. At ff_hot, at
-commit 892f172, +12 Ohm read 0.758 (0.755 expected) with both integrators within 156 mV, and -12 Ohm
-hit the false solution of R_Z2 that the design note on OTA2's outputs above the supply describes,
-so it has no figure.
+The untrimmed reads of the trim search (`make untrimmed`, commit 119a39a, schematic with OTA1
+extracted) stay stable at both ends. At ss_cold -12 Ohm reads 0.160 and +12 Ohm 0.848, and at ff_hot
+0.246 and 0.758, with both integrators within 185 mV. A read follows R_DAC, which is xhigh_po against
+a bridge of fixed resistance, so its resistor corner moves it by 15%, and the trim_ladder bench's DAC
+swing puts the expected reads at 0.155 and 0.845 at ss_cold.
 
 ## Running it
 
