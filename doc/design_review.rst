@@ -45,9 +45,8 @@ the covering work is not built yet, the finding stays open in ``signoff/pending`
      - An untrimmed 11.4 Ohm die read at code 64 puts V2 near 470 mV.
      - costs margin
      - C2/G_m2 of 3.4 us at tt, with C1 at 70 pF.
-     - ``make untrimmed``: at ss_cold both integrators stay within 63 mV at plus and minus 12 Ohm
-       (commit 29c9473), at ff_hot within 156 mV at +12 Ohm (commit 892f172). The ff_hot run at
-       -12 Ohm has no figure, see F6
+     - ``make untrimmed`` at commit 119a39a: at ss_cold both integrators stay within 63 mV and at
+       ff_hot within 185 mV, at -12 and +12 Ohm
    * - R5
      - Rounding, ladder mismatch, bit-buffer resistance and read noise together exceed the
        0.25 Ohm residual at ff_hot.
