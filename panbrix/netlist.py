@@ -11,6 +11,7 @@ WIRE_FF_PER_PIN = 1.5
 
 OUTPUT_BUFFER = "sky130_fd_sc_hd__buf_4"
 INPUT_BUFFER = "sky130_fd_sc_hd__buf_2"
+CLOCK_PINS = {"CLK", "CLK_N"}
 
 # Diffusion length beside the gate, as in the macro's own cells (ad = 0.29 w, pd = 2 (w + 0.29)).
 # The kit's cell file gives w and l in metres under .option scale=1u, so 420000u means 0.42 um.
@@ -122,10 +123,13 @@ def to_spice(verilog, pin_orders, port_map):
         if port not in port_map:
             raise NetlistError(f"port {port} has no macro pin name")
 
-    # Every port is buffered. The clock pin may arrive with a slow edge, and a flop clocked
-    # by it directly lets D race through while both of its latches are half open.
+    # Inputs that clock a flop are buffered, because the clock pin may arrive with a slow edge
+    # and a flop clocked by it directly lets D race through while both of its latches are half
+    # open. Every output is buffered to drive the analog blocks.
+    clocks = {net_name(net) for _, _, connections in cells
+              for pin, net in connections.items() if pin in CLOCK_PINS and net.strip()}
     inner = {port: f"{port}_int" for port in ports if directions[port] == "output"}
-    buffered = {port: f"{port}_buf" for port in ports if directions[port] == "input"}
+    buffered = {port: f"{port}_buf" for port in ports if directions[port] == "input" and port in clocks}
     alias = {}
     for target, source in assigns:
         target, source = net_name(target), net_name(source)
@@ -133,11 +137,18 @@ def to_spice(verilog, pin_orders, port_map):
             raise NetlistError(f"assign to a non-output net: {target}")
         alias[inner[target]] = source
 
+    def input_net(net):
+        if net in buffered:
+            return buffered[net]
+        if directions.get(net) == "input":
+            return port_map[net]
+        return net
+
     def spice_net(net):
         net = net_name(net)
         net = inner.get(net, net)
         net = alias.get(net, net)
-        return buffered.get(net, net)
+        return input_net(net)
 
     lines = [f".subckt {name} VDD VSS " + " ".join(port_map[port] for port in ports)]
     pins_on = {}
@@ -171,7 +182,7 @@ def to_spice(verilog, pin_orders, port_map):
         add_buffer("in", INPUT_BUFFER, port_map[port], net)
     for port, net in inner.items():
         source = alias.get(net, net)
-        add_buffer("out", OUTPUT_BUFFER, buffered.get(source, source), port_map[port])
+        add_buffer("out", OUTPUT_BUFFER, input_net(source), port_map[port])
 
     lines.append("* estimated wire loads")
     for index, (net, count) in enumerate(sorted(pins_on.items())):

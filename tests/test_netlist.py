@@ -47,18 +47,19 @@ def test_pins_follow_kit_order_and_supplies():
     text = to_spice(GATES, read_pin_orders(KIT), PORTS)
     rows = lines_of(text)
     assert rows[0] == [".subckt", "ctl", "VDD", "VSS", "CLK", "D", "Y", "Z"]
-    assert ["X1_", "d_buf", "VSS", "VSS", "VDD", "VDD", "n_0", "sky130_fd_sc_hd__inv_1"] in rows
-    assert ["X2_", "clk_buf", "n_0", "d_buf", "VSS", "VSS", "VDD", "VDD", "y_int", "sky130_fd_sc_hd__dfrtn_1"] in rows
+    assert ["X1_", "D", "VSS", "VSS", "VDD", "VDD", "n_0", "sky130_fd_sc_hd__inv_1"] in rows
+    assert ["X2_", "clk_buf", "n_0", "D", "VSS", "VSS", "VDD", "VDD", "y_int", "sky130_fd_sc_hd__dfrtn_1"] in rows
 
 
-def test_inputs_are_buffered():
+def test_only_clock_inputs_are_buffered():
     rows = lines_of(to_spice(GATES, read_pin_orders(KIT), PORTS))
     assert ["Xin_clk_buf", "CLK", "VSS", "VSS", "VDD", "VDD", "clk_buf", "sky130_fd_sc_hd__buf_2"] in rows
-    assert ["Xin_d_buf", "D", "VSS", "VSS", "VDD", "VDD", "d_buf", "sky130_fd_sc_hd__buf_2"] in rows
-    # no cell but the input buffers sees the raw pins
+    assert not any(row and row[0] == "Xin_d_buf" for row in rows)
+    # no cell but the clock buffer sees the raw clock pin, and the data pin goes straight in
     for row in rows[1:]:
         if row and row[0].startswith("X") and not row[0].startswith("Xin_"):
-            assert "CLK" not in row[1:-1] and "D" not in row[1:-1]
+            assert "CLK" not in row[1:-1]
+    assert ["X1_", "D", "VSS", "VSS", "VDD", "VDD", "n_0", "sky130_fd_sc_hd__inv_1"] in rows
 
 
 def test_outputs_are_buffered_and_assigns_resolved():
@@ -70,7 +71,7 @@ def test_outputs_are_buffered_and_assigns_resolved():
 def test_every_net_has_a_wire_load():
     text = to_spice(GATES, read_pin_orders(KIT), PORTS)
     loaded = {row[1] for row in lines_of(text) if row and row[0].startswith("Cwire")}
-    assert {"CLK", "D", "Y", "Z", "n_0", "y_int", "clk_buf", "d_buf"} <= loaded
+    assert {"CLK", "D", "Y", "Z", "n_0", "y_int", "clk_buf"} <= loaded
 
 
 def test_unknown_cell_fails():

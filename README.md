@@ -136,9 +136,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 The logic is synthesised to sky130_fd_sc_hd at build time and turned into a subcircuit of kit cells
 by `panbrix/netlist.py`, so every macro bench simulates it as transistors. The netlister also
-writes a copy of each kit cell it uses with junction areas, because the kit's cells have none. Each
-port of the logic is buffered, because a flop clocked straight from a slow CLK edge lets D race
-through.
+writes a copy of each kit cell it uses with junction areas, because the kit's cells have none. The clock
+input and every output of the logic are buffered, because a flop clocked straight from a slow CLK
+edge lets D race through and the outputs drive the analog blocks' switches.
 
 OTA1 is drawn, and every bench of `signoff/panbrix.toml` simulates its extracted netlist. Magic
 writes one device a finger (548 devices), which made a whole-macro run several times slower, so
