@@ -128,6 +128,7 @@ exactly.
 | the same, with bypass=1 | 14,579 | 69.0 s |
 | with the current-mode trim ladder (21 res_xhigh_po) and bypass=1 | 14,484 | 64.3 to 75.0 s |
 | the same on the KLU solver, against the same deck on the default solver at the same time | 14,554 against 14,484 | 86.3 against 107.3 s |
+| KLU, and the logic's RST_N, CHOP_EN and Q inputs unbuffered (18 transistors fewer), run just after | 14,366 | 73.8 s |
 | no held clock corners | 12,411 | 88.0 s |
 | trtol 20 | 13,898 | 71.0 s |
 | 1 us maximum step | 14,770 | 74.5 s |
@@ -150,6 +151,8 @@ The changes made:
 - Four settling clocks after INT_RST falls instead of sixteen, so the run ends at 278 us.
 - The KLU solver, which took a fifth less CPU time on the same iterations. KLU breaks `.noise`, so
   only the density testbench uses it.
+- Only the logic's clock input is buffered. RST_N, CHOP_EN and Q go straight to their cells, which
+  takes 18 transistors out of every macro run.
 
 At commit f13f984 (OTA2 and the divider in res_high_po, the two-ladder trim with one resistor a leg,
 bypass and the 278 us run), five tt runs at 0 Ohm with and without mismatch took 111,152 to 120,076
