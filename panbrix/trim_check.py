@@ -137,6 +137,16 @@ def check_case(folder, header, netlist, offset, code):
     return abs(figures["density"] - 0.5), figures
 
 
+def workers(cases, cores=None):
+    """Macro runs at once at one corner.
+
+    signoff runs the four corners at once, so each corner gets a quarter of the cores. With more
+    ngspice runs than cores every run took up to twice the CPU time an iteration.
+    """
+    cores = cores or os.cpu_count() or 1
+    return max(1, min(cases, cores // 4))
+
+
 def main():
     try:
         header = os.environ["SIGNOFF_HEADER"]
@@ -149,7 +159,7 @@ def main():
     try:
         dac, trim_current = simulated_currents(folder / "currents", header, netlist, vdd)
         cases = find_codes(vdd, dac, trim_current)
-        with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+        with ThreadPoolExecutor(max_workers=workers(len(cases))) as pool:
             runs = [pool.submit(check_case, folder / case_name(offset), header, netlist, offset, code) for offset, code, _ in cases]
             checked = [run.result() for run in runs]
     except (CheckError, WaveformError) as error:

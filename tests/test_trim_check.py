@@ -71,3 +71,10 @@ def test_currents_deck_has_numeric_supply_in_control():
     assert "dc Vq 0 1.7 1.7" in control
     assert "{" not in control
     assert deck.count("Bt") == 7
+
+
+def test_workers_share_the_cores_among_four_corners():
+    assert trim_check.workers(5, cores=8) == 2
+    assert trim_check.workers(5, cores=32) == 5
+    assert trim_check.workers(5, cores=2) == 1
+    assert trim_check.workers(3, cores=16) == 3
