@@ -158,3 +158,49 @@ At commit f13f984 (OTA2 and the divider in res_high_po, the two-ladder trim with
 bypass and the 278 us run), five tt runs at 0 Ohm with and without mismatch took 111,152 to 120,076
 iterations and 583 to 638 CPU-seconds each, five at once (`signoff sim signoff/panbrix.toml density
 --corner tt --at dr=0`).
+
+The whole run at tt and 0 Ohm on those changes, at commit abb0553 (`signoff sim
+signoff/panbrix.toml density --corner tt --samples 0 --at dr=0`, schematic with OTA1 extracted), alone
+on the machine, took 28,045 time points (1,072 rejected), 110,716 iterations and 322.8
+CPU-seconds, 2.9 ms an iteration. That is 2.7 times faster than the 859 s at the start of this
+round, and still 35% over the budget of 240 CPU-seconds.
+
+## Load
+
+The CPU time of one run depends on how many run at once. The same tt runs at 0 Ohm took 2.9 ms an
+iteration alone, about 5.3 ms with five others, and 11.8 ms with about 25 ngspice processes on the
+8 cores (the runs of the next section, made while a CI run's trim_check had twenty macro runs
+going). Each ngspice then loses its caches at every switch, so oversubscribing the machine costs
+CPU time as well as wall time. trim_check therefore runs its five cases on a quarter of the cores
+(two at once on 8 cores), because signoff runs its four corners at once.
+
+## Check against a tight run
+
+The three tt cases were run with the testbench's settings (trtol 14, bypass, KLU, 250 ns maximum
+step) and with reltol 1e-4, trtol 7 and a 100 ns maximum step on the default solver. Both sets were
+made by hand from the deck of commit f13f984 with the current-mode trim ladder swapped in, so they
+simulate the same netlist. One bit of 256 is 0.0039.
+
+| case | ones-density | first integrator (mV) | second integrator (mV) | iterations at reltol 1e-4 |
+| --- | --- | --- | --- | --- |
+| -3 Ohm | 0.42578 against 0.42578 | 94.6 against 93.9 | 52.7 against 52.0 | 289,930 |
+| 0 Ohm | 0.5 against 0.50391 | 101.4 against 103.5 | 50.8 against 56.3 | 287,707 |
+| +3 Ohm | 0.57812 against 0.57812 | 94.4 against 94.0 | 57.7 against 55.2 | 288,752 |
+
+At -3 and +3 Ohm the ones-density agrees exactly and both swings agree within 2.5 mV. At 0 Ohm one
+decision of 256 comes out the other way and the second integrator's peak differs by 5.5 mV, which
+misses the 0.002 and 5 mV that this check allows. As in the earlier check, a count moves in steps
+of 0.0039 and the peak is taken over a bit pattern that drifts with any change of the time points.
+The tight runs took 1,839 to 1,886 CPU-seconds each with about ten runs at once.
+
+## Attempts on the budget
+
+| attempt | commit | what changed | tt run at 0 Ohm |
+| --- | --- | --- | --- |
+| 1 | 29c9473 | trtol 14, a PWL clock with held corners, reset released at 12.5 us, 290 us, OTA1's fingers merged | 116,301 iterations, 835 CPU-s with eight at once (859 s nearly alone at c18391d) |
+| 2 | f13f984 | res_high_po for OTA2 and the VCM divider, bypass, four settling clocks, 278 us | 111,152 iterations, 584 CPU-s with five at once |
+| 3 | abb0553 | the current-mode trim ladder, KLU, unbuffered logic inputs | 110,716 iterations, 323 CPU-s alone |
+
+The budget of 4 CPU-minutes a run is still missed, by 35%. What is left is about 110,000 Newton
+iterations, two thirds of them in the 3 ns after the clock edges, and 21 behavioural res_xhigh_po
+that the specification requires in the two DACs and that OTA1's layout has.
