@@ -174,13 +174,12 @@ going). Each ngspice then loses its caches at every switch, so oversubscribing t
 CPU time as well as wall time. trim_check therefore runs its five cases on a quarter of the cores
 (two at once on 8 cores), because signoff runs its four corners at once.
 
-## Check against a tight run
+## Check against a tight run with the final settings
 
 The three tt cases were run with the testbench's settings (trtol 14, bypass, KLU, 250 ns maximum
 step) and with reltol 1e-4, trtol 7 and a 100 ns maximum step on the default solver. Both sets were
 made by hand from the deck of commit f13f984 (the logic with every input buffered) with the
-current-mode trim ladder swapped in, so they
-simulate the same netlist. One bit of 256 is 0.0039.
+current-mode trim ladder swapped in, so they simulate the same netlist. One bit of 256 is 0.0039.
 
 | case | ones-density | first integrator (mV) | second integrator (mV) | iterations at reltol 1e-4 |
 | --- | --- | --- | --- | --- |
