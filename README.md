@@ -149,14 +149,14 @@ margin (83.6 against 83.5 degrees) and input capacitance (4.26 against 4.24 pF) 
 
 ## Simulation run time
 
-A whole-macro density run is 290 us of simulated time: the 10 us supply ramp, reset released at
-12.5 us, then 16 settling and 256 counted clocks. In the CI run of commit 29c9473, the run at tt
-and 0 Ohm took 29,331 time points (1,181 rejected) and 116,301 Newton iterations, and 835
-CPU-seconds with eight runs at once on 8 cores. That is well over the plan's budget of 4
-CPU-minutes a run, and no run could be timed alone on this machine. The whole CI run has 36 such
-runs (16 density runs and 20 in trim_check). The CI run of commit 29c9473 printed 61 minutes and
-260 CPU-minutes at its end, against the 30 minutes on 8 cores and 200 CPU-minutes that it should
-take, and its trim_check, with twenty macro runs at once, reached its 30 minute time-out. That
-bench now has 90 minutes, which makes a whole CI run longer still. Both budgets stay open in
-`signoff/pending` (item ci_time). The design notes on the whole-macro run time and on latch flips give the profile,
-the levers tried and the check against a run at reltol 1e-4.
+A whole-macro density run is 278 us of simulated time: the 10 us supply ramp, reset released at
+12.5 us, then 4 settling and 256 counted clocks. Alone on this machine, the run at tt and 0 Ohm
+took 28,045 time points (1,072 rejected), 110,716 Newton iterations and 322.8 CPU-seconds
+(`signoff sim signoff/panbrix.toml density --corner tt --samples 0 --at dr=0` at commit abb0553).
+That is over the plan's budget of 4 CPU-minutes a run by 35%. In the CI run of commit 96c77e6,
+with eight at once, the sixteen density runs took 301 to 391 CPU-seconds each.
+
+The whole CI run has 36 such runs (16 density runs and 20 in trim_check). CI_TIME_SENTENCE Both
+budgets stay open in `signoff/pending` (item ci_time). The design note on the whole-macro run time
+gives the profile, the three attempts, the effect of running more simulations than cores, and the
+check against runs at reltol 1e-4, and the design note on latch flips the time-step control.
