@@ -8,8 +8,8 @@ OTA1 differential and common-mode loop gain in the first integrator
 .param r_arm=3.5k
 .param dm_v=0 dm_i=0 cm_v=0 cm_i=0
 
-* The direct Newton start overflows the behavioural xhigh_po in OTA2 at ss_hot. Starting from
-* gmin stepping avoids that error and reaches the same operating point.
+* The direct Newton start overflowed the behavioural xhigh_po that OTA2 once had, at ss_hot.
+* Starting from gmin stepping avoids that and reaches the same operating point.
 .option noopiter
 
 vdd VDD 0 {vdd}

@@ -39,7 +39,7 @@ def synthetic(bits, dr=0.0, release=5.5e-6, swing1=0.1, swing2=0.05, step=10e-9,
 
 
 def test_known_density_and_error():
-    pattern = [1, 1, 0, 1] * 68  # 0.75 over the counted 256 after 16 settling clocks
+    pattern = [1, 1, 0, 1] * 68  # 0.75 over the counted 256 after the settling clocks
     figures = density.measure(synthetic(pattern, dr=10.0))
     assert figures["density"] == pytest.approx(0.75, abs=1e-9)
     assert figures["error"] == pytest.approx(0.0, abs=1e-9)
