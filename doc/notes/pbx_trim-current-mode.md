@@ -119,6 +119,17 @@ A 20 um switch gave a 63/64 step of 0.975 LSB on the same testbench, because its
 part of each leg only. The switch is now 60 um, and the legs are shortened by its tt value and
 by the substrate term (0.995 LSB).
 
+In the CI run of commit 96c77e6, trim_check at tt was voided because the macro run of its
+-7.5 Ohm case printed "out of range for ^" from the behavioural body of ladder resistor XR3. The
+error came in the direct Newton start of the first operating point. ngspice then fell back to gmin
+stepping, and the run went on to a normal ones-density, but any ngspice error voids a run. The
+two-ladder cell never showed it, and which runs hit it changed with the code and with small
+changes of the deck: with the trim pins ramped up with the supply (commit 38303a0) the -7.5 Ohm case
+passed, while the -12 Ohm case and the density runs at tt, +3 Ohm and at tt, 0 Ohm, sample 3 showed
+it. The density testbench now starts the operating point from gmin stepping (`.option noopiter`),
+as the noise and loop testbenches already did. The three failing decks of commit 38303a0, rerun by
+hand over their first 0.5 us, printed the error without the option and not with it.
+
 ## Not run
 
 The whole-macro density and trim_check testbenches were not run with the new cell, so the
