@@ -2,10 +2,7 @@ Readout white noise at OTA1, referred to the bridge's open-circuit voltage
 
 .param r_arm=3.5k
 .param r_dac=306k
-* The trim ladder's differential noise current depends on the code. It is that of 383 kOhm at
-* each virtual ground at codes 0 and 64, and 1.52 times larger at codes 63 and 127, the worst,
-* so the stand-in is 383k/1.52^2.
-.param r_trim=166k
+.param r_trim=383k
 .param comp=1
 
 * The direct Newton start overflowed the behavioural xhigh_po that OTA2 once had, at ss_hot.

@@ -3,7 +3,7 @@ Trim ladder steps over all 128 codes, against the feedback DAC
 
 vdd VDD 0 {vdd}
 
-* trim DAC into two nodes held at VDD/2
+* trim ladders into two nodes held at VDD/2
 vcode CODE 0 0
 btrim6 T6S 0 V = {vdd}*(floor(floor(v(code)+0.5)/64)-2*floor(floor(v(code)+0.5)/128))
 btrim5 T5S 0 V = {vdd}*(floor(floor(v(code)+0.5)/32)-2*floor(floor(v(code)+0.5)/64))
@@ -49,12 +49,6 @@ echo "trim_lsb_na = $&lsb_na"
 echo "trim_dnl_lsb = $&worst_dnl"
 echo "trim_mid_step_lsb = $&mid_step"
 echo "trim_falling_steps = $&falling"
-
-* on-resistance of the top leg's switch at code 127, where that leg carries half the ladder current
-let top_leg_drop = v(xtrim.l6) - v(trp)
-let ladder_current = i(vtrim_p) + i(vtrim_n)
-let switch_ohm = top_leg_drop[127]/(ladder_current[127]/2)
-echo "trim_switch_ohm = $&switch_ohm"
 
 * the step in ones-density and against the bridge
 * One code moves the ones-density by lsb over the DAC's swing, 1/160 when ladder and DAC agree.

@@ -1,82 +1,72 @@
-* pbx_trim: offset trim, one 7-bit current-mode R-2R xhigh_po ladder steered into the virtual grounds
+* pbx_trim: offset trim, two 7-bit R-2R xhigh_po ladders into the virtual grounds
 .subckt pbx_trim VDD VSS TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 OUTP OUTN
 
-* complements, the P switches take the pins straight
-XBIT6 VDD VSS TRIM6 GN6 pbx_trim_bit
-XBIT5 VDD VSS TRIM5 GN5 pbx_trim_bit
-XBIT4 VDD VSS TRIM4 GN4 pbx_trim_bit
-XBIT3 VDD VSS TRIM3 GN3 pbx_trim_bit
-XBIT2 VDD VSS TRIM2 GN2 pbx_trim_bit
-XBIT1 VDD VSS TRIM1 GN1 pbx_trim_bit
-XBIT0 VDD VSS TRIM0 GN0 pbx_trim_bit
+* bit buffers, P follows the pin and N is its complement
+XBIT6 VDD VSS TRIM6 DP6 DN6 pbx_trim_bit
+XBIT5 VDD VSS TRIM5 DP5 DN5 pbx_trim_bit
+XBIT4 VDD VSS TRIM4 DP4 DN4 pbx_trim_bit
+XBIT3 VDD VSS TRIM3 DP3 DN3 pbx_trim_bit
+XBIT2 VDD VSS TRIM2 DP2 DN2 pbx_trim_bit
+XBIT1 VDD VSS TRIM1 DP1 DN1 pbx_trim_bit
+XBIT0 VDD VSS TRIM0 DP0 DN0 pbx_trim_bit
 
-* ladder
-* R is 191.5 kOhm, so the ladder draws (VDD - VDD/2)/R and one code moves the output difference
-* by VDD/(128 R), the 0.25 Ohm step. Lengths are fitted to the kit model's resistance at tt, heads
-* included. Each leg is 2R less 84 Ohm, which centres the 63/64 step. 53 Ohm of that is its switch
-* at tt, and the rest is the model's substrate term, because the series elements end higher above
-* VSS than the legs. The top three bits use the widest xhigh_po, because their mismatch sets the
-* mid-scale step. The bit-6 series resistor and leg are each two resistors of twice the value in
-* parallel, which doubles their area, because 5.73 um is the widest xhigh_po and the bit-6 leg alone
-* set a mid-scale step sigma of about 0.04 LSB.
-XRS6A VDD N5 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=1085.91
-XRS6B VDD N5 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=1085.91
-XRS5 N5 N4 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=542.91
-XRS4 N4 N3 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=542.91
-XRS3 N3 N2 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=267.32
-XRS2 N2 N1 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=267.32
-XRS1 N1 N0 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=267.32
-XR6A VDD L6 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=2171.43
-XR6B VDD L6 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=2171.43
-XR5 N5 L5 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=1085.67
-XR4 N4 L4 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=1085.67
-XR3 N3 L3 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=534.59
-XR2 N2 L2 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=534.59
-XR1 N1 L1 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=534.59
-XR0 N0 L0 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=534.59
-XRT N0 LT VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=534.59
+* Ladder ends go to the rails through a device of driver size, so the termination leg matches
+* the bit legs. What remains is the driver resistance against the series units, about
+* 0.013 LSB at the 63/64 step.
+XTERMP DPT VDD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTERMN DNT VSS VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* steering switches
-* Both outputs sit within millivolts of VDD/2, so an off switch has almost no drain-source
-* voltage and leaks almost nothing. The on-resistance is in series with the legs only.
-XSP6 L6 TRIM6 OUTP VSS pbx_trim_switch
-XSN6 L6 GN6 OUTN VSS pbx_trim_switch
-XSP5 L5 TRIM5 OUTP VSS pbx_trim_switch
-XSN5 L5 GN5 OUTN VSS pbx_trim_switch
-XSP4 L4 TRIM4 OUTP VSS pbx_trim_switch
-XSN4 L4 GN4 OUTN VSS pbx_trim_switch
-XSP3 L3 TRIM3 OUTP VSS pbx_trim_switch
-XSN3 L3 GN3 OUTN VSS pbx_trim_switch
-XSP2 L2 TRIM2 OUTP VSS pbx_trim_switch
-XSN2 L2 GN2 OUTN VSS pbx_trim_switch
-XSP1 L1 TRIM1 OUTP VSS pbx_trim_switch
-XSN1 L1 GN1 OUTN VSS pbx_trim_switch
-XSP0 L0 TRIM0 OUTP VSS pbx_trim_switch
-XSN0 L0 GN0 OUTN VSS pbx_trim_switch
+* p ladder, code
+XLADP VSS DP6 DP5 DP4 DP3 DP2 DP1 DP0 DPT OUTP pbx_trim_ladder
 
-* termination, always on, so it sees the same series switch as every leg
-XST LT VDD OUTN VSS pbx_trim_switch
+* n ladder, inverted code
+XLADN VSS DN6 DN5 DN4 DN3 DN2 DN1 DN0 DNT OUTN pbx_trim_ladder
 
 * wire load estimates
 CWP OUTP VSS 20f
 CWN OUTN VSS 20f
-CWN5 N5 VSS 10f
-CWN4 N4 VSS 10f
-CWN3 N3 VSS 10f
-CWN2 N2 VSS 10f
-CWN1 N1 VSS 10f
-CWN0 N0 VSS 10f
 .ends pbx_trim
 
-* one bit, the complement for the N switch
-.subckt pbx_trim_bit VDD VSS T GN
-XMP GN T VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMN GN T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* one bit, complement and rail drivers
+.subckt pbx_trim_bit VDD VSS T P N
+XMP0 TB T VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMN0 TB T VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* rail drivers, about 150 Ohm against a 766 kOhm leg
+* L = 0.35 keeps their leakage at ff_hot near 0.1 uA in all.
+XMPP P TB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNP P TB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPN N T VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.35 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMNN N T VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends pbx_trim_bit
 
-* leg switch
-* LVT and wide, because its source sits at VDD/2 with the body at VSS. In the top leg it is 53 Ohm
-* at tt, 115 Ohm at ss_cold and 36 Ohm at ff_hot, against a 383 kOhm leg.
-.subckt pbx_trim_switch D G S VSS
-XM D G S VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=3.5 ps=14.1
-.ends pbx_trim_switch
+* R-2R ladder
+* R is 383 kOhm, the ladder's output resistance into the virtual ground, which sets the 0.25 Ohm
+* step. Each 2R leg is one resistor of twice the length, as matched as two units in series, and
+* its length makes it exactly 2R with the heads counted. The series units and legs that set the
+* top three bits are twice as wide and long (four times the area), because their mismatch sets
+* the mid-scale step. The worst code (85) draws about 9 uA at tt.
+.subckt pbx_trim_ladder VSS D6 D5 D4 D3 D2 D1 D0 DT OUT
+XRT DT N0 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=1069.99
+XR0 D0 N0 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=1069.99
+XRS0 N0 N1 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=534.96
+XR1 D1 N1 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=1069.99
+XRS1 N1 N2 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=534.96
+XR2 D2 N2 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=1069.99
+XRS2 N2 N3 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=534.96
+XR3 D3 N3 VSS sky130_fd_pr__res_xhigh_po_2p85 w=2.85 l=1069.99
+XRS3 N3 N4 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=1086.39
+XR4 D4 N4 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=2172.86
+XRS4 N4 N5 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=1086.39
+XR5 D5 N5 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=2172.86
+XRS5 N5 OUT VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=1086.39
+XR6 D6 OUT VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=2172.86
+
+* wire load estimates
+CWN0 N0 VSS 10f
+CWN1 N1 VSS 10f
+CWN2 N2 VSS 10f
+CWN3 N3 VSS 10f
+CWN4 N4 VSS 10f
+CWN5 N5 VSS 10f
+.ends pbx_trim_ladder
