@@ -1,8 +1,13 @@
-# Trim DAC as one current-mode R-2R ladder
+# Trim DAC as one current-mode R-2R ladder, tried and withdrawn
+
+The trim DAC is two voltage-mode R-2R ladders with one res_xhigh_po a leg (28 in all). We tried
+the current-mode ladder below to halve the behavioural resistors, and withdrew it because a run
+settled on a false solution of the kit's res_xhigh_po model inside the ladder (last section).
+
 
 ## Design
 
-pbx_trim is now one 7-bit R-2R ladder of res_xhigh_po with its top node on VDD. Series resistors
+The tried pbx_trim was one 7-bit R-2R ladder of res_xhigh_po with its top node on VDD. Series resistors
 R run from the top down to the LSB node, a 2R leg hangs from every node (bit 6 at the top), and a
 2R termination hangs from the LSB node. The foot of each leg goes to OUTP when its bit is 1 and to
 OUTN when it is 0, through one of two LVT NMOS switches. The termination goes to OUTN through an
@@ -130,10 +135,27 @@ it. The density testbench now starts the operating point from gmin stepping (`.o
 as the noise and loop testbenches already did. The three failing decks of commit 38303a0, rerun by
 hand over their first 0.5 us, printed the error without the option and not with it.
 
-## Not run
+## Runs of the current-mode cell
 
-The whole-macro density and trim_check testbenches were not run with the new cell, so the
-ones-density rows, the trim search and the supply current are not yet known for it. The noise
-bench was run at tt and ss_hot only, ota1_loop at tt only, and the trim_ladder mismatch samples
-at tt only. The figures in the results table are for the cell with one resistor per element,
-before the bit-6 pair was added.
+The current-mode cell went through the whole-macro benches in three CI runs. At commit 96c77e6
+every density run met its rows and trim_check met trim_density at ss_cold, ss_hot and ff_hot,
+while at tt one case was voided by the operating point error above. The run of commit 38303a0 was
+stopped once the same error showed in three runs, and the run of commit 55bc4a9 met every row but
+trim_density at tt, which the false solution below broke. The figures in the results table are for
+the cell with one resistor per element, before the bit-6 pair was added.
+
+## False solution inside the ladder
+
+In the CI run of commit 55bc4a9, trim_check's macro run at tt and -12 Ohm (code 112) read a
+ones-density of 1 with the first integrator at 2.54 V. Rerun by hand over its first 16 us with the
+ladder's nodes saved, the ladder was normal up to 8 us of the supply ramp (N5 at 1.06 V). By 10 us,
+while the bias started up, N5 sat at 88 V and N0 at -1309 V, BRN at -0.37 V and V1P at -0.34 V,
+and they stayed there. That is the false solution of the design note on OTA2's outputs above the
+supply: the behavioural body turns negative beyond about 100 V across a resistor, and Newton found
+a state that holds only with a negative resistor. The ladder's series nodes connect to nothing but
+resistors, between VDD and the switches.
+
+The same deck with the two-ladder cell (one resistor a leg, commit c2ea354) ran through the ramp
+and reset normally, with BRP and BRN at 0.90 V. We therefore went back to the two ladders. Their
+legs end on driver outputs, and no run of them has shown a false solution. The figures above stay
+as a record of the current-mode cell.
