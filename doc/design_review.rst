@@ -181,13 +181,13 @@ simulation. Its findings are F1 to F8, and the runs named here are the CI run of
 Review of the trim DAC change
 -----------------------------
 
-The trim DAC was two voltage-mode R-2R ladders, one into each virtual ground. It is now one
-current-mode R-2R ladder whose top node is on VDD and whose legs are steered by LVT switches to
-BRP (bit high) or BRN (bit low), with the termination always on BRN. The differential current is
-2 I (code - 64)/128 with I = (VDD - V_vg)/R and R = 191.5 kOhm, so code 64 is exactly zero. We
-made the change because each behavioural res_xhigh_po costs a whole-macro run about as much as
-forty transistors, and the ladder went from 28 resistors to 16 (design note on the current-mode
-trim ladder). The change was reviewed as the plan was, by working cases through it from the
+The trim DAC is two voltage-mode R-2R ladders, one into each virtual ground. We tried one
+current-mode R-2R ladder instead, whose top node is on VDD and whose legs are steered by LVT
+switches to BRP (bit high) or BRN (bit low), with the termination always on BRN. The differential
+current is 2 I (code - 64)/128 with I = (VDD - V_vg)/R and R = 191.5 kOhm, so code 64 is exactly
+zero. The aim was simulation time, because each behavioural res_xhigh_po costs a whole-macro run
+about as much as forty transistors, and the ladder went from 28 resistors to 16 (design note on the
+current-mode trim ladder). The change was withdrawn after T6, and the two ladders are back. The change was reviewed as the plan was, by working cases through it from the
 requirements and the plan alone. The severities are those of the first table.
 
 .. list-table::
@@ -244,6 +244,15 @@ requirements and the plan alone. The severities are those of the first table.
      - The switches are 60 um LVT in 12 fingers, 115 Ohm at ss_cold and 36 Ohm at ff_hot, and
        the legs are shortened by the switch's tt value.
      - trim_ladder bench, trim_switch_ohm at every corner
+   * - T6
+     - The ladder's series nodes connect only to resistors. In the CI run of commit 55bc4a9 the
+       trim_check case at tt and -12 Ohm settled during the supply ramp on a false solution of the
+       behavioural res_xhigh_po (N5 at 88 V, N0 at -1309 V), which held BRN at -0.37 V and railed
+       the loop for the whole run.
+     - blocks the specification in simulation
+     - Withdrawn. The trim DAC is the two voltage-mode ladders again, with one resistor a leg, and
+       the same deck ran normally with them.
+     - row trim_density at every corner; design note on the current-mode trim ladder
 
 Cases worked through that did not fail: the span at the resistor corners still covers
 +/-12 Ohm; the common-mode current (3.8 to 6.2 uA over the resistor spread) goes into the
