@@ -225,8 +225,9 @@ requirements and the plan alone. The severities are those of the first table.
        383 kOhm at each virtual ground, and at codes 63 and 127 it is 1.52 times larger, while
        the noise bench stood in 383 kOhm at every code.
      - cosmetic
-     - The noise bench's stand-in for the trim ladder is set to the worst codes (166 kOhm a
-       side). The factor comes from a nodal analysis of the ladder's 16 resistors.
+     - The noise bench's stand-in for the trim ladder was set to the worst codes (166 kOhm a
+       side), from a nodal analysis of the ladder's 16 resistors. With the two ladders back it is
+       383 kOhm a side again, which holds at every code.
      - row noise_white, worst 8.09 nV/rtHz at ss_hot (``signoff sim signoff/panbrix.toml
        noise`` at commit b9f847d)
    * - T4
