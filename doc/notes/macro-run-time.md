@@ -144,9 +144,9 @@ The changes made:
 - R_Z2 and OTA2's degeneration, and pbx_bias's VCM divider, are res_high_po, which the kit models as a
   plain resistor. The specification asks for res_xhigh_po only in the two DACs. This also removed the
   false solutions of the design note on OTA2's outputs above the supply.
-- The trim DAC is one current-mode ladder of 16 resistors in place of two ladders of 23 (design note
-  on the current-mode trim ladder). With the feedback DAC's two and OTA1's three, 21 instances are
-  left.
+- The two trim ladders have one resistor a leg, 28 in place of 46. A current-mode ladder of 16 was
+  tried and withdrawn after a false solution inside it (design note on the current-mode trim
+  ladder). With the feedback DAC's two and OTA1's three, 33 instances are left.
 - bypass=1, which skips devices whose terminals have not moved, mostly the logic cells between edges.
 - Four settling clocks after INT_RST falls instead of sixteen, so the run ends at 278 us.
 - The KLU solver, which took a fifth less CPU time on the same iterations. KLU breaks `.noise`, so
@@ -159,7 +159,7 @@ bypass and the 278 us run), five tt runs at 0 Ohm with and without mismatch took
 iterations and 583 to 638 CPU-seconds each, five at once (`signoff sim signoff/panbrix.toml density
 --corner tt --at dr=0`).
 
-The whole run at tt and 0 Ohm on those changes, at commit abb0553 (`signoff sim
+The whole run at tt and 0 Ohm with the current-mode ladder, at commit abb0553 (`signoff sim
 signoff/panbrix.toml density --corner tt --samples 0 --at dr=0`, schematic with OTA1 extracted), alone
 on the machine, took 28,045 time points (1,072 rejected), 110,716 iterations and 322.8
 CPU-seconds, 2.9 ms an iteration. That is 2.7 times faster than the 859 s at the start of this
