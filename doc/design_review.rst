@@ -39,8 +39,8 @@ the covering work is not built yet, the finding stays open in ``signoff/pending`
      - blocks the specification
      - C1 is 70 pF per side and a1 is 1.6 nominal (1.21 at ff_hot). G_m2 is 0.73 of the
        first cut's with R_Z2 C2 kept.
-     - rows int1_swing and int2_swing at every corner (worst 176 and 114 mV at ff_hot in the CI
-       run of commit 29c9473); the crossing runs in ``doc/crossings.rst``
+     - rows int1_swing and int2_swing at every corner (worst 173 and 109 mV at ff_hot in the CI
+       run of commit c2ea354); the crossing runs in ``doc/crossings.rst``
    * - R4
      - An untrimmed 11.4 Ohm die read at code 64 puts V2 near 470 mV.
      - costs margin
@@ -104,7 +104,7 @@ Review of the first cut
 
 The first cut was reviewed again after it landed, by reading every cell, bench and note and by
 simulation. Its findings are F1 to F8, and the runs named here are the CI run of commit
-29c9473 unless another run is named.
+c2ea354 unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +123,7 @@ simulation. Its findings are F1 to F8, and the runs named here are the CI run of
      - Every matched device is its own instance of 1.25 uA units, the replica is a whole half
        circuit, and the sense devices are LVT 0.5/3.5. The design note on OTA2's common mode
        has the failed steps.
-     - rows ota2_cm_mismatch (8 samples at tt and ff_hot, worst 20.7 mV against 30) and
+     - rows ota2_cm_mismatch (8 samples at tt and ff_hot, worst 23.9 mV against 30) and
        ota2_cm_error at every corner
    * - F2
      - OTA1's mirrors sat behind the 3.4 us bias filter and settled at 33 us, and the startup
@@ -132,7 +132,7 @@ simulation. Its findings are F1 to F8, and the runs named here are the CI run of
      - The filter is bypassed while INT_RST is high, by an NMOS whose gate is RST. The startup
        bench loads pbx_bias with OTA1, C1 and OTA2 and takes the last of the bias and supply
        currents. A first bypass, a PMOS, never turned on (design note on the bias start-up).
-     - row bias_startup at every corner, worst 11.03 us; the crossing runs
+     - row bias_startup at every corner, worst 10.98 us; the crossing runs
    * - F3
      - The kit's logic cells had no junction areas, and runs at ss_cold and ff_hot were voided
        by latches that flipped inside one time step.
@@ -142,12 +142,16 @@ simulation. Its findings are F1 to F8, and the runs named here are the CI run of
        breakpoints. The clock is a full PWL with corners every 0.4 ns for 2 ns after each edge,
        and the density measurement refuses a run with a longer step there (design note on latch
        flips).
-     - rows ones_density and trim_density at every corner: every density run of the CI run was clean, and ones_density holds at every corner (worst 0.0188 at ss_hot, +3 Ohm); trim_density is met at tt (0.0039) and ss_hot (0.0078) in signoff sim at commit 29c9473, and pending at ss_cold and ff_hot
+     - rows ones_density and trim_density at every corner: every density and trim_check run of
+       the CI run was clean, ones_density holds at every corner (worst 0.0148 at ss_hot, +3 Ohm)
+       and trim_density too (worst 0.0078)
    * - F4
      - OTA1's output chopper was below threshold at mid-rail at ss_cold and dropped up to 188 mV.
      - costs margin
      - The output chopper is LVT (4/0.15 NMOS, 8/0.35 PMOS).
-     - row ota1_output_chopper_drop from the ota1_swing bench, 6.0 mV at ss_cold in the crossing run of commit 892f172 (slow_cold is ss_cold), at most 5.0 mV at the other corners in the CI run; the CI run's ss_cold sweep stopped on a model overflow and is pending
+     - row ota1_output_chopper_drop from the ota1_swing bench, worst 5.9 mV at ss_cold. The
+       ss_cold sweep once stopped on an overflow of the VCM divider's xhigh_po, which is now
+       res_high_po
    * - F5
      - The trim ladder's 63 to 64 step had a 3-sigma error of 0.31 LSB against the 0.3 LSB that
        the steps and the read error share.
@@ -156,7 +160,7 @@ simulation. Its findings are F1 to F8, and the runs named here are the CI run of
        resistance heads included. Over 40 samples at tt the mid-scale step's sigma went from
        0.050 to 0.025 LSB and the worst step error from 0.150 to 0.082 LSB (trim_ladder bench,
        signoff sim at tt with 40 samples, commits before and after the change).
-     - rows trim_ladder_dnl (0.054 LSB worst of 8 samples) and trim_ladder_monotonic
+     - rows trim_ladder_dnl (0.051 LSB worst of 8 samples) and trim_ladder_monotonic
    * - F6
      - An untrimmed +12 Ohm read at code 64 put the second integrator at 452 mV at tt.
      - costs margin
@@ -167,10 +171,14 @@ simulation. Its findings are F1 to F8, and the runs named here are the CI run of
      - A whole-macro run took 12 to 14 CPU-minutes and a CI run about 300 CPU-minutes, more
        than a 2-core CI machine can finish.
      - blocks CI on a small machine
-     - The reset wait is 12.5 us instead of 30, the run 290 us instead of 310, and trtol 14 with
-       the held clock corners. The extracted OTA1 is simulated with its fingers merged. The run is
-       still over its 4 CPU-minute budget (design note on the whole-macro run time).
-     - the CI run printed 61 minutes and 260 CPU-minutes; a tt run took 116,301 iterations and 835 CPU-seconds with eight at once (README); pending as ci_time
+     - The reset wait is 12.5 us instead of 30, the run 278 us instead of 310, with four settling
+       clocks, trtol 14 with the held clock corners, bypass and the KLU solver. OTA2's resistors
+       and the VCM divider are res_high_po and the trim ladders have one resistor a leg, which
+       leaves 33 behavioural res_xhigh_po of 78. The extracted OTA1 is simulated with its fingers
+       merged, and trim_check runs its cases on a quarter of the cores. The run is still over its
+       4 CPU-minute budget (design note on the whole-macro run time).
+     - the CI run printed 39 minutes and 275 CPU-minutes; its tt run took 109,919 iterations and
+       428 CPU-seconds with eight at once (README); pending as ci_time
    * - F8
      - Two design notes cited runs that no committed bench made.
      - cosmetic

@@ -39,30 +39,29 @@ DAC cancels sensor offsets of up to about +/-13 Ohm in 0.25 Ohm steps.
 ## Results
 
 The figures come from the whole CI run (`.ci/run` in a fresh clone with an empty HOME) of commit
-29c9473 on 2026-12-21, except trim_density, which comes from `signoff sim signoff/panbrix.toml
-trim_check` at each corner at commit 29c9473, because the CI run's trim_check timed out. OTA1 is
-simulated from its extracted layout, with its fingers merged, in every bench of
-`signoff/panbrix.toml`, and every other block is schematic, with junction areas and estimated wire
-loads. The model rows have no model to run yet. The worst figure is over the specification's
-corners (tt, ss_cold, ss_hot, ff_hot) and, for the ones-density rows, over -3, 0 and +3 Ohm.
+c2ea354 on 2026-12-21. OTA1 is simulated from its extracted layout, with its fingers merged, in
+every bench of `signoff/panbrix.toml`, and every other block is schematic, with junction areas and
+estimated wire loads. The model rows have no model to run yet. The worst figure is over the
+specification's corners (tt, ss_cold, ss_hot, ff_hot) and, for the ones-density rows, over -3, 0
+and +3 Ohm.
 
 | row | limit | tt | worst | where | status |
 | --- | --- | --- | --- | --- | --- |
-| noise_white (.noise estimate, choppers held) | at most 14 nV/rtHz | 6.61 | 8.00 | ss_hot | met |
+| noise_white (.noise estimate, choppers held) | at most 14 nV/rtHz | 6.62 | 8.01 | ss_hot | met |
 | sndr | at least 66 dB | | | | pending, no model yet |
 | sndr_bridge (stretch) | at least 66 dB | | | | not built, no model yet |
-| ones_density_tt | at most 0.03 | 0.0039 | 0.0039 | tt, 0 Ohm | met |
-| ones_density | at most 0.05 | 0.0039 | 0.0188 | ss_hot, +3 Ohm | met |
-| ones_density_mismatch (4 samples) | at most 0.03 | 0.168 | 0.168 | tt, sample 2 | pending, a false solution of R_Z2's xhigh_po model in sample 2 |
-| int1_swing | at most 400 mV | 104.7 | 175.8 | ff_hot, -3 Ohm | met |
-| int2_swing | at most 400 mV | 55.7 | 114.4 | ff_hot, +3 Ohm | met |
+| ones_density_tt | at most 0.03 | 0.0047 | 0.0047 | tt, -3 Ohm | met |
+| ones_density | at most 0.05 | 0.0047 | 0.0148 | ss_hot, +3 Ohm | met |
+| ones_density_mismatch (4 samples) | at most 0.03 | 0.0039 | 0.0039 | tt, sample 4 | met |
+| int1_swing | at most 400 mV | 105.9 | 172.6 | ff_hot, -3 Ohm | met |
+| int2_swing | at most 400 mV | 57.3 | 108.6 | ff_hot, -3 Ohm | met |
 | residual_after_trim, residual_after_trim_mismatch | at most 0.25 Ohm | | | | pending, no model yet |
-| trim_density | at most 0.03 | 0.0039 | 0.0078 | ss_hot | pending, ss_cold stopped on an xhigh_po overflow at -7.5 Ohm, ff_hot not rerun |
-| ota1_phase_margin | at least 55 deg | 83.8 | 80.5 | ff_hot | met |
+| trim_density | at most 0.03 | 0.0039 | 0.0078 | ss_hot | met |
+| ota1_phase_margin | at least 55 deg | 85.2 | 81.6 | ff_hot | met |
 | ota1_cmfb_phase_margin | at least 45 deg | 94.6 | 94.1 | ss_cold | met |
-| ota2_cmfb_phase_margin | at least 45 deg | 110.5 | 107.6 | ff_hot | met |
-| bias_startup | at most 20 us | 10.6 | 11.03 | ss_cold | met |
-| supply_current | at most 250 uA | 213.9 | 213.9 | tt, 0 Ohm | met |
+| ota2_cmfb_phase_margin | at least 45 deg | 110.5 | 108.4 | ff_hot | met |
+| bias_startup | at most 20 us | 10.6 | 11.0 | ss_cold | met |
+| supply_current | at most 250 uA | 215.1 | 215.1 | tt, 0 Ohm | met |
 | model_agreement | at most 0.02 | | | | pending, no model yet |
 | logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | 0, 0, 0, 0 ns, 0 ns | | | | pending, not built yet |
 
@@ -70,22 +69,23 @@ The project's own rows, in the same run:
 
 | row | limit | tt | worst | where | status |
 | --- | --- | --- | --- | --- | --- |
-| trim_ladder_dnl (8 samples) | at most 0.1 LSB | 0.054 | 0.054 | tt, sample 7 | met |
+| trim_ladder_dnl (8 samples) | at most 0.1 LSB | 0.051 | 0.051 | tt, sample 4 | met |
 | trim_ladder_monotonic (8 samples) | 0 falling steps | 0 | 0 | | met |
-| ota1_offset_unchopped (8 samples) | at most 2 mV | 0.72 | 0.72 | tt, sample 4 | met |
+| ota1_offset_unchopped (8 samples) | at most 2 mV | 0.60 | 0.60 | tt, sample 6 | met |
 | ota2_cm_error | at most 30 mV | 3.2 | 5.4 | ff_hot | met |
-| ota2_cm_mismatch (8 samples) | at most 30 mV | 20.7 | 20.7 | tt, sample 4 | met |
+| ota2_cm_mismatch (8 samples) | at most 30 mV | 22.5 | 23.9 | ff_hot, sample 7 | met |
 | cmp_decisions | 0 | 0 | 0 | | met |
 | cmp_hysteresis | at most 500 uV | 50 | 50 | every corner, the bench's step | met |
-| ota1_swing | at least 580 mV | 680 | 643 | ss_hot | pending, no value at ss_cold |
-| ota1_output_chopper_drop | at most 20 mV | 2.9 | 5.0 | ss_hot | pending, no value at ss_cold |
+| ota1_swing | at least 580 mV | 680 | 607 | ss_cold | met |
+| ota1_output_chopper_drop | at most 20 mV | 2.9 | 5.9 | ss_cold | met |
 
-OTA1 alone (`signoff/pbx_ota1.toml`, extracted, run at commit 5502d1e) passes DRC and LVS, and its
-rows read an output common-mode error of at most 7.3 mV (limit 20 mV) and a supply current of at
-most 166.9 uA (limit 180 uA) over tt, ss_cold and ff_hot. Its layout fault is caught by LVS.
+OTA1 alone (`signoff/pbx_ota1.toml`, extracted, in the same CI run) ends SIGNOFF PASS. It passes
+DRC and LVS, and its rows read an output common-mode error of at most 7.3 mV (limit 20 mV) and a
+supply current of at most 166.9 uA (limit 180 uA) over tt, ss_cold and ff_hot. Its layout fault is
+caught by LVS.
 
 Other figures of the same run: the mid-band loop gain of OTA1 (g_m1 R_s) is 2.87 at tt, 2.47 at
-ss_cold, 2.45 at ss_hot and 3.39 at ff_hot, and its crossover lies between 20.2 and 29.4 MHz
+ss_cold, 2.45 at ss_hot and 3.39 at ff_hot, and its crossover lies between 18.3 and 27.4 MHz
 (ota1_loop bench). OTA1's area is 44,768 um^2 (236.93 by 188.95 um). The crossing runs are in
 `doc/crossings.rst`.
 
@@ -150,13 +150,15 @@ margin (83.6 against 83.5 degrees) and input capacitance (4.26 against 4.24 pF) 
 ## Simulation run time
 
 A whole-macro density run is 278 us of simulated time: the 10 us supply ramp, reset released at
-12.5 us, then 4 settling and 256 counted clocks. Alone on this machine, the run at tt and 0 Ohm
-took 28,045 time points (1,072 rejected), 110,716 Newton iterations and 322.8 CPU-seconds
-(`signoff sim signoff/panbrix.toml density --corner tt --samples 0 --at dr=0` at commit abb0553).
-That is over the plan's budget of 4 CPU-minutes a run by 35%. In the CI run of commit 96c77e6,
-with eight at once, the sixteen density runs took 301 to 391 CPU-seconds each.
+12.5 us, then 4 settling and 256 counted clocks. In the CI run of commit c2ea354, with eight runs at
+once on 8 cores, the run at tt and 0 Ohm took 28,072 time points (1,088 rejected), 109,919 Newton
+iterations and 428 CPU-seconds, and the sixteen density runs 394 to 500 CPU-seconds each. That is
+over the plan's budget of 4 CPU-minutes a run. The best run so far, alone on the machine with the
+withdrawn current-mode trim ladder (commit abb0553), took 323 CPU-seconds.
 
-The whole CI run has 36 such runs (16 density runs and 20 in trim_check). CI_TIME_SENTENCE Both
-budgets stay open in `signoff/pending` (item ci_time). The design note on the whole-macro run time
-gives the profile, the three attempts, the effect of running more simulations than cores, and the
-check against runs at reltol 1e-4, and the design note on latch flips the time-step control.
+The whole CI run has 36 such runs (16 density runs and 20 in trim_check). The CI run of commit
+c2ea354 printed 39 minutes 12 seconds and 275 CPU-minutes at its end, against the 30 minutes on 8
+cores and 200 CPU-minutes that it should take, and both budgets stay open in `signoff/pending`
+(item ci_time). The design note on the whole-macro run time gives the profile, the attempts, the
+cost of running more simulations than cores, and the check against runs at reltol 1e-4, and the
+design note on latch flips the time-step control.

@@ -200,7 +200,11 @@ The tight runs took 1,839 to 1,886 CPU-seconds each with about ten runs at once.
 | 1 | 29c9473 | trtol 14, a PWL clock with held corners, reset released at 12.5 us, 290 us, OTA1's fingers merged | 116,301 iterations, 835 CPU-s with eight at once (859 s nearly alone at c18391d) |
 | 2 | f13f984 | res_high_po for OTA2 and the VCM divider, bypass, four settling clocks, 278 us | 111,152 iterations, 584 CPU-s with five at once |
 | 3 | abb0553 | the current-mode trim ladder, KLU, unbuffered logic inputs | 110,716 iterations, 323 CPU-s alone |
+| 3, as kept | c2ea354 | the same with the two trim ladders back (33 res_xhigh_po), gmin-stepping start | 109,919 iterations, 428 CPU-s with eight at once |
 
-The budget of 4 CPU-minutes a run is still missed, by 35%. What is left is about 110,000 Newton
-iterations, two thirds of them in the 3 ns after the clock edges, and 21 behavioural res_xhigh_po
-that the specification requires in the two DACs and that OTA1's layout has.
+The budget of 4 CPU-minutes a run is still missed. What is left is about 110,000 Newton
+iterations, two thirds of them in the 3 ns after the clock edges, and 33 behavioural res_xhigh_po
+that the specification requires in the two DACs and that OTA1's layout has. The whole CI run of
+commit c2ea354 printed 39 minutes 12 seconds and 275 CPU-minutes, against 30 minutes and 200
+CPU-minutes (the run of commit 96c77e6, with the current-mode ladder and without OTA1's own
+configuration, printed 31 minutes 42 seconds and 220 CPU-minutes).
