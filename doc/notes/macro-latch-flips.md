@@ -83,3 +83,6 @@ Each corner is a breakpoint, so no step inside that window can be longer than 0.
 truncation error allows. The two ss_cold untrimmed runs then passed the check (density bench,
 `runs/untrimmed.toml`, commit 29c9473, merged extracted OTA1) with 31,100 time points and 119,500
 iterations each, against 22,700 and 103,000 before, which is 16% more iterations.
+
+In the CI run of commit c2ea354, with bypass, the KLU solver and the 278 us run, none of the 16
+density runs and 20 trim_check runs was refused by the edge-step check.
