@@ -46,11 +46,9 @@ Results
 -------
 
 OTA1 is the merged extracted netlist, and every other block is schematic. The figures come from
-the run of ``runs/crossings.toml`` at commit d2a0008, except noise_white, which comes from
-``signoff sim runs/crossings.toml noise`` at commit b9f847d, after the noise bench's stand-in for
-the trim ladder was set to its worst codes. That commit has OTA2's resistors and the VCM divider in
-res_high_po and the current-mode trim ladder. The limits are those of the specification or of the
-project's own rows in ``signoff/panbrix.toml``.
+the run of ``runs/crossings.toml`` at commit 6c139d9, which has OTA2's resistors and the VCM
+divider in res_high_po and the two trim ladders with one resistor a leg. The limits are those of
+the specification or of the project's own rows in ``signoff/panbrix.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -69,10 +67,10 @@ project's own rows in ``signoff/panbrix.toml``.
      - 10.77
    * - ota1_phase_margin (deg)
      - at least 55
-     - 89.5
-     - 84.3
-     - 79.6
-     - 92.5
+     - 87.5
+     - 82.5
+     - 77.6
+     - 90.8
    * - ota1_cmfb_phase_margin (deg)
      - at least 45
      - 94.1
@@ -87,10 +85,10 @@ project's own rows in ``signoff/panbrix.toml``.
      - 2.52
    * - noise_white (nV/rtHz)
      - at most 14
-     - 7.12
-     - 6.72
-     - 6.79
-     - 6.76
+     - 7.03
+     - 6.66
+     - 6.73
+     - 6.68
    * - ota2_cmfb_phase_margin (deg)
      - at least 45
      - 116.9
@@ -105,16 +103,16 @@ project's own rows in ``signoff/panbrix.toml``.
      - 4.9
    * - trim_ladder_dnl (LSB)
      - at most 0.1
-     - 0.010
-     - 0.006
      - 0.012
-     - 0.003
+     - 0.016
+     - 0.018
+     - 0.009
    * - trim step against the feedback DAC (LSB)
      - 0.99 to 1.01
-     - 1.001
-     - 1.001
-     - 1.002
      - 1.000
+     - 1.000
+     - 1.001
+     - 0.999
    * - cmp_decisions
      - 0
      - 0
@@ -142,7 +140,7 @@ project's own rows in ``signoff/panbrix.toml``.
 
 Every row holds at every crossing. The comparator's hysteresis reads the bench's step of 50 uV,
 so it is below that. The least margins are at slow_rc_low, where OTA2's common-mode error is
-18.6 mV (1.8 to 4.9 mV at the other crossings) and OTA1's phase margin is 79.6 degrees, and at
+18.6 mV (1.8 to 4.9 mV at the other crossings) and OTA1's phase margin is 77.6 degrees, and at
 fast_rc_high, where OTA1's swing is 595 mV against 580. We have not yet looked into why
 slow_rc_low stands out.
 
