@@ -45,8 +45,8 @@ the covering work is not built yet, the finding stays open in ``signoff/pending`
      - An untrimmed 11.4 Ohm die read at code 64 puts V2 near 470 mV.
      - costs margin
      - C2/G_m2 of 3.4 us at tt, with C1 at 70 pF.
-     - ``make untrimmed`` at commit 119a39a: at ss_cold both integrators stay within 63 mV and at
-       ff_hot within 185 mV, at -12 and +12 Ohm
+     - ``make untrimmed`` at commit 6c139d9: at ss_cold both integrators stay within 56 mV and at
+       ff_hot within 170 mV, at -12 and +12 Ohm
    * - R5
      - Rounding, ladder mismatch, bit-buffer resistance and read noise together exceed the
        0.25 Ohm residual at ff_hot.
@@ -166,7 +166,7 @@ c2ea354 unless another run is named.
      - costs margin
      - C1 is 70 pF a side and G_m2 is 0.73 of the first cut's, with R_Z2 C2 kept (design note on
        the integrator swings).
-     - ``make untrimmed`` (runs/untrimmed.toml) at commit 119a39a: at ss_cold and ff_hot, at -12 and +12 Ohm, the loop stays stable and both integrators stay within 185 mV (worst +12 Ohm at ff_hot)
+     - ``make untrimmed`` (runs/untrimmed.toml) at commit 6c139d9: at ss_cold and ff_hot, at -12 and +12 Ohm, the loop stays stable and both integrators stay within 170 mV (worst -12 Ohm at ff_hot)
    * - F7
      - A whole-macro run took 12 to 14 CPU-minutes and a CI run about 300 CPU-minutes, more
        than a 2-core CI machine can finish.

@@ -89,9 +89,9 @@ ss_cold, 2.45 at ss_hot and 3.39 at ff_hot, and its crossover lies between 18.3 
 (ota1_loop bench). OTA1's area is 44,768 um^2 (236.93 by 188.95 um). The crossing runs are in
 `doc/crossings.rst`.
 
-The untrimmed reads of the trim search (`make untrimmed`, commit 119a39a, schematic with OTA1
-extracted) stay stable at both ends. At ss_cold -12 Ohm reads 0.160 and +12 Ohm 0.848, and at ff_hot
-0.246 and 0.758, with both integrators within 185 mV. A read follows R_DAC, which is xhigh_po against
+The untrimmed reads of the trim search (`make untrimmed`, commit 6c139d9, schematic with OTA1
+extracted) stay stable at both ends. At ss_cold -12 Ohm reads 0.160 and +12 Ohm 0.852, and at ff_hot
+0.246 and 0.758, with both integrators within 170 mV. A read follows R_DAC, which is xhigh_po against
 a bridge of fixed resistance, so its resistor corner moves it by 15%, and the trim_ladder bench's DAC
 swing puts the expected reads at 0.155 and 0.845 at ss_cold.
 
