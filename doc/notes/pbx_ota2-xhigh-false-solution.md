@@ -36,3 +36,7 @@ held clock corner was under a picosecond and wrdata printed it with nine digits.
 was taken from the same file with the repeated rows dropped, and the density bench now writes 15
 digits. At ss_cold the ota1_swing bench reads 606.5 mV and a chopper drop of 5.9 mV (`signoff sim
 signoff/panbrix.toml ota1_swing` at commit 8184ce9).
+
+The untrimmed run at ff_hot and -12 Ohm (`make untrimmed` at commit 6c139d9) reads 0.246 with both
+integrators within 170 mV, and every density run of the CI run of commit c2ea354, mismatch sample 2
+at tt included, was clean.
