@@ -1,8 +1,7 @@
 Readout white noise at OTA1, referred to the bridge's open-circuit voltage
 
 .param r_arm=3.5k
-.param r_dac=306k
-.param r_trim=383k
+.param r_dac=306k r_trim=383k
 .param comp=1
 
 * The direct Newton start overflowed the behavioural xhigh_po that OTA2 once had, at ss_hot.
