@@ -40,3 +40,23 @@ def test_wrong_length_fails():
         sinc3.read(np.ones(1000), 512)
     with pytest.raises(ValueError):
         sinc3.weights(0)
+
+
+def test_dc_pattern_exact_after_settling():
+    # a pattern of period 8 with three ones is exactly 0.375 once the filter is full
+    bits = np.tile([1, 0, 0, 1, 0, 0, 1, 0], 400)
+    outputs = sinc3.decimate(bits, 64)
+    assert outputs == pytest.approx(0.375, abs=1e-12)
+
+
+def test_decimation_spacing():
+    # a step from 0 to 1 at input 1000: the output at each multiple of N sees the step only
+    # once its window reaches it, so an off-by-one in the spacing moves the first partial output
+    decimation = 16
+    bits = np.r_[np.zeros(1000), np.ones(1000)]
+    outputs = sinc3.decimate(bits, decimation)
+    window = sinc3.length(decimation)
+    first_touch = [index for index, value in enumerate(outputs) if value > 0][0]
+    assert first_touch * decimation + window - 1 >= 1000
+    assert (first_touch - 1) * decimation + window - 1 < 1000
+    assert outputs[-1] == pytest.approx(1.0)

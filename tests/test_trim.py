@@ -60,3 +60,8 @@ def test_loop_rejects_bad_input():
         IdealLoop().run(1.0, 10)
     with pytest.raises(ValueError):
         IdealLoop(a1=3.0)
+
+
+@pytest.mark.parametrize("offset, code", [(0.124, 64), (0.126, 63), (-0.124, 64), (-0.126, 65)])
+def test_search_either_side_of_half_step(offset, code):
+    assert trim.search(linear_reader(offset)).code == code
