@@ -1,0 +1,204 @@
+"""Parameter files, build and runs of the real-number model of the modulator."""
+
+import dataclasses
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "model" / "pbx_model.sv", ROOT / "model" / "pbx_model_tb.sv", ROOT / "rtl" / "pbx_ctrl.sv"]
+PROGRAM = "pbx_model.vvp"
+
+STEPS_PER_CLOCK = 2
+TRIM_CODES = 128
+
+RUN_SETTINGS = {
+    "dr", "tone_ohm", "tone_hz", "temp", "bridge_noise", "circuit_noise", "seed",
+    "steps_per_clock", "settle_clocks", "clock_period", "duty", "chop_en", "code", "clocks",
+}
+
+ERROR_LINE = re.compile(r"\b(error|fatal|sorry)\b", re.IGNORECASE)
+PEAK_LINE = re.compile(r"^(peak_v[12]) = (\S+)\s*$", re.MULTILINE)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def nominal_trim(vdd=1.8, r_trim=383e3):
+    return [vdd * (code - 64) / (64 * r_trim) for code in range(TRIM_CODES)]
+
+
+@dataclasses.dataclass
+class Parameters:
+    vdd: float = 1.8
+    r_arm: float = 3500.0
+    gm1: float = 1.45e-3
+    a1_dc: float = 1000.0
+    v1_max: float = 0.5
+    vos1: float = 0.0
+    vn1_white: float = 6.0e-9
+    vn1_corner_hz: float = 2e4
+    c1: float = 45e-12
+    gm2: float = 4e-6
+    c2: float = 10e-12
+    rz2: float = 160e3
+    v2_max: float = 0.5
+    vos_cmp: float = 0.0
+    t_cmp: float = 2e-9
+    t_dac: float = 1e-9
+    idac_1: float = -5.9e-6
+    idac_0: float = 5.9e-6
+    r_dac: float = 306e3
+    itrim: list = dataclasses.field(default_factory=nominal_trim)
+    r_trim: float = 383e3
+
+    def source_resistance(self):
+        """Resistance of each virtual ground to AC ground: both arms, the DAC and the trim ladder."""
+        return 1.0 / (2.0 / self.r_arm + 1.0 / self.r_dac + 1.0 / self.r_trim)
+
+    def current_fraction(self):
+        """Share of every input current that reaches C1, g_m1 R_s/(1 + g_m1 R_s)."""
+        loop_gain = self.gm1 * self.source_resistance()
+        return loop_gain / (1.0 + loop_gain)
+
+
+class Bitstream(np.ndarray):
+    """Bits of one run, with the peak differential swings of both integrators in volts."""
+
+    def __new__(cls, bits, peak_v1, peak_v2):
+        array = np.asarray(bits, dtype=int).view(cls)
+        array.peak_v1 = peak_v1
+        array.peak_v2 = peak_v2
+        return array
+
+    def __array_finalize__(self, source):
+        self.peak_v1 = getattr(source, "peak_v1", None)
+        self.peak_v2 = getattr(source, "peak_v2", None)
+
+
+def _number(value):
+    if isinstance(value, (bool, np.bool_)):
+        return "1" if value else "0"
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    value = float(value)
+    if not np.isfinite(value):
+        raise ValueError(f"{value} is not a finite number")
+    return repr(value)
+
+
+def write_parameters(path, params, **run_settings):
+    unknown = set(run_settings) - RUN_SETTINGS
+    if unknown:
+        raise ValueError(f"unknown run settings: {', '.join(sorted(unknown))}")
+    if len(params.itrim) != TRIM_CODES:
+        raise ValueError(f"itrim has {len(params.itrim)} entries, {TRIM_CODES} needed")
+    lines = []
+    for field in dataclasses.fields(params):
+        if field.name != "itrim":
+            lines.append(f"{field.name} {_number(getattr(params, field.name))}")
+    for code, current in enumerate(params.itrim):
+        lines.append(f"itrim {code} {_number(current)}")
+    for name, value in run_settings.items():
+        lines.append(f"{name} {_number(value)}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def build(folder, sources=SOURCES):
+    """Compile the model and its testbench into folder, unless the program there is newer than them."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / PROGRAM
+    missing = [str(source) for source in sources if not Path(source).is_file()]
+    if missing:
+        raise ModelError(f"missing model sources: {', '.join(missing)}")
+    newest = max(Path(source).stat().st_mtime for source in sources)
+    if program.is_file() and program.stat().st_mtime >= newest:
+        return program
+
+    # compile to a private name first, so that runs sharing the folder never see half a program
+    handle, partial = tempfile.mkstemp(dir=folder, prefix="build-", suffix=".vvp")
+    os.close(handle)
+    try:
+        result = subprocess.run(["iverilog", "-g2012", "-o", partial, *map(str, sources)],
+                                capture_output=True, text=True)
+    except FileNotFoundError as error:
+        os.unlink(partial)
+        raise ModelError(f"iverilog is not installed: {error}") from error
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or ERROR_LINE.search(log) or os.path.getsize(partial) == 0:
+        os.unlink(partial)
+        raise ModelError(f"iverilog failed (exit {result.returncode}):\n{log}")
+    os.replace(partial, program)
+    return program
+
+
+def check_log(log):
+    """Peaks printed by the model, refusing any error line."""
+    for line in log.splitlines():
+        if ERROR_LINE.search(line):
+            raise ModelError(f"the model run reported: {line.strip()}")
+    peaks = {name: float(value) for name, value in PEAK_LINE.findall(log)}
+    for name in ("peak_v1", "peak_v2"):
+        if name not in peaks:
+            raise ModelError(f"the model run printed no {name}")
+    return peaks
+
+
+def read_bits(path, clocks):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ModelError(f"no bits from the model run: {error}") from error
+    text = "".join(text.split())
+    if len(text) != clocks:
+        raise ModelError(f"{path} holds {len(text)} bits, {clocks} expected")
+    if set(text) - {"0", "1"}:
+        raise ModelError(f"{path} holds characters other than 0 and 1: {sorted(set(text) - {'0', '1'})}")
+    return np.frombuffer(text.encode(), dtype=np.uint8) - ord("0")
+
+
+def simulate(folder, parameter_path, clocks):
+    """One run of the built program on an existing parameter file."""
+    program = build(folder)
+    parameter_path = Path(parameter_path).resolve()
+    handle, bits_path = tempfile.mkstemp(dir=folder, prefix="run-", suffix=".bits")
+    os.close(handle)
+    try:
+        try:
+            result = subprocess.run(["vvp", "-n", str(program), f"+params={parameter_path}",
+                                     f"+bits={bits_path}"], capture_output=True, text=True, cwd=folder)
+        except FileNotFoundError as error:
+            raise ModelError(f"vvp is not installed: {error}") from error
+        log = result.stdout + result.stderr
+        if result.returncode != 0:
+            raise ModelError(f"the model run exited with {result.returncode}:\n{log}")
+        peaks = check_log(log)
+        bits = read_bits(bits_path, clocks)
+    finally:
+        os.unlink(bits_path)
+    return Bitstream(bits, peaks["peak_v1"], peaks["peak_v2"])
+
+
+def run(params, folder, clocks, dr_ohm=0.0, tone_ohm=0.0, tone_hz=503.0, code=64, duty=0.5,
+        chop_en=True, bridge_noise=False, circuit_noise=True, seed=1, settle_clocks=4,
+        steps_per_clock=STEPS_PER_CLOCK, temp=27.0, clock_period=1e-6):
+    """Bits of a macro run of the model, with peak_v1 and peak_v2 as attributes."""
+    folder = Path(folder)
+    build(folder)
+    handle, parameter_path = tempfile.mkstemp(dir=folder, prefix="run-", suffix=".params")
+    os.close(handle)
+    try:
+        write_parameters(parameter_path, params, dr=dr_ohm, tone_ohm=tone_ohm, tone_hz=tone_hz,
+                         code=int(code), duty=duty, chop_en=bool(chop_en), bridge_noise=bool(bridge_noise),
+                         circuit_noise=bool(circuit_noise), seed=int(seed), settle_clocks=int(settle_clocks),
+                         steps_per_clock=int(steps_per_clock), temp=temp, clock_period=clock_period,
+                         clocks=int(clocks))
+        return simulate(folder, parameter_path, int(clocks))
+    finally:
+        os.unlink(parameter_path)

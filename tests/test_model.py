@@ -1,0 +1,200 @@
+import dataclasses
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from panbrix import model
+from panbrix.loop import IdealLoop
+
+CASES = Path(__file__).parent / "cases"
+BOLTZMANN = 1.380649e-23
+
+# The model's grid step only sets how the tone, the white noise, a clip and the peaks are sampled,
+# so the steps_per_clock it runs at must give the same density within 1 count in 1000 and the same
+# peak swings within 1% as twice as many steps.
+DENSITY_TOLERANCE = 1e-3
+PEAK_TOLERANCE = 0.01
+
+
+@pytest.fixture(scope="module")
+def folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    model.build(folder)
+    return folder
+
+
+def density(folder, params=None, **settings):
+    return float(model.run(params or model.Parameters(), folder, **settings).mean())
+
+
+def offset_shift(params, duty):
+    """Density shift of the chopped offset at a clock duty other than 50%."""
+    current = (2 * duty - 1) * params.vos1 / params.source_resistance()
+    return current / (params.idac_0 - params.idac_1)
+
+
+def test_parameter_names():
+    names = [field.name for field in dataclasses.fields(model.Parameters)]
+    assert names == ["vdd", "r_arm", "gm1", "a1_dc", "v1_max", "vos1", "vn1_white", "vn1_corner_hz", "c1",
+                     "gm2", "c2", "rz2", "v2_max", "vos_cmp", "t_cmp", "t_dac", "idac_1", "idac_0", "r_dac",
+                     "itrim", "r_trim"]
+    params = model.Parameters()
+    assert len(params.itrim) == 128
+    assert params.itrim[64] == 0.0
+    assert params.itrim[65] == pytest.approx(1.8 / (64 * 383e3))
+    assert params.source_resistance() == pytest.approx(1732, abs=1)
+    assert params.current_fraction() == pytest.approx(0.7152, abs=1e-3)
+
+
+@pytest.mark.parametrize("dr", [-6.0, 0.0, 6.0])
+def test_density_follows_bridge(folder, dr):
+    assert density(folder, clocks=4096, dr_ohm=dr) == pytest.approx(0.5 + dr / 40, abs=0.005)
+
+
+def test_chopped_offset_cancels_at_half_duty(folder):
+    settings = dict(clocks=8192, dr_ohm=1.3, circuit_noise=False)
+    clean = density(folder, **settings)
+    offset = density(folder, model.Parameters(vos1=2e-3), **settings)
+    assert abs(offset - clean) <= 1e-3
+
+
+def test_duty_leaves_chopped_offset(folder):
+    params = model.Parameters(vos1=2e-3)
+    settings = dict(clocks=8192, dr_ohm=1.3, circuit_noise=False, duty=0.45)
+    shift = density(folder, params, **settings) - density(folder, **settings)
+    expected = offset_shift(params, 0.45)
+    assert expected == pytest.approx(-0.0098, abs=2e-4)
+    assert shift == pytest.approx(expected, rel=0.2)
+
+
+def test_trim_table_direction(folder):
+    settings = dict(clocks=4096, dr_ohm=1.3, circuit_noise=False)
+    for sign in (1.0, -1.0):
+        params = model.Parameters(itrim=[sign * current for current in model.nominal_trim()])
+        middle = density(folder, params, code=64, **settings)
+        up = density(folder, params, code=72, **settings) - middle
+        down = density(folder, params, code=56, **settings) - middle
+        assert up == pytest.approx(sign * 0.05, abs=0.003)
+        assert down == pytest.approx(-sign * 0.05, abs=0.003)
+        assert abs(up + down) <= 0.002
+
+
+@pytest.mark.parametrize("dr", [5.0, -5.0])
+def test_matches_ideal_loop(folder, dr):
+    # without delays, leak and noise the model is the ideal loop scaled by K1 = f I T/C1
+    params = model.Parameters(a1_dc=1e9, t_cmp=1e-12, t_dac=1e-12)
+    clocks, settle = 2000, 4
+    bits = model.run(params, folder, clocks, dr_ohm=dr, circuit_noise=False, settle_clocks=settle)
+
+    half_scale = (params.idac_0 - params.idac_1) / 2
+    loop = IdealLoop(a1=params.rz2 * params.c2 / 1e-6)
+    expected, states = [], []
+    for _ in range(settle + clocks):
+        expected.append(loop.run(2 * params.vdd * dr / (params.r_arm ** 2 - dr ** 2) / half_scale, 1)[0])
+        states.append(loop.x1)
+    expected = np.array(expected[settle:])
+    k1 = params.current_fraction() * half_scale * 1e-6 / params.c1
+
+    assert np.mean(np.asarray(bits) != expected) < 0.01
+    assert bits.peak_v1 == pytest.approx(k1 * np.max(np.abs(states[settle:])), rel=0.005)
+
+
+@pytest.mark.parametrize("dr, tone", [(3.0, 3.8), (-3.0, 0.0)])
+def test_steps_per_clock_converged(folder, dr, tone):
+    params = model.Parameters(vos1=2e-3)
+    steps = model.STEPS_PER_CLOCK
+    runs = [model.run(params, folder, 4096, dr_ohm=dr, tone_ohm=tone, circuit_noise=False, steps_per_clock=n)
+            for n in (steps, 2 * steps)]
+    assert abs(runs[0].mean() - runs[1].mean()) <= DENSITY_TOLERANCE
+    assert runs[0].peak_v1 == pytest.approx(runs[1].peak_v1, rel=PEAK_TOLERANCE)
+    assert runs[0].peak_v2 == pytest.approx(runs[1].peak_v2, rel=PEAK_TOLERANCE)
+    assert 0.05 < runs[0].peak_v1 < 0.4
+
+
+def low_frequency_psd(bits, clock=1e6, segment=4096, low=400.0, high=2000.0):
+    """Mean one-sided PSD of the +/-1 bitstream between low and high, Hann-windowed Welch."""
+    signal = 2.0 * np.asarray(bits, dtype=float) - 1.0
+    window = np.hanning(segment)
+    starts = range(0, len(signal) - segment + 1, segment // 2)
+    spectra = [np.abs(np.fft.rfft((signal[start:start + segment] - signal[start:start + segment].mean())
+                                  * window)) ** 2 for start in starts]
+    psd = 2 * np.mean(spectra, axis=0) / (clock * np.sum(window ** 2))
+    frequency = np.fft.rfftfreq(segment, 1 / clock)
+    return psd[(frequency >= low) & (frequency <= high)].mean()
+
+
+@pytest.mark.parametrize("source", ["circuit", "bridge"])
+def test_white_noise_level(folder, source):
+    # in band the bitstream is 2 i/(idac_0 - idac_1), so its PSD is 4 S_i/(idac_0 - idac_1)^2
+    if source == "circuit":
+        params = model.Parameters(vn1_white=1e-6, vn1_corner_hz=0.0)
+        current_psd = (params.vn1_white / params.source_resistance()) ** 2
+        settings = dict(circuit_noise=True, bridge_noise=False)
+    else:
+        params = model.Parameters()
+        current_psd = 16 * BOLTZMANN * (70 + 273.15) / params.r_arm
+        settings = dict(circuit_noise=False, bridge_noise=True, temp=70.0)
+    bits = model.run(params, folder, 16384, dr_ohm=1.3, seed=3, **settings)
+    expected = 4 * current_psd / (params.idac_0 - params.idac_1) ** 2
+    assert low_frequency_psd(bits) == pytest.approx(expected, rel=0.3)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("model_unknown_name.params", "unknown name gm_1"),
+    ("model_missing_value.params", "expected one number after gm1"),
+    ("model_text_value.params", "expected one number after c1"),
+    ("no_such_file.params", "cannot read the parameter file"),
+])
+def test_garbled_parameter_file_fails(folder, case, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.simulate(folder, CASES / case, 64)
+
+
+def test_good_parameter_file_runs(folder):
+    bits = model.simulate(folder, CASES / "model_good.params", 64)
+    assert len(bits) == 64
+    assert bits.peak_v1 > 0
+
+
+def test_missing_trim_entry_fails(folder, tmp_path):
+    path = tmp_path / "run.params"
+    model.write_parameters(path, model.Parameters(), clocks=64)
+    lines = [line for line in path.read_text().splitlines() if line != "itrim 93 " + repr(model.nominal_trim()[93])]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(model.ModelError, match="code 93 is missing"):
+        model.simulate(folder, path, 64)
+
+
+def test_written_file_refuses_bad_settings(tmp_path):
+    with pytest.raises(ValueError, match="unknown run settings"):
+        model.write_parameters(tmp_path / "a.params", model.Parameters(), clock=64)
+    with pytest.raises(ValueError, match="itrim has 127"):
+        model.write_parameters(tmp_path / "b.params", model.Parameters(itrim=[0.0] * 127))
+    with pytest.raises(ValueError, match="finite"):
+        model.write_parameters(tmp_path / "c.params", model.Parameters(gm1=float("nan")))
+
+
+@pytest.mark.parametrize("text", ["0101\n", "010110\n", "01x01\n", "01201\n", "0 1 0 1 2", ""])
+def test_bad_bits_file_fails(tmp_path, text):
+    path = tmp_path / "run.bits"
+    path.write_text(text)
+    with pytest.raises(model.ModelError):
+        model.read_bits(path, 5)
+
+
+def test_bits_file_reads(tmp_path):
+    path = tmp_path / "run.bits"
+    path.write_text("01101\n")
+    assert list(model.read_bits(path, 5)) == [0, 1, 1, 0, 1]
+    with pytest.raises(model.ModelError):
+        model.read_bits(tmp_path / "missing.bits", 5)
+
+
+def test_log_checks():
+    log = "peak_v1 = 1.5e-01\npeak_v2 = 9.0e-02\n"
+    assert model.check_log(log) == {"peak_v1": 0.15, "peak_v2": 0.09}
+    with pytest.raises(model.ModelError, match="peak_v2"):
+        model.check_log("peak_v1 = 1.5e-01\n")
+    with pytest.raises(model.ModelError, match="reported"):
+        model.check_log("ERROR: pbx_model.sv:12: something\n" + log)
