@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "pbx_model.sv", ROOT / "model" / "pbx_model_tb.sv", ROOT / "rtl" / "pbx_ctrl.sv"]
 PROGRAM = "pbx_model.vvp"
 
+# the smallest step count that the convergence test holds against twice as many steps
 STEPS_PER_CLOCK = 2
 TRIM_CODES = 128
 
@@ -143,7 +144,14 @@ def check_log(log):
     for line in log.splitlines():
         if ERROR_LINE.search(line):
             raise ModelError(f"the model run reported: {line.strip()}")
-    peaks = {name: float(value) for name, value in PEAK_LINE.findall(log)}
+    peaks = {}
+    for name, text in PEAK_LINE.findall(log):
+        try:
+            peaks[name] = float(text)
+        except ValueError:
+            raise ModelError(f"the model run printed {name} = {text}") from None
+        if not np.isfinite(peaks[name]) or peaks[name] < 0:
+            raise ModelError(f"the model run printed {name} = {text}")
     for name in ("peak_v1", "peak_v2"):
         if name not in peaks:
             raise ModelError(f"the model run printed no {name}")

@@ -30,8 +30,9 @@ def density(folder, params=None, **settings):
 
 def offset_shift(params, duty):
     """Density shift of the chopped offset at a clock duty other than 50%."""
-    current = (2 * duty - 1) * params.vos1 / params.source_resistance()
-    return current / (params.idac_0 - params.idac_1)
+    fraction = params.current_fraction()
+    current = (2 * duty - 1) * fraction * params.vos1 / params.source_resistance()
+    return current / (fraction * (params.idac_0 - params.idac_1))
 
 
 def test_parameter_names():
@@ -112,8 +113,8 @@ def test_steps_per_clock_converged(folder, dr, tone):
     assert 0.05 < runs[0].peak_v1 < 0.4
 
 
-def low_frequency_psd(bits, clock=1e6, segment=4096, low=400.0, high=2000.0):
-    """Mean one-sided PSD of the +/-1 bitstream between low and high, Hann-windowed Welch."""
+def band_psd(bits, clock=1e6, segment=4096, low=400.0, high=2000.0):
+    """One-sided PSD of the +/-1 bitstream between low and high, Hann-windowed Welch."""
     signal = 2.0 * np.asarray(bits, dtype=float) - 1.0
     window = np.hanning(segment)
     starts = range(0, len(signal) - segment + 1, segment // 2)
@@ -121,12 +122,17 @@ def low_frequency_psd(bits, clock=1e6, segment=4096, low=400.0, high=2000.0):
                                   * window)) ** 2 for start in starts]
     psd = 2 * np.mean(spectra, axis=0) / (clock * np.sum(window ** 2))
     frequency = np.fft.rfftfreq(segment, 1 / clock)
-    return psd[(frequency >= low) & (frequency <= high)].mean()
+    band = (frequency >= low) & (frequency <= high)
+    return frequency[band], psd[band]
+
+
+def bitstream_psd(params, current_psd):
+    """In band the bitstream is 2 i/(idac_0 - idac_1), so its PSD is 4 S_i/(idac_0 - idac_1)^2."""
+    return 4 * current_psd / (params.idac_0 - params.idac_1) ** 2
 
 
 @pytest.mark.parametrize("source", ["circuit", "bridge"])
 def test_white_noise_level(folder, source):
-    # in band the bitstream is 2 i/(idac_0 - idac_1), so its PSD is 4 S_i/(idac_0 - idac_1)^2
     if source == "circuit":
         params = model.Parameters(vn1_white=1e-6, vn1_corner_hz=0.0)
         current_psd = (params.vn1_white / params.source_resistance()) ** 2
@@ -136,8 +142,17 @@ def test_white_noise_level(folder, source):
         current_psd = 16 * BOLTZMANN * (70 + 273.15) / params.r_arm
         settings = dict(circuit_noise=False, bridge_noise=True, temp=70.0)
     bits = model.run(params, folder, 16384, dr_ohm=1.3, seed=3, **settings)
-    expected = 4 * current_psd / (params.idac_0 - params.idac_1) ** 2
-    assert low_frequency_psd(bits) == pytest.approx(expected, rel=0.3)
+    assert band_psd(bits)[1].mean() == pytest.approx(bitstream_psd(params, current_psd), rel=0.3)
+
+
+def test_flicker_removed_by_chopping(folder):
+    params = model.Parameters(vn1_white=1e-6)
+    white = bitstream_psd(params, (params.vn1_white / params.source_resistance()) ** 2)
+    chopped = model.run(params, folder, 16384, dr_ohm=1.3, seed=3)
+    held = model.run(params, folder, 16384, dr_ohm=1.3, seed=3, chop_en=False)
+    frequency, psd = band_psd(held)
+    assert psd.mean() == pytest.approx(white * np.mean(1 + params.vn1_corner_hz / frequency), rel=0.3)
+    assert band_psd(chopped)[1].mean() == pytest.approx(white, rel=0.3)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -198,3 +213,6 @@ def test_log_checks():
         model.check_log("peak_v1 = 1.5e-01\n")
     with pytest.raises(model.ModelError, match="reported"):
         model.check_log("ERROR: pbx_model.sv:12: something\n" + log)
+    for garbled in ("peak_v1 = 0.1x\n", "peak_v1 = nan\n", "peak_v1 = -0.1\n"):
+        with pytest.raises(model.ModelError, match="peak_v1"):
+            model.check_log(garbled + "peak_v2 = 9.0e-02\n")
