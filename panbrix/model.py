@@ -81,6 +81,12 @@ class Bitstream(np.ndarray):
         self.peak_v1 = getattr(source, "peak_v1", None)
         self.peak_v2 = getattr(source, "peak_v2", None)
 
+    def __array_wrap__(self, result, context=None, return_scalar=False):
+        # reductions such as mean() give plain numbers
+        if result.ndim == 0:
+            return result[()]
+        return super().__array_wrap__(result, context)
+
 
 def _number(value):
     if isinstance(value, (bool, np.bool_)):

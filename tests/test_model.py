@@ -169,7 +169,9 @@ def test_garbled_parameter_file_fails(folder, case, message):
 def test_good_parameter_file_runs(folder):
     bits = model.simulate(folder, CASES / "model_good.params", 64)
     assert len(bits) == 64
-    assert bits.peak_v1 > 0
+    assert bits.peak_v1 > 0 and bits.peak_v2 > 0
+    assert isinstance(bits.mean(), float)
+    assert set(np.unique(bits)) <= {0, 1}
 
 
 def test_missing_trim_entry_fails(folder, tmp_path):
