@@ -290,8 +290,8 @@ module pbx_model (
         next_step = now + step;
     endfunction
 
-    // V1 relaxes towards its DC value with the time constant c1/leak, and both V1 and its integral
-    // for OTA2 are stepped with the exact solution, so a step of any length is exact for inputs
+    // c1 dV1/dt = f i - V1 f/(a1_dc r_s) and V2 = gm2 (rz2 V1 + integral of V1/c2). V1 and its
+    // integral are stepped with the exact solution, so a step of any length is exact for inputs
     // held over it. Only a clip inside a step is taken at the step's end.
     function void integrate(input real span);
         real x, slope, ramp, area, v1_next, i2;
