@@ -100,6 +100,7 @@ def _number(value):
 
 
 def write_parameters(path, params, **run_settings):
+    """The model's parameter file: a "name value" line each, and "itrim CODE value" for the table."""
     unknown = set(run_settings) - RUN_SETTINGS
     if unknown:
         raise ValueError(f"unknown run settings: {', '.join(sorted(unknown))}")

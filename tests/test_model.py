@@ -183,6 +183,15 @@ def test_missing_trim_entry_fails(folder, tmp_path):
         model.simulate(folder, path, 64)
 
 
+def test_failed_build_raises(tmp_path):
+    with pytest.raises(model.ModelError, match="missing model sources"):
+        model.build(tmp_path / "a", sources=[tmp_path / "none.sv"])
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module broken; initial x = ; endmodule\n")
+    with pytest.raises(model.ModelError, match="iverilog failed"):
+        model.build(tmp_path / "b", sources=[broken])
+
+
 def test_written_file_refuses_bad_settings(tmp_path):
     with pytest.raises(ValueError, match="unknown run settings"):
         model.write_parameters(tmp_path / "a.params", model.Parameters(), clock=64)
