@@ -6,8 +6,6 @@ both bridge nodes held at VDD/2, and the bridge current computed from its four a
 """
 
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from panbrix import density, trim
+from panbrix.blocks import BlockError, include_lines, run_ngspice, simulated_currents
 from panbrix.loop import IdealLoop
 from panbrix.waveform import WaveformError, read_wrdata
 
@@ -22,71 +21,8 @@ ROOT = Path(__file__).resolve().parent.parent
 OFFSETS_OHM = (-12.0, -7.5, 0.0, 7.5, 12.0)
 ARM_OHM = 3500.0
 
-CURRENTS_DECK = """
-Vsupply vdd 0 {vdd}
-Vcode code 0 0
-Vq q 0 0
-Bqb qb 0 V = {vdd} - v(q)
-Vdac_p dac_p 0 {vdd/2}
-Vdac_n dac_n 0 {vdd/2}
-Vtrim_p trim_p 0 {vdd/2}
-Vtrim_n trim_n 0 {vdd/2}
-Xdac vdd 0 q qb dac_p dac_n pbx_fbdac
-Xtrim vdd 0 t6 t5 t4 t3 t2 t1 t0 trim_p trim_n pbx_trim
-BITS
-.control
-dc Vq 0 VDD_VALUE VDD_VALUE
-let dac_diff = i(vdac_p) - i(vdac_n)
-set wr_singlescale
-set wr_vecnames
-wrdata dac.dat dac_diff
-dc Vcode 0 127 1
-let trim_diff = i(vtrim_p) - i(vtrim_n)
-wrdata trim.dat trim_diff
-.endc
-.end
-"""
-
-
 class CheckError(Exception):
     pass
-
-
-def bit_sources():
-    lines = []
-    for bit in range(trim.BITS):
-        value = f"floor(floor(v(code)+0.5)/{2 ** bit})-2*floor(floor(v(code)+0.5)/{2 ** (bit + 1)})"
-        lines.append(f"Bt{bit} t{bit} 0 V = {{vdd}}*({value})")
-    return "\n".join(lines)
-
-
-def run_ngspice(folder, deck_text):
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "run.sp"
-    deck.write_text(deck_text)
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small", text, re.MULTILINE | re.IGNORECASE):
-        raise CheckError(f"ngspice failed in {folder}")
-
-
-def include_lines(header, netlist):
-    return f"* trim check\n.include {header}\n.include {netlist}\n"
-
-
-def currents_deck(vdd):
-    # the control block sees no .param, so the supply goes in as a number
-    return CURRENTS_DECK.replace("BITS", bit_sources()).replace("VDD_VALUE", f"{vdd:g}")
-
-
-def simulated_currents(folder, header, netlist, vdd):
-    run_ngspice(folder, include_lines(header, netlist) + currents_deck(vdd))
-    dac = read_wrdata(folder / "dac.dat", ["dac_diff"])["dac_diff"]
-    codes = read_wrdata(folder / "trim.dat", ["trim_diff"])
-    if dac.size != 2 or codes["trim_diff"].size != 1 << trim.BITS:
-        raise CheckError("the current sweeps are not the expected length")
-    return dac, codes["trim_diff"]
 
 
 def bridge_current(vdd, dr_ohm, arm=ARM_OHM):
@@ -124,7 +60,7 @@ def macro_deck(header, netlist, offset, code):
     body = bench.split("\n", 1)[1]
     head, tail = body.rsplit(".end", 1)
     body = head + f".param dr={offset} code={code}\n.end" + tail
-    return include_lines(header, netlist) + body
+    return include_lines(header, netlist, "trim check") + body
 
 
 def case_name(offset):
@@ -157,12 +93,12 @@ def main():
         print(f"trim_check: environment incomplete: {error}", file=sys.stderr)
         return 2
     try:
-        dac, trim_current = simulated_currents(folder / "currents", header, netlist, vdd)
+        dac, trim_current = simulated_currents(folder / "currents", header, netlist, vdd, "trim check")
         cases = find_codes(vdd, dac, trim_current)
         with ThreadPoolExecutor(max_workers=workers(len(cases))) as pool:
             runs = [pool.submit(check_case, folder / case_name(offset), header, netlist, offset, code) for offset, code, _ in cases]
             checked = [run.result() for run in runs]
-    except (CheckError, WaveformError) as error:
+    except (CheckError, BlockError, WaveformError) as error:
         print(f"trim_check: {error}", file=sys.stderr)
         return 1
 

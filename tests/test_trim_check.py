@@ -65,14 +65,6 @@ def test_missing_environment_fails(monkeypatch):
     assert trim_check.main() == 2
 
 
-def test_currents_deck_has_numeric_supply_in_control():
-    deck = trim_check.currents_deck(1.7)
-    control = deck[deck.index(".control"):]
-    assert "dc Vq 0 1.7 1.7" in control
-    assert "{" not in control
-    assert deck.count("Bt") == 7
-
-
 def test_workers_share_the_cores_among_four_corners():
     assert trim_check.workers(5, cores=8) == 2
     assert trim_check.workers(5, cores=32) == 5

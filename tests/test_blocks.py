@@ -1,0 +1,316 @@
+import math
+
+import numpy as np
+import pytest
+
+from panbrix import blocks
+from panbrix.waveform import WaveformError
+
+
+# figures printed by a deck
+
+def test_figures_read_by_name():
+    text = "op_in = -4.1E-04\nnoise  =  3.02219E-08\ngain_re = 5442.97\nother = 1\n"
+    figures = blocks.read_figures(text, ["op_in", "noise", "gain_re"])
+    assert figures == {"op_in": -4.1e-4, "noise": 3.02219e-08, "gain_re": 5442.97}
+
+
+def test_figures_take_the_last_value():
+    assert blocks.read_figures("c1p = 1\nc1p = 2\n", ["c1p"]) == {"c1p": 2.0}
+
+
+def test_figure_missing_or_empty_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.read_figures("c1p = 7e-11\n", ["c1p", "c1n"])
+    # a failed measure in ngspice echoes the name with nothing after it
+    with pytest.raises(blocks.BlockError):
+        blocks.read_figures("c1p = \n", ["c1p"])
+
+
+def test_figure_garbled_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.read_figures("c1p = 7e-11pF\n", ["c1p"])
+    with pytest.raises(blocks.BlockError):
+        blocks.read_figures("c1p = nan\n", ["c1p"])
+
+
+# slopes and gain limits
+
+def test_slope_known_answer():
+    x = np.linspace(-0.01, 0.01, 5)
+    assert blocks.slope_at(x, 1.45e-3 * x + 2e-6) == pytest.approx(1.45e-3)
+    assert blocks.slope_at(x, -3.0 * x) == pytest.approx(-3.0)
+    x = np.array([0.895, 0.9, 0.905])
+    assert -1 / blocks.slope_at(x, -(x - 0.9) / 306e3, 0.9) == pytest.approx(306e3)
+
+
+def test_slope_outside_or_short_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.slope_at([0.0, 1.0], [0.0, 1.0], at=2.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.slope_at([0.0], [0.0])
+    with pytest.raises(blocks.BlockError):
+        blocks.slope_at([1.0, 0.0, -1.0], [0.0, 1.0, 2.0])
+
+
+def test_falloff_known_answer():
+    position = np.linspace(-1, 1, 201)
+    gain = 50 * (1 - position**2)
+    # the gain is 90% at |position| = sqrt(0.1)
+    assert blocks.falloff(position, gain) == pytest.approx(math.sqrt(0.1), abs=1e-3)
+
+
+def test_falloff_takes_the_nearer_side_in_both_orders():
+    position = np.linspace(-1, 1, 401)
+    early_high = np.where(position > 0, 1 - (position / 0.5) ** 2 * 0.2, 1 - position**2 * 0.2)
+    early_low = early_high[::-1]
+    # falls to 0.9 at +0.354 on one curve and at -0.354 on the other, and at 0.707 on the far side
+    assert blocks.falloff(position, early_high) == pytest.approx(0.5 * math.sqrt(0.5), abs=2e-3)
+    assert blocks.falloff(position, early_low) == pytest.approx(0.5 * math.sqrt(0.5), abs=2e-3)
+
+
+def test_falloff_of_a_negative_gain():
+    position = np.linspace(-1, 1, 201)
+    assert blocks.falloff(position, -2 * (1 - position**2)) == pytest.approx(math.sqrt(0.1), abs=1e-3)
+
+
+def test_falloff_that_never_falls_fails():
+    position = np.linspace(-1, 1, 21)
+    with pytest.raises(blocks.BlockError):
+        blocks.falloff(position, np.ones_like(position))
+    with pytest.raises(blocks.BlockError):
+        blocks.falloff(np.linspace(0.1, 1, 10), np.linspace(1, 0, 10))
+
+
+# noise
+
+def test_flicker_fit_known_answer():
+    white, corner = 6e-9, 2e4
+
+    def density(frequency):
+        return white * math.sqrt(1 + corner / frequency)
+
+    fitted = blocks.flicker_fit(1e3, density(1e3), 1e5, density(1e5))
+    assert fitted == pytest.approx((white, corner), rel=1e-9)
+
+
+def test_flicker_fit_swapped_points_fail():
+    with pytest.raises(blocks.BlockError):
+        blocks.flicker_fit(1e5, 6e-9, 1e3, 30e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.flicker_fit(1e3, 6e-9, 1e5, 30e-9)
+
+
+# comparator decisions and edges
+
+def test_threshold_known_answer():
+    inputs = (np.arange(20) - 9.5) * 2e-3
+    assert blocks.decision_threshold(inputs, inputs > 3.2e-3) == pytest.approx(4e-3)
+    assert blocks.decision_threshold(inputs, inputs > -6.5e-3) == pytest.approx(-6e-3)
+
+
+def test_threshold_outside_ramp_or_unsorted_fails():
+    inputs = (np.arange(20) - 9.5) * 2e-3
+    with pytest.raises(blocks.BlockError):
+        blocks.decision_threshold(inputs, np.zeros(20, dtype=bool))
+    with pytest.raises(blocks.BlockError):
+        blocks.decision_threshold(inputs, np.ones(20, dtype=bool))
+    flipped = inputs > 0
+    flipped[15] = False
+    with pytest.raises(blocks.BlockError):
+        blocks.decision_threshold(inputs, flipped)
+    with pytest.raises(blocks.BlockError):
+        blocks.decision_threshold(inputs[::-1], inputs[::-1] > 0)
+
+
+def ramp(time, start, width, low, high):
+    return low + (high - low) * np.clip((time - start) / width, 0, 1)
+
+
+def test_edge_delays_known_answer():
+    time = np.arange(0, 3e-6, 0.05e-9)
+    clk = ramp(time, 1e-6, 0.5e-9, 0, 1.8)
+    # CLK 50% at 0.25 ns, Q 50% at 1.45 ns and the DAC current's midpoint at 1.75 ns after 1 us
+    q = ramp(time, 1e-6 + 1.4e-9, 0.1e-9, 0, 1.8)
+    idac = ramp(time, 1e-6 + 1.65e-9, 0.2e-9, 5.9e-6, -5.9e-6)
+    t_cmp, t_dac = blocks.edge_delays(time, clk, q, idac, 1.8, 0.9e-6, q_rising=True)
+    assert t_cmp == pytest.approx(1.2e-9, abs=0.02e-9)
+    assert t_dac == pytest.approx(0.3e-9, abs=0.02e-9)
+
+
+def test_edge_delays_wrong_direction_or_dead_dac_fails():
+    time = np.arange(0, 3e-6, 0.05e-9)
+    clk = ramp(time, 1e-6, 0.5e-9, 0, 1.8)
+    q = ramp(time, 1e-6 + 1.4e-9, 0.1e-9, 0, 1.8)
+    idac = ramp(time, 1e-6 + 1.85e-9, 0.2e-9, 5.9e-6, -5.9e-6)
+    with pytest.raises(blocks.BlockError):
+        blocks.edge_delays(time, clk, q, idac, 1.8, 0.9e-6, q_rising=False)
+    with pytest.raises(blocks.BlockError):
+        blocks.edge_delays(time, clk, q, np.full_like(time, 5.9e-6), 1.8, 0.9e-6, q_rising=True)
+
+
+def test_sampled_decisions_and_edge_count():
+    time = np.arange(0, 3e-6, 1e-9)
+    clk = 1.8 * ((time % 1e-6) >= 0.5e-6)
+    q = 1.8 * (time > 2.7e-6)
+    decisions = blocks.sampled_decisions(time, clk, q, 1.8, 3)
+    assert list(decisions) == [False, False, True]
+    with pytest.raises(blocks.BlockError):
+        blocks.sampled_decisions(time, clk, q, 1.8, 4)
+
+
+def test_comparator_inputs_toggle_then_ramp():
+    values = blocks.comparator_inputs()
+    delay = len(blocks.CMP_DELAY_INPUTS)
+    assert values[:delay] == [1e-3, -1e-3, 1e-3, -1e-3]
+    assert np.allclose(np.diff(values[delay:]), blocks.CMP_RAMP_STEP)
+    assert values[delay] == pytest.approx(-values[-1])
+
+
+def test_input_source_changes_before_each_edge():
+    text = blocks.input_source([1e-3, -1e-3, 2e-3])
+    assert "1600n 0.001 1610n -0.001" in text
+    assert "2600n -0.001 2610n 0.002" in text
+
+
+# decks
+
+def test_currents_deck_has_numeric_supply_in_control():
+    deck = blocks.currents_deck(1.7)
+    control = deck[deck.index(".control"):]
+    assert "dc Vq 0 1.7 1.7" in control
+    assert "dc Vhold 0.845 0.855 0.005 Vcode 64 64 1" in control
+    assert "{" not in control
+    assert deck.count("Bt") == 7
+
+
+def test_every_deck_is_filled_in():
+    decks = [blocks.ota1_ac_deck(), blocks.ota1_swing_deck(), blocks.ota2_deck(), blocks.ota2_swing_deck(),
+             blocks.comparator_deck(blocks.comparator_inputs()), blocks.currents_deck(1.8)]
+    for deck in decks:
+        for token in ("NOISE_", "GAIN_HZ", "SWING_", "TRANSFER_", "SWEEPS", "STOP_TIME", "HOLD_", "BITS", "VDD_VALUE"):
+            assert token not in deck
+        assert deck.rstrip().endswith(".end")
+
+
+# sweeps written by wrdata
+
+def write_sweep(path, rows, header="v-sweep v2d ihold"):
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.12g}" for value in row) for row in rows) + "\n")
+
+
+def test_sweep_read_in_rising_order(tmp_path):
+    write_sweep(tmp_path / "down.dat", [(0, 0, 0), (-0.02, -0.02, 4e-11), (-0.04, -0.04, 8e-11)])
+    columns = blocks.read_sweep(tmp_path / "down.dat", ["v2d", "ihold"])
+    assert list(columns["v2d"]) == [-0.04, -0.02, 0]
+    assert list(columns["ihold"]) == [8e-11, 4e-11, 0]
+
+
+def test_sweep_garbled_or_missing_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        blocks.read_sweep(tmp_path / "absent.dat", ["v2d"])
+    (tmp_path / "bad.dat").write_text("v-sweep v2d ihold\n0 0 0\n0.02 x 1\n")
+    with pytest.raises(WaveformError):
+        blocks.read_sweep(tmp_path / "bad.dat", ["v2d"])
+    write_sweep(tmp_path / "zigzag.dat", [(0, 0, 0), (0.02, 0.02, 1), (0.01, 0.01, 2)])
+    with pytest.raises(WaveformError):
+        blocks.read_sweep(tmp_path / "zigzag.dat", ["v2d"])
+    write_sweep(tmp_path / "short.dat", [(0, 0, 0), (0.02, 0.02, 1)], header="v-sweep v2d")
+    with pytest.raises(WaveformError):
+        blocks.read_sweep(tmp_path / "short.dat", ["v2d"])
+
+
+def write_ota2_sweeps(folder, transconductance, conductance):
+    """Held-output sweeps of an OTA2 whose output conductance rises with the output."""
+    for side, sign in (("up", 1), ("down", -1)):
+        held = sign * np.arange(0, blocks.SWING_END + 1e-9, blocks.SWING_STEP)
+        for step in (0, blocks.OTA2_STEP):
+            current = transconductance * step - np.array([conductance(value) for value in held])
+            write_sweep(folder / f"swing_{side}_{step:g}.dat", list(zip(held, held, current)))
+
+
+def test_ota2_dc_gain_known_answer(tmp_path):
+    # i = gm v1 - g0 (v2 + v2^3/0.3), so the open-loop gain is gm / (g0 (1 + 10 v2^2))
+    gm, g0 = 1.5e-6, 1.8e-9
+    write_ota2_sweeps(tmp_path, gm, lambda v: g0 * (v + v**3 / 0.3))
+    position, gain = blocks.ota2_dc_gain(tmp_path, 1.8)
+    assert np.interp(0.0, position, gain) == pytest.approx(gm / g0, rel=3e-3)
+    # 1 / (1 + 10 v^2) = 0.9 at v = 1/30^0.5
+    assert blocks.falloff(position, gain) == pytest.approx(1 / math.sqrt(90), abs=2e-3)
+
+
+def test_ota2_false_point_fails(tmp_path):
+    write_ota2_sweeps(tmp_path, 1.5e-6, lambda v: 1.8e-9 * v)
+    write_sweep(tmp_path / "swing_up_0.dat", [(0, 0, 0), (0.02, 0.02, 3e-3)])
+    with pytest.raises(blocks.BlockError):
+        blocks.ota2_dc_gain(tmp_path, 1.8)
+
+
+# figures of the OTA decks
+
+OTA1_LOG = """op_in = 0.0004
+op_outp = 0.9010
+op_outn = 0.9010
+op_vcm = 0.9020
+gain_re = 4000
+gain_im = -40
+gm_re = 0.00145
+gm_im = -3e-08
+noise_low = {low}
+noise_high = {high}
+"""
+
+
+def ota1_log(**changes):
+    white, corner = 6e-9, 2e4
+    values = {"low": white * math.sqrt(1 + corner / 1e3), "high": white * math.sqrt(1 + corner / 1e5)}
+    text = OTA1_LOG.format(**values)
+    for name, value in changes.items():
+        text = text.replace(f"{name} = ", f"{name} = {value}\n{name}_old = ")
+    return text
+
+
+def test_ota1_figures_known_answer():
+    figures = blocks.ota1_ac_figures(ota1_log())
+    assert figures["gm1"] == pytest.approx(1.45e-3)
+    assert figures["a1_dc"] == pytest.approx(4000.2, rel=1e-4)
+    # the inputs hold the offset with the gain's small correction
+    assert figures["vos1"] == pytest.approx(0.4e-3 * (1 + 1 / 4000.2), rel=1e-6)
+    assert figures["vn1_white"] == pytest.approx(6e-9, rel=1e-6)
+    assert figures["vn1_corner_hz"] == pytest.approx(2e4, rel=1e-6)
+
+
+def test_ota1_offset_sign_follows_the_inputs():
+    swapped = ota1_log().replace("op_in = 0.0004", "op_in = -0.0004")
+    assert blocks.ota1_ac_figures(swapped)["vos1"] == pytest.approx(-0.4e-3, rel=1e-3)
+
+
+def test_ota1_railed_or_inverted_fails():
+    railed = ota1_log().replace("op_outp = 0.9010", "op_outp = 1.6")
+    with pytest.raises(blocks.BlockError):
+        blocks.ota1_ac_figures(railed)
+    inverted = ota1_log().replace("gain_re = 4000", "gain_re = -4000")
+    with pytest.raises(blocks.BlockError):
+        blocks.ota1_ac_figures(inverted)
+    with pytest.raises(blocks.BlockError):
+        blocks.ota1_ac_figures(ota1_log().replace("noise_high", "noise_hi"))
+
+
+def test_ota2_figures_known_answer(tmp_path):
+    gm2, c2, rz2 = 3e-6, 10e-12, 160e3
+    low = 2 * math.pi * blocks.TRANSFER_LOW_HZ
+    high = 2 * math.pi * blocks.TRANSFER_HIGH_HZ
+    h_low = gm2 * complex(rz2, -1 / (low * c2))
+    h_high = gm2 * complex(rz2, -1 / (high * c2))
+    z_low = complex(rz2, -1 / (low * c2))
+    text = (f"h_low_re = {h_low.real}\nh_low_im = {h_low.imag}\nh_high_re = {h_high.real}\n"
+            f"h_high_im = {h_high.imag}\nz_low_re = {z_low.real}\nz_low_im = {z_low.imag}\n"
+            f"c1p = 70.1e-12\nc1n = 70.3e-12\n")
+    write_ota2_sweeps(tmp_path, 1.5e-6, lambda v: 1.8e-9 * (v + v**3 / 0.3))
+    figures = blocks.ota2_figures(text, tmp_path, 1.8)
+    assert figures["gm2"] == pytest.approx(gm2, rel=1e-9)
+    assert figures["c2"] == pytest.approx(c2, rel=1e-9)
+    assert figures["rz2"] == pytest.approx(rz2, rel=1e-9)
+    assert figures["c1"] == pytest.approx(70.2e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.ota2_figures(text.replace("z_low_im = -", "z_low_im = "), tmp_path, 1.8)
