@@ -84,8 +84,9 @@ wrdata ota1_swing.dat vin vout
 SWING_INPUT = 16e-3
 SWING_INPUT_STEP = 0.5e-3
 
-# OTA1 in phase A, open loop with a DC path from each output to the opposite input, and a
-# copy with its outputs held at VCM
+# OTA1 in phase A, open loop with a DC path from each output to the opposite input
+# Every figure of a mismatch sample must come from one OTA1 and one bias cell, so the outputs
+# are shorted for the transconductance by capacitors that the control block switches in.
 OTA1_AC_DECK = """
 .option noopiter
 vdd vdd 0 {vdd}
@@ -107,22 +108,17 @@ xota1 vdd 0 inp inn outp outn outp outn chop rst ib1 vcm pbx_ota1
 ldc_p outn inp 1e6
 ldc_n outp inn 1e6
 
+* output short at 1 kHz, bench only, 1 aF until switched to 1 F
+cshort_p outp short_p 1e-18
+cshort_n outn short_n 1e-18
+vshort_p short_p vcm_src 0
+vshort_n short_n vcm_src 0
+
 * OTA2 as the load, held in reset
 xota2 vdd 0 outp outn v2p v2n rst2 ib2 vcm pbx_ota2
 rrst2 rst2 vdd 1k
 cw_outp outp 0 20f
 cw_outn outn 0 20f
-
-* copy with its outputs held at VCM
-xbias_g vdd 0 vcm_g ib1_g ib2_g pbx_bias
-rib2_g vdd ib2_g 100k
-evcm_g vcm_src_g 0 vcm_g 0 1
-rinp_g vcm_src_g xp_g 1.75k
-vsig_g inp_g xp_g dc 0 ac 1
-rinn_g vcm_src_g inn_g 1.75k
-xota1_g vdd 0 inp_g inn_g outp_g outn_g outp_g outn_g chop rst ib1_g vcm_g pbx_ota1
-eoutp_g outp_g 0 vcm_g 0 1
-eoutn_g outn_g 0 vcm_g 0 1
 
 .control
 op
@@ -135,18 +131,21 @@ ac lin 1 GAIN_HZ GAIN_HZ
 let gain = v(outp, outn)/v(inp, inn)
 let gain_re = real(gain)
 let gain_im = imag(gain)
-let gm = (i(eoutp_g) - i(eoutn_g))/v(inp_g, inn_g)
-let gm_re = real(gm)
-let gm_im = imag(gm)
 echo "gain_re = $&gain_re"
 echo "gain_im = $&gain_im"
-echo "gm_re = $&gm_re"
-echo "gm_im = $&gm_im"
 noise v(outp, outn) vsig lin 2 NOISE_LOW NOISE_HIGH
 let noise_low = noise1.inoise_spectrum[0]
 let noise_high = noise1.inoise_spectrum[1]
 echo "noise_low = $&noise_low"
 echo "noise_high = $&noise_high"
+alter cshort_p = 1
+alter cshort_n = 1
+ac lin 1 GAIN_HZ GAIN_HZ
+let gm = (i(vshort_p) - i(vshort_n))/v(inp, inn)
+let gm_re = real(gm)
+let gm_im = imag(gm)
+echo "gm_re = $&gm_re"
+echo "gm_im = $&gm_im"
 .endc
 .end
 """
@@ -155,33 +154,28 @@ NOISE_LOW_HZ = 1e3
 NOISE_HIGH_HZ = 100e3
 
 # OTA2's transfer and load, and C1
+# The transfer and the load are taken from one OTA2, one after the other, so that a mismatch
+# sample gives both from the same devices.
 OTA2_DECK = """
 vdd vdd 0 {vdd}
+xbias vdd 0 vcm ib1 ib2 pbx_bias
+rib1 vdd ib1 100k
+evcm vcm_src 0 vcm 0 1
+vinp inp vcm_src dc 0 ac 0.5
+vinn inn vcm_src dc 0 ac -0.5
+xota2 vdd 0 inp inn v2p v2n rst ib2 vcm pbx_ota2
+rrst rst 0 1k
 
-* transfer, outputs held apart at DC only
-xbias_a vdd 0 vcm_a ib1_a ib2_a pbx_bias
-rib1_a vdd ib1_a 100k
-evcm_a vcm_src_a 0 vcm_a 0 1
-vinp_a inp_a vcm_src_a dc 0 ac 0.5
-vinn_a inn_a vcm_src_a dc 0 ac -0.5
-xota2_a vdd 0 inp_a inn_a v2p_a v2n_a rst_a ib2_a vcm_a pbx_ota2
-rrst_a rst_a 0 1k
-ldc_a v2p_a v2n_a 1e6
-xcmp_a vdd 0 v2p_a v2n_a 0 q_a qb_a pbx_cmp
-cw_pa v2p_a 0 15f
-cw_na v2n_a 0 15f
+* DC path between the outputs, bench only, open above 100 Hz
+ldc v2p v2n 1e6
 
-* load, a differential current into the outputs
-xbias_b vdd 0 vcm_b ib1_b ib2_b pbx_bias
-rib1_b vdd ib1_b 100k
-evcm_b vcm_src_b 0 vcm_b 0 1
-xota2_b vdd 0 vcm_src_b vcm_src_b v2p_b v2n_b rst_b ib2_b vcm_b pbx_ota2
-rrst_b rst_b 0 1k
-ldc_b v2p_b v2n_b 1e6
-iinj_b v2n_b v2p_b dc 0 ac 1
-xcmp_b vdd 0 v2p_b v2n_b 0 q_b qb_b pbx_cmp
-cw_pb v2p_b 0 15f
-cw_nb v2n_b 0 15f
+* differential current into the outputs, switched on for the load
+iinj v2n v2p dc 0 ac 0
+
+* comparator load, held in precharge
+xcmp vdd 0 v2p v2n 0 q qb pbx_cmp
+cw_v2p v2p 0 15f
+cw_v2n v2n 0 15f
 
 * C1, pins held, its bottom plates driven
 vc1_inp c1_inp 0 {vdd/2}
@@ -193,27 +187,32 @@ rc1_rst c1_rst 0 1k
 
 .control
 ac lin 1 TRANSFER_LOW TRANSFER_LOW
-let h = v(v2p_a, v2n_a)/v(inp_a, inn_a)
-let z = v(v2p_b, v2n_b)/2
+let h = v(v2p, v2n)/v(inp, inn)
 let h_low_re = real(h)
 let h_low_im = imag(h)
-let z_low_re = real(z)
-let z_low_im = imag(z)
 let c1p = imag(i(vc1_inp))/(2*pi*TRANSFER_LOW)
 let c1n = imag(i(vc1_inn))/(2*pi*TRANSFER_LOW)
 echo "h_low_re = $&h_low_re"
 echo "h_low_im = $&h_low_im"
-echo "z_low_re = $&z_low_re"
-echo "z_low_im = $&z_low_im"
 echo "c1p = $&c1p"
 echo "c1n = $&c1n"
 ac lin 1 TRANSFER_HIGH TRANSFER_HIGH
-let h = v(v2p_a, v2n_a)/v(inp_a, inn_a)
+let h = v(v2p, v2n)/v(inp, inn)
 let h_high_re = real(h)
 let h_high_im = imag(h)
 echo "h_high_re = $&h_high_re"
 echo "h_high_im = $&h_high_im"
 
+* load
+alter vinp acmag = 0
+alter vinn acmag = 0
+alter iinj acmag = 1
+ac lin 1 TRANSFER_LOW TRANSFER_LOW
+let z = v(v2p, v2n)/2
+let z_low_re = real(z)
+let z_low_im = imag(z)
+echo "z_low_re = $&z_low_re"
+echo "z_low_im = $&z_low_im"
 .endc
 .end
 """
@@ -297,9 +296,10 @@ wrdata cmp.dat clk q idac
 """
 CMP_START_NS = 1000.0
 CMP_PERIOD_NS = 1000.0
-CMP_DELAY_INPUTS = (1e-3, -1e-3, 1e-3, -1e-3)
-CMP_RAMP_STEP = 2e-3
-CMP_RAMP_POINTS = 20
+# Q toggles on each of these, taken from the comparator's own threshold
+CMP_OVERDRIVES = (1e-3, -1e-3, 1e-3, -1e-3)
+# a coarse ramp over the offsets that mismatch gives, then a fine one around its threshold
+CMP_RAMPS = ((4e-3, 14), (0.25e-3, 18))
 # the input changes here, after the falling edge and clear of the rising one
 CMP_INPUT_LEAD_NS = 400.0
 CMP_READ_NS = 400.0
@@ -497,10 +497,9 @@ def output_resistances(folder, vdd):
     return tuple(result)
 
 
-def comparator_inputs():
-    """Differential input at each clock edge: the delay edges, then a rising ramp."""
-    ramp = (np.arange(CMP_RAMP_POINTS) - (CMP_RAMP_POINTS - 1) / 2) * CMP_RAMP_STEP
-    return list(CMP_DELAY_INPUTS) + [float(value) for value in ramp]
+def ramp_inputs(centre, step, points):
+    """Rising ramp about centre, with no input exactly on it."""
+    return [float(centre + (index - (points - 1) / 2) * step) for index in range(points)]
 
 
 def input_source(values):
@@ -659,31 +658,46 @@ def read_sweep(path, required):
     return columns
 
 
-def comparator_figures(folder, vdd, values):
+def comparator_threshold(folder, vdd, values):
+    columns = read_wrdata(folder / "cmp.dat", ["clk", "q"])
+    time = next(iter(columns.values()))
+    return decision_threshold(values, sampled_decisions(time, columns["clk"], columns["q"], vdd, len(values)))
+
+
+def comparator_delays(folder, vdd, values):
+    """CLK to Q and Q to the DAC current, the slower of a falling and a rising Q."""
     columns = read_wrdata(folder / "cmp.dat", ["clk", "q", "idac"])
     time = next(iter(columns.values()))
     clk, q, idac = columns["clk"], columns["q"], columns["idac"]
-    delays = []
+    expected = np.array(CMP_OVERDRIVES) > 0
+    if np.any(sampled_decisions(time, clk, q, vdd, len(values))[1:] != expected[1:]):
+        raise BlockError("the comparator decided wrongly at 1 mV from its threshold")
+
     # edges 2 and 3 take Q down and up from a known state
+    delays = []
     for index, rising in ((1, False), (2, True)):
         edge_after = (CMP_START_NS + index * CMP_PERIOD_NS - 10) * 1e-9
         delays.append(edge_delays(time, clk, q, idac, vdd, edge_after, rising))
-    decisions = sampled_decisions(time, clk, q, vdd, len(values))
-    delay_count = len(CMP_DELAY_INPUTS)
-    expected = np.array(values[:delay_count]) > 0
-    if np.any(decisions[1:delay_count] != expected[1:]):
-        raise BlockError("the comparator decided wrongly on a 1 mV input")
-    return {
-        "t_cmp": max(delay[0] for delay in delays),
-        "t_dac": max(delay[1] for delay in delays),
-        "vos_cmp": decision_threshold(values[delay_count:], decisions[delay_count:]),
-    }
+    return max(delay[0] for delay in delays), max(delay[1] for delay in delays)
+
+
+def comparator_figures(run, vdd):
+    """Threshold from two ramps, then the delays at 1 mV either side of it.
+
+    run(name, values) simulates the comparator deck on those inputs in a folder of that name.
+    """
+    threshold = 0.0
+    for index, (step, points) in enumerate(CMP_RAMPS):
+        values = ramp_inputs(threshold, step, points)
+        threshold = comparator_threshold(run(f"cmp_ramp{index + 1}", values), vdd, values)
+    values = [threshold + overdrive for overdrive in CMP_OVERDRIVES]
+    t_cmp, t_dac = comparator_delays(run("cmp_delay", values), vdd, values)
+    return {"vos_cmp": threshold, "t_cmp": t_cmp, "t_dac": t_dac}
 
 
 def simulate(folder, header, netlist, vdd):
     """Every parameter of the loop model at this corner, SI units."""
     folder = Path(folder)
-    values = comparator_inputs()
 
     def start(name, deck):
         text = include_lines(header, netlist, f"{name.replace('_', ' ')} for the loop model") + deck
@@ -693,9 +707,13 @@ def simulate(folder, header, netlist, vdd):
         dac, trim_current = simulated_currents(folder / "currents", header, netlist, vdd, "DAC and trim currents for the loop model")
         return dac, trim_current, output_resistances(folder / "currents", vdd)
 
+    def comparator(name, values):
+        start(name, comparator_deck(values))
+        return folder / name
+
     with ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
         jobs = {
-            "cmp": pool.submit(start, "cmp", comparator_deck(values)),
+            "cmp": pool.submit(comparator_figures, comparator, vdd),
             "ota1_swing": pool.submit(start, "ota1_swing", ota1_swing_deck()),
             "ota1_ac": pool.submit(start, "ota1_ac", ota1_ac_deck()),
             "ota2": pool.submit(start, "ota2", ota2_deck()),
@@ -709,7 +727,7 @@ def simulate(folder, header, netlist, vdd):
     parameters.update(ota1_swing_figures(folder / "ota1_swing"))
     parameters.update(ota1_ac_figures(done["ota1_ac"]))
     parameters.update(ota2_figures(done["ota2"], folder / "ota2_swing", vdd))
-    parameters.update(comparator_figures(folder / "cmp", vdd, values))
+    parameters.update(done["cmp"])
     parameters["itrim"] = [float(value) for value in trim_current]
     return parameters
 

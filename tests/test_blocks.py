@@ -159,12 +159,61 @@ def test_sampled_decisions_and_edge_count():
         blocks.sampled_decisions(time, clk, q, 1.8, 4)
 
 
-def test_comparator_inputs_toggle_then_ramp():
-    values = blocks.comparator_inputs()
-    delay = len(blocks.CMP_DELAY_INPUTS)
-    assert values[:delay] == [1e-3, -1e-3, 1e-3, -1e-3]
-    assert np.allclose(np.diff(values[delay:]), blocks.CMP_RAMP_STEP)
-    assert values[delay] == pytest.approx(-values[-1])
+def test_ramp_inputs_straddle_the_centre():
+    values = blocks.ramp_inputs(3e-3, 0.25e-3, 18)
+    assert len(values) == 18
+    assert np.allclose(np.diff(values), 0.25e-3)
+    assert values[0] == pytest.approx(3e-3 - 2.125e-3)
+    assert 3e-3 not in values
+
+
+def write_comparator_run(folder, values, threshold, delay=1.2e-9, dac_delay=0.3e-9, vdd=1.8):
+    """A comparator that decides value > threshold, and a DAC that follows Q.
+
+    Q's 50% point is delay after CLK's, and the DAC current's midpoint dac_delay after Q's.
+    """
+    folder.mkdir(parents=True, exist_ok=True)
+    edges = (blocks.CMP_START_NS + np.arange(len(values)) * blocks.CMP_PERIOD_NS) * 1e-9
+    stop = edges[-1] + blocks.CMP_PERIOD_NS * 1e-9
+    dense = [edge + np.arange(-1e-9, 5e-9, 0.01e-9) for edge in np.concatenate([edges, edges + 500e-9])]
+    time = np.unique(np.round(np.concatenate([np.arange(0, stop, 10e-9)] + dense), 14))
+    clk = np.zeros_like(time)
+    for edge in edges:
+        clk += ramp(time, edge, 0.5e-9, 0, vdd) - ramp(time, edge + 500e-9, 0.5e-9, 0, vdd)
+    levels = np.concatenate([[0.0], vdd * (np.array(values) > threshold)])
+    q = np.zeros_like(time)
+    idac = np.full_like(time, 5.9e-6)
+    for index, edge in enumerate(edges):
+        inside = (time >= edge) & (time < edge + blocks.CMP_PERIOD_NS * 1e-9)
+        before, after = levels[index], levels[index + 1]
+        q_start = edge + 0.25e-9 + delay - 0.05e-9
+        q[inside] = ramp(time[inside], q_start, 0.1e-9, before, after)
+        dac_before = -5.9e-6 if before else 5.9e-6
+        dac_after = -5.9e-6 if after else 5.9e-6
+        idac[inside] = ramp(time[inside], q_start + dac_delay, 0.1e-9, dac_before, dac_after)
+    rows = "\n".join(f"{a:.15g} {b:.12g} {c:.12g} {d:.12g}" for a, b, c, d in zip(time, clk, q, idac))
+    (folder / "cmp.dat").write_text("time clk q idac\n" + rows + "\n")
+
+
+@pytest.mark.parametrize("threshold", [3.3e-3, -17.6e-3])
+def test_comparator_figures_known_answer(tmp_path, threshold):
+    def run(name, values):
+        write_comparator_run(tmp_path / name, values, threshold)
+        return tmp_path / name
+
+    figures = blocks.comparator_figures(run, 1.8)
+    assert figures["vos_cmp"] == pytest.approx(threshold, abs=0.13e-3)
+    assert figures["t_cmp"] == pytest.approx(1.2e-9, abs=0.03e-9)
+    assert figures["t_dac"] == pytest.approx(0.3e-9, abs=0.03e-9)
+
+
+def test_comparator_beyond_the_coarse_ramp_fails(tmp_path):
+    def run(name, values):
+        write_comparator_run(tmp_path / name, values, 40e-3)
+        return tmp_path / name
+
+    with pytest.raises(blocks.BlockError):
+        blocks.comparator_figures(run, 1.8)
 
 
 def test_input_source_changes_before_each_edge():
@@ -186,7 +235,7 @@ def test_currents_deck_has_numeric_supply_in_control():
 
 def test_every_deck_is_filled_in():
     decks = [blocks.ota1_ac_deck(), blocks.ota1_swing_deck(), blocks.ota2_deck(), blocks.ota2_swing_deck(),
-             blocks.comparator_deck(blocks.comparator_inputs()), blocks.currents_deck(1.8)]
+             blocks.comparator_deck(blocks.ramp_inputs(0, 4e-3, 14)), blocks.currents_deck(1.8)]
     for deck in decks:
         for token in ("NOISE_", "GAIN_HZ", "SWING_", "TRANSFER_", "SWEEPS", "STOP_TIME", "HOLD_", "BITS", "VDD_VALUE"):
             assert token not in deck
