@@ -129,7 +129,7 @@ MODEL_FIGURES = ["sndr_db", "sndr_bridge_db", "sndr_review_db", "model_density",
                  "param_t_dac", "param_idac_1", "param_idac_0", "param_r_dac", "param_r_trim"]
 TRIM_FIGURES = ["offset_before_trim_ohm_m12", "offset_before_trim_ohm_m7p5", "offset_before_trim_ohm_p0",
                 "offset_before_trim_ohm_p7p5", "offset_before_trim_ohm_p12", "code_m12", "code_m7p5", "code_p0",
-                "code_p7p5", "code_p12", "residual_ohm", "residual_duty_limit_ohm", "offset_unchopped_ohm",
+                "code_p7p5", "code_p12", "residual_ohm", "residual_duty_low_ohm", "residual_duty_high_ohm", "residual_at_duty_limit_ohm", "offset_unchopped_ohm",
                 "trim_step_ohm"]
 
 

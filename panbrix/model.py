@@ -217,3 +217,27 @@ def run(params, folder, clocks, dr_ohm=0.0, tone_ohm=0.0, tone_hz=503.0, code=64
         return simulate(folder, parameter_path, int(clocks))
     finally:
         os.unlink(parameter_path)
+
+
+def read_parameters(path):
+    """Parameters from a file that write_parameters wrote without run settings."""
+    names = {field.name for field in dataclasses.fields(Parameters)} - {"itrim"}
+    values, table = {}, {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ModelError(f"no parameter file: {error}") from error
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        try:
+            if len(words) == 3 and words[0] == "itrim":
+                table[int(words[1])] = float(words[2])
+            elif len(words) == 2 and words[0] in names:
+                values[words[0]] = float(words[1])
+            else:
+                raise ValueError(line)
+        except ValueError as error:
+            raise ModelError(f"{path}, line {number}: {line!r} is not a parameter") from error
+    if sorted(table) != list(range(TRIM_CODES)) or set(values) != names:
+        raise ModelError(f"{path} does not give every parameter and trim code")
+    return Parameters(**values, itrim=[table[code] for code in range(TRIM_CODES)])

@@ -227,3 +227,22 @@ def test_log_checks():
     for garbled in ("peak_v1 = 0.1x\n", "peak_v1 = nan\n", "peak_v1 = -0.1\n"):
         with pytest.raises(model.ModelError, match="peak_v1"):
             model.check_log(garbled + "peak_v2 = 9.0e-02\n")
+
+
+def test_parameters_read_back(tmp_path):
+    params = model.Parameters(gm1=1.2e-3, itrim=[1e-9 * code for code in range(128)])
+    model.write_parameters(tmp_path / "params.txt", params)
+    assert model.read_parameters(tmp_path / "params.txt") == params
+
+
+@pytest.mark.parametrize("change", [lambda text: text.replace("gm1 ", "gm_one "),
+                                    lambda text: text.replace("itrim 5 ", "itrim five "),
+                                    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("itrim 127 ")),
+                                    lambda text: text + "dr 3.0\n"])
+def test_garbled_parameters_fail(tmp_path, change):
+    model.write_parameters(tmp_path / "params.txt", model.Parameters())
+    (tmp_path / "params.txt").write_text(change((tmp_path / "params.txt").read_text()))
+    with pytest.raises(model.ModelError):
+        model.read_parameters(tmp_path / "params.txt")
+    with pytest.raises(model.ModelError):
+        model.read_parameters(tmp_path / "missing.txt")
