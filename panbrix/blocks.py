@@ -52,9 +52,8 @@ wrdata hold.dat dac_p dac_n trim_p trim_n
 HOLD_STEP = 5e-3
 
 # OTA1 in phase A, open-loop swing into 36 kOhm to VCM, 8 uA a side at 0.29 V
-# The loads return to a copy of VCM, because the bias cell's own VCM node is a 550 kOhm source.
-# Loaded by the loads' common-mode current it fell to 0.45 V in the middle of the sweep at tt,
-# and the output common mode with it.
+# The loads return to a copy of VCM. The bias cell's VCM node is a 550 kOhm source, and the
+# loads' common-mode current pulled it to 0.45 V halfway through the sweep at tt.
 OTA1_SWING_DECK = """
 vdd vdd 0 {vdd}
 vdiff vd 0 0
@@ -247,8 +246,9 @@ OTA2_STEP = 0.01
 
 # comparator with the feedback DAC and the bitstream flop on Q
 # The clock comes through 50 Ohm with 0.5 ns edges, as from the logic's buffer. The rest of the
-# logic is left out, because its cells took two thirds of this deck's time.
+# logic is left out, because its cells took most of this deck's time.
 CMP_DECK = """
+* a 1 mV decision is within the default tolerance on nodes near 0.9 V
 .option reltol=1e-5
 vdd vdd 0 {vdd}
 
@@ -742,18 +742,25 @@ def main():
         print(f"blocks: environment incomplete: {error}", file=sys.stderr)
         return 2
     try:
-        parameters = simulate(folder, header, netlist, vdd)
+        lines = figure_lines(simulate(folder, header, netlist, vdd))
     except (BlockError, WaveformError) as error:
         print(f"blocks: {error}", file=sys.stderr)
         return 1
-    for name in SCALARS:
-        value = parameters[name]
-        if not math.isfinite(value):
-            print(f"blocks: {name} is not a number", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    print(f"itrim_span_a = {parameters['itrim'][-1] - parameters['itrim'][0]:.6g}")
+    print("\n".join(lines))
     return 0
+
+
+def figure_lines(parameters):
+    """Every scalar parameter and the trim span as "name = value", once all are checked."""
+    figures = {name: parameters.get(name) for name in SCALARS}
+    codes = parameters.get("itrim")
+    if codes is None or len(codes) != 1 << trim.BITS:
+        raise BlockError("the trim currents are not one a code")
+    figures["itrim_span_a"] = codes[-1] - codes[0]
+    bad = [name for name, value in figures.items() if not isinstance(value, float) or not math.isfinite(value)]
+    if bad:
+        raise BlockError(f"no number for {', '.join(bad)}")
+    return [f"{name} = {value:.6g}" for name, value in figures.items()]
 
 
 if __name__ == "__main__":

@@ -363,3 +363,52 @@ def test_ota2_figures_known_answer(tmp_path):
     assert figures["c1"] == pytest.approx(70.2e-12)
     with pytest.raises(blocks.BlockError):
         blocks.ota2_figures(text.replace("z_low_im = -", "z_low_im = "), tmp_path, 1.8)
+
+
+# the bench's output
+
+def model_parameters():
+    parameters = {name: 1.0 for name in blocks.SCALARS}
+    parameters.update(gm1=1.6561e-3, idac_1=-5.8776e-6, idac_0=5.8776e-6)
+    parameters["itrim"] = [float(value) for value in np.linspace(-4.66e-6, 4.67e-6, 128)]
+    return parameters
+
+
+def test_figure_lines_print_every_scalar_and_the_span():
+    lines = blocks.figure_lines(model_parameters())
+    assert len(lines) == len(blocks.SCALARS) + 1
+    assert "gm1 = 0.0016561" in lines
+    assert "idac_1 = -5.8776e-06" in lines
+    assert lines[-1] == "itrim_span_a = 9.33e-06"
+
+
+def test_figure_lines_missing_or_not_a_number_fail():
+    for broken in ({"vos_cmp": None}, {"t_dac": float("nan")}, {"itrim": [0.0] * 127}):
+        parameters = model_parameters()
+        parameters.update(broken)
+        with pytest.raises(blocks.BlockError):
+            blocks.figure_lines(parameters)
+    parameters = model_parameters()
+    del parameters["c1"]
+    with pytest.raises(blocks.BlockError):
+        blocks.figure_lines(parameters)
+
+
+def test_main_fails_without_environment_or_on_a_failed_simulation(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert blocks.main() == 2
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+    def failed(*arguments):
+        raise blocks.BlockError("ngspice failed")
+
+    monkeypatch.setattr(blocks, "simulate", failed)
+    assert blocks.main() == 1
+    assert capsys.readouterr().out == ""
+    monkeypatch.setattr(blocks, "simulate", lambda *arguments: model_parameters())
+    assert blocks.main() == 0
+    assert "gm1 = 0.0016561" in capsys.readouterr().out
