@@ -665,7 +665,11 @@ def comparator_threshold(folder, vdd, values):
 
 
 def comparator_delays(folder, vdd, values):
-    """CLK to Q and Q to the DAC current, the slower of a falling and a rising Q."""
+    """CLK to Q and Q to the DAC current, at whichever of a falling and a rising Q is slower.
+
+    The SR latch moves QB first when Q falls, so there the DAC current turns early and the two
+    delays are taken from one edge, to keep their sum the delay from CLK to the DAC current.
+    """
     columns = read_wrdata(folder / "cmp.dat", ["clk", "q", "idac"])
     time = next(iter(columns.values()))
     clk, q, idac = columns["clk"], columns["q"], columns["idac"]
@@ -678,7 +682,7 @@ def comparator_delays(folder, vdd, values):
     for index, rising in ((1, False), (2, True)):
         edge_after = (CMP_START_NS + index * CMP_PERIOD_NS - 10) * 1e-9
         delays.append(edge_delays(time, clk, q, idac, vdd, edge_after, rising))
-    return max(delay[0] for delay in delays), max(delay[1] for delay in delays)
+    return max(delays, key=sum)
 
 
 def comparator_figures(run, vdd):

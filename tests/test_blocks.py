@@ -167,10 +167,11 @@ def test_ramp_inputs_straddle_the_centre():
     assert 3e-3 not in values
 
 
-def write_comparator_run(folder, values, threshold, delay=1.2e-9, dac_delay=0.3e-9, vdd=1.8):
+def write_comparator_run(folder, values, threshold, rise=(1.2e-9, 0.3e-9), fall=(1.2e-9, 0.3e-9), vdd=1.8):
     """A comparator that decides value > threshold, and a DAC that follows Q.
 
-    Q's 50% point is delay after CLK's, and the DAC current's midpoint dac_delay after Q's.
+    rise and fall give Q's 50% point after CLK's and the DAC current's midpoint after Q's, for a
+    rising and a falling Q.
     """
     folder.mkdir(parents=True, exist_ok=True)
     edges = (blocks.CMP_START_NS + np.arange(len(values)) * blocks.CMP_PERIOD_NS) * 1e-9
@@ -186,6 +187,7 @@ def write_comparator_run(folder, values, threshold, delay=1.2e-9, dac_delay=0.3e
     for index, edge in enumerate(edges):
         inside = (time >= edge) & (time < edge + blocks.CMP_PERIOD_NS * 1e-9)
         before, after = levels[index], levels[index + 1]
+        delay, dac_delay = rise if after > before else fall
         q_start = edge + 0.25e-9 + delay - 0.05e-9
         q[inside] = ramp(time[inside], q_start, 0.1e-9, before, after)
         dac_before = -5.9e-6 if before else 5.9e-6
@@ -205,6 +207,19 @@ def test_comparator_figures_known_answer(tmp_path, threshold):
     assert figures["vos_cmp"] == pytest.approx(threshold, abs=0.13e-3)
     assert figures["t_cmp"] == pytest.approx(1.2e-9, abs=0.03e-9)
     assert figures["t_dac"] == pytest.approx(0.3e-9, abs=0.03e-9)
+
+
+@pytest.mark.parametrize("rise, fall", [((1.0e-9, 0.2e-9), (1.15e-9, 0.02e-9)), ((1.15e-9, 0.02e-9), (1.0e-9, 0.2e-9))])
+def test_comparator_delays_from_the_slower_edge(tmp_path, rise, fall):
+    def run(name, values):
+        write_comparator_run(tmp_path / name, values, 1e-3, rise=rise, fall=fall)
+        return tmp_path / name
+
+    figures = blocks.comparator_figures(run, 1.8)
+    # 1.2 ns from CLK to the DAC current against 1.17 ns, whichever Q it belongs to
+    slower = rise if sum(rise) > sum(fall) else fall
+    assert figures["t_cmp"] == pytest.approx(slower[0], abs=0.02e-9)
+    assert figures["t_dac"] == pytest.approx(slower[1], abs=0.02e-9)
 
 
 def test_comparator_beyond_the_coarse_ramp_fails(tmp_path):
