@@ -10,4 +10,4 @@ The comparator's threshold was -16 mV in one sample and +14 mV in the other. Its
 
 ## Fix
 
-The threshold is found first, by a ramp of 4 mV steps over plus and minus 26 mV and then one of 0.25 mV steps around what the first ramp found. The delays are then taken at 1 mV either side of that threshold. The same two samples give thresholds of -16.0 and +14.0 mV and delays of 1.15 and 1.18 ns. A sample whose threshold lies beyond 26 mV makes the bench fail rather than report a delay at the wrong overdrive.
+The threshold is found first, by a ramp of 4 mV steps over plus and minus 26 mV and then one of 0.25 mV steps around what the first ramp found. The delays are then taken at 1 mV either side of that threshold. The same two samples then give thresholds of -16.0 and +14.0 mV, and 1.18 and 1.27 ns from CLK to the DAC current's midpoint. A sample whose threshold lies beyond 26 mV makes the bench fail rather than report a delay at the wrong overdrive.

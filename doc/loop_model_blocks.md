@@ -1,0 +1,89 @@
+# Block simulations for the loop model
+
+The real-number model of the modulator takes its parameters from block simulations made at the
+same corner, never from a file of figures. `panbrix/blocks.py` writes one small ngspice deck per
+block, runs them two at a time and works every figure out of what the decks write. It runs as the
+`blocks` command bench of `signoff/panbrix.toml`, and its `simulate()` returns the parameters to
+any other command bench. Each deck has the real neighbours of its block or their loads, takes its
+bias currents from pbx_bias, and simulates OTA1 from its extracted netlist. A figure that is
+missing or not a number makes the bench fail.
+
+## What each deck measures
+
+All currents carry the sign the circuit gives them, and differential currents are into BRP minus
+into BRN.
+
+| parameter | deck | measurement |
+| --- | --- | --- |
+| gm1 | ota1_ac | differential short-circuit output current over differential input at 1 kHz, outputs shorted to VCM by 1 F that is switched in after the other analyses, choppers in phase A |
+| a1_dc | ota1_ac | differential output over differential input at OTA1's own pins at 1 kHz, with a 1 MH path from each output to the opposite input for the operating point |
+| vos1 | ota1_ac | differential input held by that DC path at the operating point, times 1 + 1/a1_dc |
+| vn1_white, vn1_corner_hz | ota1_ac | `.noise` referred to a source at OTA1's INP pin, with the bridge's 1.75 kOhm noiseless, fitted exactly to w^2 (1 + f_c/f) at 1 kHz and 100 kHz |
+| v1_max | ota1_swing | 36 kOhm from each output to a copy of VCM, DC sweep of the input over +/-16 mV, the output difference at which the incremental gain has fallen by 10%, nearer side |
+| c1 | ota2 | current through each C1 at 10 kHz with both of its pins held, mean of the two sides |
+| gm2, c2, rz2 | ota2 | v2d/v1d at 10 kHz and 1 MHz, and the output impedance at 10 kHz from a differential current, comparator as the load |
+| v2_max | ota2_swing | output difference held by a source from 0 to +/-0.8 V, with and without a 10 mV input step, the output difference at which the open-loop DC gain has fallen by 10% |
+| vos_cmp | cmp_ramp1, cmp_ramp2 | rising ramps of 4 mV steps over +/-26 mV, then of 0.25 mV steps around the first threshold, midpoint between the last 0 and the first 1 |
+| t_cmp, t_dac | cmp_delay | 1 mV either side of the threshold, CLK 50% to Q 50% and Q 50% to the midpoint of the DAC current, both from the slower of a rising and a falling Q |
+| idac_1, idac_0, itrim | currents | the feedback DAC in each state and the trim ladders at every code, into nodes held at VDD/2 |
+| r_dac, r_trim | currents | both held nodes moved by +/-5 mV at Q = 0 and code 64, mean of the two sides |
+
+The OTA2 model is v2d/v1d = gm2 (rz2 + 1/(s c2)). Its impedance gives c2 = -1/(w Im Z) at 10 kHz,
+the transfer's imaginary part at 10 kHz gives gm2/c2, and its real part at 1 MHz gives gm2 rz2.
+With the outputs open, OTA2's DC gain is its transconductance over its output conductance, and
+both are read at each held output, so its offset needs no search.
+
+The offsets are thresholds. OTA1's output difference is zero at a differential input of vos1, and
+Q is high when v(INP) - v(INN) exceeds vos_cmp. A higher threshold of XM1 in OTA1, as the density
+bench applies for the specification's 2 mV, gives a positive vos1.
+
+t_cmp and t_dac are taken from one Q edge because the SR latch moves QB first when Q falls. The
+DAC current then turns a few tens of ps after Q, and only the sum from CLK to the DAC current is
+comparable between the edges.
+
+## Results
+
+Nominal runs of the `blocks` bench (OTA1 extracted, every other block schematic).
+
+| parameter | unit | tt | ss_cold | ss_hot | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| gm1 | mS | 1.656 | 1.422 | 1.412 | 1.963 |
+| a1_dc | V/V | 5443 | 5526 | 4818 | 4923 |
+| v1_max | V | 0.699 | 0.576 | 0.624 | 0.661 |
+| vos1 | V | 0.0 | 0.0 | 0.0 | 0.0 |
+| vn1_white | nV/rtHz | 6.38 | 6.69 | 7.57 | 6.28 |
+| vn1_corner_hz | kHz | 21.4 | 19.9 | 18.2 | 22.3 |
+| c1 | pF | 70.2 | 78.8 | 78.8 | 62.1 |
+| gm2 | uS | 2.984 | 2.683 | 2.607 | 3.380 |
+| c2 | pF | 10.15 | 11.36 | 11.39 | 9.00 |
+| rz2 | kOhm | 158.0 | 175.1 | 181.4 | 140.0 |
+| v2_max | V | 0.424 | 0.498 | 0.391 | 0.336 |
+| vos_cmp | V | 0.0 | 0.0 | 0.0 | 0.0 |
+| t_cmp | ns | 0.963 | 1.587 | 1.404 | 0.745 |
+| t_dac | ns | 0.217 | 0.311 | 0.310 | 0.158 |
+| idac_1, idac_0 | uA | -5.878, +5.878 | -4.827, +4.827 | -4.826, +4.826 | -7.298, +7.298 |
+| r_dac | kOhm | 306.3 | 352.2 | 352.3 | 260.4 |
+| r_trim | kOhm | 382.9 | 440.3 | 440.3 | 325.4 |
+| itrim span, code 127 minus code 0 | uA | 9.329 | 7.662 | 7.662 | 11.585 |
+
+The bench has no row with mismatch samples, so `signoff` runs it at nominal only. Four samples of
+the kit's mismatch at tt (seeds 1 to 4) were run by hand through `simulate()` with the mismatch
+switch set in the header. Their vos1 agrees with the ota1_offset bench's samples of the same
+seeds to within 0.3 uV.
+
+| seed | vos1 (mV) | gm1 (mS) | vn1_white (nV/rtHz) | v1_max (V) | v2_max (V) | vos_cmp (mV) | t_cmp + t_dac (ns) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 1 | -0.188 | 1.701 | 6.31 | 0.703 | 0.407 | -16.0 | 1.176 |
+| 2 | -0.329 | 1.172 | 7.48 | 0.517 | 0.464 | +14.0 | 1.268 |
+| 3 | +0.106 | 1.498 | 6.66 | 0.636 | 0.438 | -12.25 | 1.169 |
+| 4 | -0.538 | 1.199 | 7.42 | 0.537 | 0.430 | -2.25 | 1.175 |
+
+In seeds 2 and 4 g_m1 is below the 1.3 mS that the loop's phase margin was planned on. In seed 2
+the bias cell's IB1 is 3.95 uA against 5.92 uA nominal, so the spread follows pbx_bias's
+output current. The ota1_loop bench has no mismatch samples and has not been run with them.
+
+## Cost
+
+The decks take about 41 CPU-seconds at one corner, two thirds of them in the two DC sweeps (see
+the design note on the DC sweeps' run time), and the whole bench about 36 s of wall time with two
+runs at once.
