@@ -215,6 +215,7 @@ echo "z_low_im = $&z_low_im"
 .endc
 .end
 """
+
 # OTA2 with its output difference held by a source, without and with an input step
 # Newton falls back to gmin stepping at every point of these sweeps, so the deck holds OTA2 and
 # its bias only. The comparator's gates draw no DC current.
