@@ -167,10 +167,11 @@ def test_ramp_inputs_straddle_the_centre():
     assert 3e-3 not in values
 
 
-def write_comparator_run(folder, values, threshold, delay=1.2e-9, dac_delay=0.3e-9, vdd=1.8):
+def write_comparator_run(folder, values, threshold, rise=(1.2e-9, 0.3e-9), fall=(1.2e-9, 0.3e-9), vdd=1.8):
     """A comparator that decides value > threshold, and a DAC that follows Q.
 
-    Q's 50% point is delay after CLK's, and the DAC current's midpoint dac_delay after Q's.
+    rise and fall give Q's 50% point after CLK's and the DAC current's midpoint after Q's, for a
+    rising and a falling Q.
     """
     folder.mkdir(parents=True, exist_ok=True)
     edges = (blocks.CMP_START_NS + np.arange(len(values)) * blocks.CMP_PERIOD_NS) * 1e-9
@@ -186,6 +187,7 @@ def write_comparator_run(folder, values, threshold, delay=1.2e-9, dac_delay=0.3e
     for index, edge in enumerate(edges):
         inside = (time >= edge) & (time < edge + blocks.CMP_PERIOD_NS * 1e-9)
         before, after = levels[index], levels[index + 1]
+        delay, dac_delay = rise if after > before else fall
         q_start = edge + 0.25e-9 + delay - 0.05e-9
         q[inside] = ramp(time[inside], q_start, 0.1e-9, before, after)
         dac_before = -5.9e-6 if before else 5.9e-6
@@ -205,6 +207,19 @@ def test_comparator_figures_known_answer(tmp_path, threshold):
     assert figures["vos_cmp"] == pytest.approx(threshold, abs=0.13e-3)
     assert figures["t_cmp"] == pytest.approx(1.2e-9, abs=0.03e-9)
     assert figures["t_dac"] == pytest.approx(0.3e-9, abs=0.03e-9)
+
+
+@pytest.mark.parametrize("rise, fall", [((1.0e-9, 0.2e-9), (1.15e-9, 0.02e-9)), ((1.15e-9, 0.02e-9), (1.0e-9, 0.2e-9))])
+def test_comparator_delays_from_the_slower_edge(tmp_path, rise, fall):
+    def run(name, values):
+        write_comparator_run(tmp_path / name, values, 1e-3, rise=rise, fall=fall)
+        return tmp_path / name
+
+    figures = blocks.comparator_figures(run, 1.8)
+    # 1.2 ns from CLK to the DAC current against 1.17 ns, whichever Q it belongs to
+    slower = rise if sum(rise) > sum(fall) else fall
+    assert figures["t_cmp"] == pytest.approx(slower[0], abs=0.02e-9)
+    assert figures["t_dac"] == pytest.approx(slower[1], abs=0.02e-9)
 
 
 def test_comparator_beyond_the_coarse_ramp_fails(tmp_path):
@@ -363,3 +378,52 @@ def test_ota2_figures_known_answer(tmp_path):
     assert figures["c1"] == pytest.approx(70.2e-12)
     with pytest.raises(blocks.BlockError):
         blocks.ota2_figures(text.replace("z_low_im = -", "z_low_im = "), tmp_path, 1.8)
+
+
+# the bench's output
+
+def model_parameters():
+    parameters = {name: 1.0 for name in blocks.SCALARS}
+    parameters.update(gm1=1.6561e-3, idac_1=-5.8776e-6, idac_0=5.8776e-6)
+    parameters["itrim"] = [float(value) for value in np.linspace(-4.66e-6, 4.67e-6, 128)]
+    return parameters
+
+
+def test_figure_lines_print_every_scalar_and_the_span():
+    lines = blocks.figure_lines(model_parameters())
+    assert len(lines) == len(blocks.SCALARS) + 1
+    assert "gm1 = 0.0016561" in lines
+    assert "idac_1 = -5.8776e-06" in lines
+    assert lines[-1] == "itrim_span_a = 9.33e-06"
+
+
+def test_figure_lines_missing_or_not_a_number_fail():
+    for broken in ({"vos_cmp": None}, {"t_dac": float("nan")}, {"itrim": [0.0] * 127}):
+        parameters = model_parameters()
+        parameters.update(broken)
+        with pytest.raises(blocks.BlockError):
+            blocks.figure_lines(parameters)
+    parameters = model_parameters()
+    del parameters["c1"]
+    with pytest.raises(blocks.BlockError):
+        blocks.figure_lines(parameters)
+
+
+def test_main_fails_without_environment_or_on_a_failed_simulation(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert blocks.main() == 2
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+    def failed(*arguments):
+        raise blocks.BlockError("ngspice failed")
+
+    monkeypatch.setattr(blocks, "simulate", failed)
+    assert blocks.main() == 1
+    assert capsys.readouterr().out == ""
+    monkeypatch.setattr(blocks, "simulate", lambda *arguments: model_parameters())
+    assert blocks.main() == 0
+    assert "gm1 = 0.0016561" in capsys.readouterr().out
