@@ -1,53 +1,19 @@
-"""Trim search at one corner, then the transistor macro at each code it finds.
-
-Until the real-number model exists, the search runs on the ideal loop of panbrix.loop. The
-loop's inputs are the feedback DAC and trim ladder currents simulated at this corner with
-both bridge nodes held at VDD/2, and the bridge current computed from its four arms.
-"""
+"""Seven-read trim search on the model at one corner, then the transistor macro at each code it finds."""
 
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
-from panbrix import density, trim
-from panbrix.blocks import BlockError, include_lines, run_ngspice, simulated_currents
-from panbrix.loop import IdealLoop
+from panbrix import density, model, trim_bench
+from panbrix.blocks import BlockError, include_lines, run_ngspice
 from panbrix.waveform import WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-OFFSETS_OHM = (-12.0, -7.5, 0.0, 7.5, 12.0)
-ARM_OHM = 3500.0
+
 
 class CheckError(Exception):
     pass
-
-
-def bridge_current(vdd, dr_ohm, arm=ARM_OHM):
-    """Differential current of the bridge into two nodes held at VDD/2."""
-    return 2 * vdd * dr_ohm / (arm**2 - dr_ohm**2)
-
-
-def find_codes(vdd, dac, trim_current):
-    """Code and residual arm change of each bridge offset on the ideal loop."""
-    full_scale = 0.5 * (dac[0] - dac[1])
-    if full_scale <= 0:
-        raise CheckError("the feedback DAC current has the wrong sign")
-    dac_mid = 0.5 * (dac[0] + dac[1])
-    per_ohm = bridge_current(vdd, 1.0) - bridge_current(vdd, 0.0)
-    results = []
-    for offset in OFFSETS_OHM:
-        loop = IdealLoop()
-
-        def normalised(code, offset=offset):
-            return (bridge_current(vdd, offset) + trim_current[code] + dac_mid) / full_scale
-
-        found = trim.search(trim.loop_reader(loop, normalised))
-        residual = (bridge_current(vdd, offset) + trim_current[found.code] + dac_mid) / per_ohm
-        results.append((offset, found.code, residual))
-    return results
 
 
 def macro_deck(header, netlist, offset, code):
@@ -61,10 +27,6 @@ def macro_deck(header, netlist, offset, code):
     head, tail = body.rsplit(".end", 1)
     body = head + f".param dr={offset} code={code}\n.end" + tail
     return include_lines(header, netlist, "trim check") + body
-
-
-def case_name(offset):
-    return ("m" if offset < 0 else "p") + f"{abs(offset):g}".replace(".", "p")
 
 
 def check_case(folder, header, netlist, offset, code):
@@ -85,27 +47,25 @@ def workers(cases, cores=None):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"trim_check: environment incomplete: {error}", file=sys.stderr)
+        header, netlist, folder, vdd, temp = trim_bench.environment()
+    except trim_bench.BenchError as error:
+        print(f"trim_check: {error}", file=sys.stderr)
         return 2
     try:
-        dac, trim_current = simulated_currents(folder / "currents", header, netlist, vdd, "trim check")
-        cases = find_codes(vdd, dac, trim_current)
+        params = trim_bench.corner_parameters(folder / "blocks", header, netlist, vdd)
+        cases = trim_bench.search_all(params, temp, folder / "search", cores=workers(len(trim_bench.OFFSETS_OHM)))
         with ThreadPoolExecutor(max_workers=workers(len(cases))) as pool:
-            runs = [pool.submit(check_case, folder / case_name(offset), header, netlist, offset, code) for offset, code, _ in cases]
+            runs = [pool.submit(check_case, folder / trim_bench.case_name(case["offset"]), header, netlist, case["offset"], case["code"])
+                    for case in cases]
             checked = [run.result() for run in runs]
-    except (CheckError, BlockError, WaveformError) as error:
+    except (CheckError, BlockError, WaveformError, trim_bench.BenchError, model.ModelError) as error:
         print(f"trim_check: {error}", file=sys.stderr)
         return 1
 
-    for (offset, code, residual), (error, figures) in zip(cases, checked):
-        name = case_name(offset)
-        print(f"code_{name} = {code}")
-        print(f"ideal_residual_ohm_{name} = {residual:.4f}")
+    for case, (error, figures) in zip(cases, checked):
+        name = trim_bench.case_name(case["offset"])
+        print(f"code_{name} = {case['code']}")
+        print(f"model_residual_ohm_{name} = {case['residual']:.4f}")
         print(f"density_{name} = {figures['density']:.6g}")
         print(f"int1_mv_{name} = {figures['int1_mv']:.4g}")
     print(f"density_error = {max(error for error, _ in checked):.6g}")
