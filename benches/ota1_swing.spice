@@ -23,8 +23,11 @@ xota1 vdd 0 inp inn outp outn outp outn chop rst ib1 vcm pbx_ota1
 * loads (bench only)
 * 36 kOhm to VCM draws 8 uA a side at 0.29 V from VCM, the most that the DAC, signal and trim
 * currents ask of OTA1. That swing, 580 mV differential, is taken as full swing below.
-rlp outp vcm {rload}
-rln outn vcm {rload}
+* The loads return to a buffered copy of VCM, because pbx_bias's VCM is a 550 kOhm source that
+* any difference of the two load currents pulls far from VDD/2.
+evcm vcm_load 0 vcm 0 1
+rlp outp vcm_load {rload}
+rln outn vcm_load {rload}
 
 .control
 set num_threads=1

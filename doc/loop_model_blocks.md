@@ -2,9 +2,9 @@
 
 The real-number model of the modulator takes its parameters from block simulations made at the
 same corner, never from a file of figures. `panbrix/blocks.py` writes one small ngspice deck per
-block, runs them two at a time and works every figure out of what the decks write. It runs as the
-`blocks` command bench of `signoff/panbrix.toml`, and its `simulate()` returns the parameters to
-any other command bench. Each deck has the real neighbours of its block or their loads, takes its
+block, runs them two at a time and works every figure out of what the decks write. Its
+`simulate()` returns the parameters to the `model`, `trim` and `trim_check` command benches of
+`signoff/panbrix.toml`, each of which calls it at its own corner. Each deck has the real neighbours of its block or their loads, takes its
 bias currents from pbx_bias, and simulates OTA1 from its extracted netlist. A figure that is
 missing or not a number makes the bench fail.
 
@@ -43,30 +43,12 @@ comparable between the edges.
 
 ## Results
 
-Nominal runs of the `blocks` bench (OTA1 extracted, every other block schematic).
+The model bench prints every parameter it used at each corner (`param_gm1` and so on), and the
+datasheet lists them. At tt, OTA1 extracted and every other block schematic, g_m1 is 1.656 mS,
+a1_dc 5443, C1 70.2 pF, gm2 2.98 uS, C2 10.15 pF, R_Z2 158 kOhm, and the comparator and DAC
+together take 1.37 ns from CLK to the DAC current (`signoff sim signoff/panbrix.toml model --corner tt`).
 
-| parameter | unit | tt | ss_cold | ss_hot | ff_hot |
-| --- | --- | --- | --- | --- | --- |
-| gm1 | mS | 1.656 | 1.422 | 1.412 | 1.963 |
-| a1_dc | V/V | 5443 | 5526 | 4818 | 4923 |
-| v1_max | V | 0.699 | 0.576 | 0.624 | 0.661 |
-| vos1 | V | 0.0 | 0.0 | 0.0 | 0.0 |
-| vn1_white | nV/rtHz | 6.38 | 6.69 | 7.57 | 6.28 |
-| vn1_corner_hz | kHz | 21.4 | 19.9 | 18.2 | 22.3 |
-| c1 | pF | 70.2 | 78.8 | 78.8 | 62.1 |
-| gm2 | uS | 2.984 | 2.683 | 2.607 | 3.380 |
-| c2 | pF | 10.15 | 11.36 | 11.39 | 9.00 |
-| rz2 | kOhm | 158.0 | 175.1 | 181.4 | 140.0 |
-| v2_max | V | 0.424 | 0.498 | 0.391 | 0.336 |
-| vos_cmp | V | 0.0 | 0.0 | 0.0 | 0.0 |
-| t_cmp | ns | 0.963 | 1.587 | 1.404 | 0.745 |
-| t_dac | ns | 0.217 | 0.311 | 0.310 | 0.158 |
-| idac_1, idac_0 | uA | -5.878, +5.878 | -4.827, +4.827 | -4.826, +4.826 | -7.298, +7.298 |
-| r_dac | kOhm | 306.3 | 352.2 | 352.3 | 260.4 |
-| r_trim | kOhm | 382.9 | 440.3 | 440.3 | 325.4 |
-| itrim span, code 127 minus code 0 | uA | 9.329 | 7.662 | 7.662 | 11.585 |
-
-The bench has no row with mismatch samples, so `signoff` runs it at nominal only. Four samples of
+The model bench has no row with mismatch samples, so it runs at nominal only. Four samples of
 the kit's mismatch at tt (seeds 1 to 4) were run by hand through `simulate()` with the mismatch
 switch set in the header. Their vos1 agrees with the ota1_offset bench's samples of the same
 seeds to within 0.3 uV.

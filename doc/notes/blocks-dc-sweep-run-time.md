@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first OTA2 deck of the loop model's block simulations took 150 CPU-seconds at tt, and the first OTA1 swing deck 75 (blocks bench, tt, OTA1 extracted), against a budget of about 60 for the whole bench.
+The first OTA2 deck of the loop model's block simulations took 150 CPU-seconds at tt, and the first OTA1 swing deck 75 (block simulations of the trim bench, tt, OTA1 extracted), against a budget of about 60 for the whole bench.
 
 ## Cause
 

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first OTA1 swing deck of the loop model's block simulations (blocks bench, tt, OTA1 extracted) gave an output that jumped from 410 mV to 291 mV differential between 7.0 and 7.2 mV of input, and its gain fell from 59 to 38 V/V. The negative side jumped alike, and a sweep up from 0 mV by hand showed the jump at the same input, so the sweep had found a second solution rather than a limit of OTA1.
+The first OTA1 swing deck of the loop model's block simulations (block simulations of the trim bench, tt, OTA1 extracted) gave an output that jumped from 410 mV to 291 mV differential between 7.0 and 7.2 mV of input, and its gain fell from 59 to 38 V/V. The negative side jumped alike, and a sweep up from 0 mV by hand showed the jump at the same input, so the sweep had found a second solution rather than a limit of OTA1.
 
 ## Cause
 
