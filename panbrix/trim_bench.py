@@ -24,6 +24,7 @@ def corner_parameters(folder, header, netlist, vdd):
     """Model parameters from this corner's block simulations, with the bench's 2 mV offset."""
     measured = blocks.simulate(folder, header, netlist, vdd)
     measured["vos1"] = measured["vos1"] + BENCH_OFFSET_V
+    measured["vdd"] = vdd
     return model.Parameters(**measured)
 
 

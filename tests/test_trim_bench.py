@@ -49,3 +49,11 @@ def test_dac_mismatch_is_trimmed_out(tmp_path):
     assert cases[0]["code"] < 64
     assert cases[0]["before"] > 0.3
     assert abs(cases[0]["residual"]) < 0.15
+
+
+def test_corner_parameters_take_the_corner_supply(monkeypatch, tmp_path):
+    measured = {name: value for name, value in vars(model.Parameters()).items() if name != "vdd"}
+    monkeypatch.setattr(trim_bench.blocks, "simulate", lambda *args: dict(measured))
+    params = trim_bench.corner_parameters(tmp_path, "header", "netlist", 1.7)
+    assert params.vdd == 1.7
+    assert params.vos1 == pytest.approx(2e-3)

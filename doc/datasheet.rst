@@ -1,0 +1,309 @@
+Panbrix datasheet
+=================
+
+Panbrix is a SKY130 hard macro that turns a 3.5 kOhm piezoresistive Wheatstone bridge into a
+1 MHz bitstream. The two bridge outputs are the virtual grounds of the first integrator, so the
+bridge is the input resistor of a chopped, second-order feedforward continuous-time sigma-delta
+modulator with a 1-bit quantizer. The bridge, the feedback DAC and the trim DAC all run from VDD,
+so the ones-density is ratiometric and needs no reference:
+
+   ones-density = 0.5 + dR / 40 Ohm
+
+for an arm change dR, with full scale at plus and minus 20 Ohm. A sinc3 decimator off the macro
+gives the reading (an on-chip decimator and a gain trim will follow later). A 7-bit trim DAC
+cancels sensor offsets of up to 12 Ohm, and the tester finds its code in seven reads.
+
+Block diagram
+-------------
+
+::
+
+    VDD --R1--+--R2-- VSS                 CHOP_EN  CLK  RST_N
+    VDD --R3--+--R4-- VSS                    |      |     |
+              |                     +--------+------+-----+---+
+      BRP/BRN | 5 pF each           |         pbx_ctrl        |---> BS
+              v                     +---+-------+-------+-----+
+      +-------+----------+  CHOP        |       |       | INT_RST
+      | virtual ground   |<-------------+       |       |
+      | pbx_ota1 + C1    |--V1--> pbx_ota2 --V2--> pbx_cmp --Q/QB--+
+      +---^--------^-----+    (Gm, C2, R_Z2)       (StrongARM, SR)  |
+          |        |                                                |
+      pbx_fbdac  pbx_trim <-- TRIM6..TRIM0                          |
+          ^---------------------------------------------------------+
+      pbx_bias feeds OTA1 and OTA2 (beta multiplier with start-up, VCM = VDD/2)
+
+The bridge arms are R1 = R4 = R - dR and R2 = R3 = R + dR, so a positive dR raises BRP. OTA1 is a
+fully differential folded cascode, chopped at exactly the clock frequency so that its offset and
+flicker noise land in the loop's noise notch at fs. OTA2 is a source-degenerated Gm-C integrator
+whose R_Z2 sets the feedforward zero. The StrongARM comparator decides on the rising edge of CLK,
+and its SR latch drives the feedback DAC directly (NRZ, res_xhigh_po). pbx_ctrl registers the
+decision into BS on the falling edge.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - domain
+     - description
+   * - VDD
+     - supply
+     - 1.7 to 1.9 V
+     - macro supply, and the bridge's excitation from the same rail
+   * - VSS
+     - supply
+     - 0 V
+     - ground, substrate
+   * - BRP
+     - analog inout
+     - VDD/2
+     - bridge output with R1 to VDD and R2 to VSS, a virtual ground of the first integrator
+   * - BRN
+     - analog inout
+     - VDD/2
+     - bridge output with R3 to VDD and R4 to VSS, the other virtual ground
+   * - CLK
+     - input
+     - VDD
+     - 1 MHz sampling clock, duty 49% to 51%, the comparator decides on its rising edge
+   * - RST_N
+     - input
+     - VDD, asynchronous
+     - active-low reset, released through a two-stage synchroniser
+   * - CHOP_EN
+     - input
+     - VDD
+     - high in operation, low holds OTA1's choppers in phase A (a test state)
+   * - TRIM6 to TRIM0
+     - input
+     - VDD, static
+     - offset trim code in binary, code 64 is zero and one code is 0.25 Ohm of arm change
+   * - BS
+     - output
+     - VDD, CLK
+     - bitstream, registered on the falling edge of CLK, read at the rising edge
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - min
+     - typ
+     - max
+     - note
+   * - VDD
+     - 1.7 V
+     - 1.8 V
+     - 1.9 V
+     - the bridge is excited from the same supply
+   * - temperature
+     - 0 C
+     - 27 C
+     - 70 C
+     -
+   * - CLK frequency
+     -
+     - 1 MHz
+     -
+     - OSR 500 over a 1 kHz band
+   * - CLK duty
+     - 49%
+     - 50%
+     - 51%
+     - sets the chopper duty, see below
+   * - bridge arm R
+     -
+     - 3.5 kOhm
+     -
+     - 5 pF on each output
+   * - arm change dR
+     - -20 Ohm
+     -
+     - +20 Ohm
+     - full scale, offset included
+   * - supply current
+     -
+     -
+     - 250 uA
+     - bridge excitation (about 510 uA at 1.8 V) excluded
+
+Reset and start-up
+------------------
+
+The bias starts within about 11 us of a 10 us supply ramp at every corner. RST_N should be held low
+until then. After RST_N rises, INT_RST holds both integrators shorted until the fourth rising CLK
+edge, and BS is 0 throughout reset. We discard the first few bits after release, as a decimator
+does while it settles.
+
+CHOP_EN must be high for every read and for the trim search. With CHOP_EN low the choppers stop in
+phase A and OTA1's own offset, together with the 2 mV that our benches apply at its input, appears
+as about 3.9 Ohm of bridge offset (the trim bench's ``offset_unchopped_ohm`` below).
+
+The clock duty sets the chopper duty, because CHOP follows CLK. An input offset chopped at a duty D
+leaves (2D - 1) of itself at DC, so a 2 mV offset at 51% duty reads as about 0.08 Ohm. A die
+trimmed at one duty and read at another moves by that amount. We size the duty limit so that the
+worst trimmed die, read at either limit, stays within the 0.25 Ohm that the specification allows
+(``residual_at_duty_limit_ohm`` below).
+
+Offset trim
+-----------
+
+The trim DAC adds (code - 64) x 0.25 Ohm of equivalent arm change, nominally. Code 64 is zero, code
+0 is -16 Ohm and code 127 is +15.75 Ohm. A bridge offset of +5.3 Ohm therefore needs code 43.
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - trim (nominal)
+   * - 0
+     - -16.00 Ohm
+   * - 32
+     - -8.00 Ohm
+   * - 63
+     - -0.25 Ohm
+   * - 64
+     - 0
+   * - 65
+     - +0.25 Ohm
+   * - 96
+     - +8.00 Ohm
+   * - 127
+     - +15.75 Ohm
+
+The tester finds the code in seven reads. Each read is one output of a sinc3 decimator with a
+decimation of 512, so it takes 3 x 512 - 2 = 1534 clocks after the code is set (we also wait a few
+clocks for the loop to settle).
+
+1. Start with code 0.
+2. For each bit from TRIM6 down to TRIM0, set that bit on top of the code so far and make one read.
+3. Keep the bit if the read is below 0.5 + 1/320 (half a code step above 0.5), and clear it
+   otherwise.
+4. After the seventh read, the code is the one whose ones-density lies nearest 0.5.
+
+Comparing against half a step above 0.5, rather than 0.5, makes the search round to the nearest
+code instead of truncating, so the residual is at most half a step plus the read error.
+
+As an example, a die with a +7.5 Ohm offset reads 0.5 + (7.5 + (code - 64)/4)/40:
+
+.. list-table::
+   :header-rows: 1
+
+   * - read
+     - code tried
+     - density
+     - bit
+   * - 1
+     - 64
+     - 0.6875
+     - cleared
+   * - 2
+     - 32
+     - 0.4875
+     - kept
+   * - 3
+     - 48
+     - 0.5875
+     - cleared
+   * - 4
+     - 40
+     - 0.5375
+     - cleared
+   * - 5
+     - 36
+     - 0.5125
+     - cleared
+   * - 6
+     - 34
+     - 0.5000
+     - kept
+   * - 7
+     - 35
+     - 0.50625
+     - cleared
+
+The result is code 34, which the trim bench also finds on the model at every corner for this case.
+
+Trim span and resistor spread
+-----------------------------
+
+The trim currents, the feedback DAC and the bridge current all scale with VDD, and the trim ladder
+and the DAC are the same res_xhigh_po, so in terms of ones-density one code is always 1/160. The
+bridge is outside the macro and does not follow the on-chip resistors, so one code in Ohm of arm
+change moves with the xhigh_po sheet resistance (plus or minus 15% at the kit's resistor corners)
+and with its temperature coefficient. The kit gives res_xhigh_po tc1 = -1.47e-3 per K, which
+ngspice drops, so every simulated figure leaves it out. We add it by hand in the last two columns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - resistor corner
+     - step, simulated
+     - span, simulated
+     - step at 0 C on silicon
+     - step at 70 C on silicon
+   * - res low (ff_hot run)
+     - 0.292 Ohm
+     - -18.7 to +18.4 Ohm
+     - 0.281 Ohm
+     - 0.312 Ohm
+   * - typical (tt run)
+     - 0.249 Ohm
+     - -15.9 to +15.7 Ohm
+     - 0.239 Ohm
+     - 0.265 Ohm
+   * - res high (ss_cold run)
+     - SS_STEP Ohm
+     - SS_SPAN
+     - SS_STEP_COLD Ohm
+     - SS_STEP_HOT Ohm
+
+The simulated steps are the trim bench's ``trim_step_ohm`` in the run named under Results. The
+silicon columns divide them by 1 + tc1 (T - 27 C). The narrowest span, res high at 0 C, still
+covers the specification's 12 Ohm of sensor offset, and the widest step, res low at 70 C, leaves at
+most half a step (0.156 Ohm) of rounding.
+
+Results
+-------
+
+.. include:: datasheet_results.rst
+
+Curves
+------
+
+The curves are drawn by ``scripts/datasheet_plots.py`` from the run named under Results.
+
+.. figure:: datasheet_density.png
+
+   Ones-density against arm change at tt and code 64: the model over 4096 clocks (line) and the
+   transistor density runs over 256 clocks (points).
+
+.. figure:: datasheet_spectrum.png
+
+   The model's output spectrum at tt with the 3.8 Ohm tone at 503 Hz and the 2 mV offset, 2^17
+   clocks, four-term Blackman-Harris window.
+
+.. figure:: datasheet_trim.png
+
+   The trim transfer at each corner, from the block simulation of the trim ladder over all 128
+   codes, in Ohm of arm change against the fixed 3.5 kOhm bridge.
+
+.. figure:: pbx_ota1_layout.png
+
+   OTA1 with its choppers and CMFB, as drawn.
+
+Sources of the figures
+----------------------
+
+Transistor figures come from ngspice runs of the whole macro or of single blocks, with OTA1 from
+its extracted layout (capacitance only) and every other block from its schematic, with junction
+areas and estimated wire loads. Model figures come from the real-number SystemVerilog model of the
+loop in Icarus, whose parameters the same bench takes from block simulations at that corner. The
+noise figure is an estimate from .noise with the choppers held in one phase, because ngspice has no
+periodic noise analysis. Logic figures come from the RTL in Icarus and from the stock OpenROAD flow.
