@@ -41,9 +41,9 @@ triggers it.
 The run releases reset 5 ns before and 5 ns after a rising edge, asserts it in the high and the
 low half of the clock and once for less than a clock, and turns CHOP_EN off and on in both halves.
 It prints each failed check with its time, then `checks` and `failures`. The deliberate fault
-`tests/faults/ctrl_bs_rising_edge.patch` moves the BS flop to the rising edge. With the
-placeholder model used while this bench was written, that gave 240 failures out of 1163 checks,
-and the clean design gave none out of 1164.
+`tests/faults/ctrl_bs_rising_edge.patch` moves the BS flop to the rising edge. Around the model,
+applied to a copy of the RTL, that gave 189 failures out of 1150 checks, and the clean design
+(`signoff sim signoff/panbrix.toml logic`) gave none out of 1151.
 
 ## Reset test
 
