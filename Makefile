@@ -10,7 +10,7 @@ CTRL_PORTS := clk=CLK,rst_n=RST_N,chop_en=CHOP_EN,q=Q,cmp_clk=CMP_CLK,chop=CHOP,
 BENCH ?= density
 CORNER ?= tt
 
-.PHONY: all build layout signoff sim crossings untrimmed test deps clean
+.PHONY: all build layout signoff sim crossings untrimmed datasheet test deps clean
 
 all: signoff
 
@@ -50,6 +50,15 @@ crossings: build
 
 untrimmed: build
 	signoff run runs/untrimmed.toml
+
+# datasheet tables and curves from a finished sign-off run, e.g.
+# make datasheet RUN="CI run of commit 1234abc" SPEC=/path/to/clone/build/signoff/panbrix/spec
+SPEC ?= build/signoff/panbrix/spec
+datasheet:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -m panbrix.datasheet $(SPEC) "$(RUN)" > build/datasheet_results.rst
+	mv build/datasheet_results.rst doc/datasheet_results.rst
+	$(PYTHON) scripts/datasheet_plots.py $(SPEC) doc
 
 deps:
 	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest

@@ -31,15 +31,20 @@ def density_plot(spec, out, work):
     params = model.read_parameters(spec / "model" / "tt" / "params.txt")
     line = [model.run(params, work / "sweep", MODEL_CLOCKS, dr_ohm=dr, settle_clocks=16).mean() for dr in MODEL_SWEEP_OHM]
     points = [(dr, figure(spec, "density", f"tt_dr_{dr}", "density")) for dr in (-3, 0, 3)]
-    plt.figure(figsize=(5, 3.2))
-    plt.plot(MODEL_SWEEP_OHM, 0.5 + MODEL_SWEEP_OHM / 40, color="0.7", lw=1, label="ideal, 0.5 + dR/40")
-    plt.plot(MODEL_SWEEP_OHM, line, "-", label=f"model, {MODEL_CLOCKS} clocks")
-    plt.plot(*zip(*points), "o", label="transistors, 256 clocks")
-    plt.xlabel("arm change dR (Ohm)")
-    plt.ylabel("ones-density")
-    plt.title("Ones-density at tt, code 64")
-    plt.legend(fontsize=8)
-    plt.grid(alpha=0.3)
+    ideal = 0.5 + MODEL_SWEEP_OHM / 40
+    figure_, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), sharex=True, height_ratios=(2, 1))
+    top.plot(MODEL_SWEEP_OHM, ideal, color="0.7", lw=1, label="ideal, 0.5 + dR/40")
+    top.plot(MODEL_SWEEP_OHM, line, "-", label=f"model, {MODEL_CLOCKS} clocks")
+    top.plot(*zip(*points), "o", label="transistors, 256 clocks")
+    top.set_ylabel("ones-density")
+    top.set_title("Ones-density at tt, code 64", fontsize=10)
+    top.legend(fontsize=8)
+    bottom.plot(MODEL_SWEEP_OHM, 1e3 * (np.array(line) - ideal), "-")
+    bottom.plot([dr for dr, _ in points], [1e3 * (value - (0.5 + dr / 40)) for dr, value in points], "o")
+    bottom.set_ylabel("error (1e-3)")
+    bottom.set_xlabel("arm change dR (Ohm)")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
     plt.tight_layout()
     plt.savefig(out / "datasheet_density.png", dpi=100)
     plt.close()
@@ -58,7 +63,7 @@ def spectrum_plot(spec, out):
     plt.axvline(1e3, color="0.5", ls="--", lw=0.8)
     plt.xlabel("frequency (Hz)")
     plt.ylabel("power per bin (dBFS)")
-    plt.title(f"Model at tt, 3.8 Ohm at 503 Hz: SNDR {sndr:.1f} dB in 1 kHz")
+    plt.title(f"Model at tt, 3.8 Ohm at 503 Hz, SNDR {sndr:.1f} dB in 1 kHz", fontsize=9)
     plt.ylim(-180, 0)
     plt.grid(alpha=0.3)
     plt.tight_layout()
@@ -68,13 +73,13 @@ def spectrum_plot(spec, out):
 
 def trim_plot(spec, out):
     plt.figure(figsize=(5, 3.2))
-    for corner in CORNERS:
+    for corner, style in zip(CORNERS, ("-", "-", ":", "-")):
         params = model.read_parameters(spec / "model" / corner / "params.txt")
         per_ohm = 2 * params.vdd / params.r_arm**2
-        plt.plot(range(128), np.array(params.itrim) / per_ohm, label=corner)
+        plt.plot(range(128), np.array(params.itrim) / per_ohm, style, label=corner)
     plt.xlabel("trim code")
     plt.ylabel("trim as arm change (Ohm)")
-    plt.title("Trim transfer from the block simulations")
+    plt.title("Trim transfer from the block simulations", fontsize=10)
     plt.legend(fontsize=8)
     plt.grid(alpha=0.3)
     plt.tight_layout()
