@@ -4,8 +4,8 @@ Design review
 The architecture was reviewed before any circuit was designed, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it. A second set of cases came
 later from a reading of the plan and the requirements, without simulation. Each finding below
-is one failing case, what the design does about it, and the bench or run that shows it. Where
-the covering work is not built yet, the finding stays open in ``signoff/pending``.
+is one failing case, what the design does about it, and the bench or run that shows it. Every
+finding now has its bench or run.
 
 .. list-table::
    :header-rows: 1
@@ -54,18 +54,18 @@ the covering work is not built yet, the finding stays open in ``signoff/pending`
      - Ladder units of at least 1314 um2, and four times that for the top three bits, bit
        buffers sized to their legs, each read one sinc3 output with a decimation of 512,
        rounding to the nearest code.
-     - ``trim_check`` on transistors at every corner; the residual rows on the model are not
-       built yet
+     - rows residual_after_trim (every corner) and residual_after_trim_mismatch (4 samples) on
+       the model, and trim_density on transistors at the codes that the model's search finds
    * - R6
      - With CHOP_EN low the 2 mV offset is 4.1 Ohm and a 12 Ohm die leaves the trim span.
      - costs margin
      - CHOP_EN low is a test state. Every read and every trim runs chopped.
-     - the datasheet and the model's unchopped run are not built yet
+     - the trim bench's ``offset_unchopped_ohm`` at every corner, in the datasheet
    * - R7
      - An offset-before-trim limit of 15.75 Ohm would pass dies that the span cannot reach.
      - cosmetic
      - No such limit. The residual row catches a die that the span misses.
-     - ``trim_check`` prints the code and the ideal residual of each case
+     - the trim bench prints the offset before trim, the code and the residual of each case
    * - R8
      - The DAC and trim noise terms were taken as 8kT R^2/R_x instead of 2kT R^2/R_x.
      - cosmetic
@@ -97,7 +97,10 @@ the covering work is not built yet, the finding stays open in ``signoff/pending`
      - costs margin
      - A duty limit on CLK in the datasheet and the residual budget, with the model's trim
        case run at opposite duty limits.
-     - not built yet (datasheet and model)
+     - the trim bench trims the 0 Ohm die at 50% duty and reads it at 49% and 51%
+       (``residual_duty_low_ohm``, ``residual_duty_high_ohm``), and prints
+       ``residual_at_duty_limit_ohm``, the worst die's residual plus that shift, which the
+       datasheet's duty limit of 49% to 51% keeps within 0.25 Ohm
 
 Review of the first cut
 -----------------------
@@ -276,3 +279,59 @@ resistor corners move the trim step from 60.4 nA (ss) through 73.5 nA (tt) to 91
 the supply, and ss_cold and ss_hot read the same, so there the corners act and the temperature
 coefficient is lost, as the kit notes on this machine say. The difference lies in how the two sets
 of decks load the kit.
+
+Findings from the block simulations of the model
+------------------------------------------------
+
+Building the block simulations that give the model its parameters meant simulating each block
+with its real neighbours at every corner and with the kit's mismatch at tt (seeds 1 to 4, by
+hand through ``panbrix.blocks.simulate``). These cases came out of that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - M1
+     - The ota1_swing bench returned its loads to pbx_bias's VCM, a 550 kOhm node. At tt and
+       10 mV of input VCM fell from 0.853 to 0.452 V, so the swing and chopper-drop rows were read
+       in a state the macro never reaches.
+     - can hide a fault
+     - The loads return to a buffered copy of VCM. The rows then read 639 mV (ss_cold) and
+       9.7 mV (ss_hot), both still met.
+     - rows ota1_swing and ota1_output_chopper_drop; design note on the OTA1 swing bench
+   * - M2
+     - pbx_bias's mismatch moves OTA1's tail. Two of four samples at tt give g_m1 of 1.17 and
+       1.20 mS (IB1 3.95 uA against 5.92 uA in one), below the 1.3 mS that the phase margin was
+       planned on, and OTA1 draws 132 to 191 uA.
+     - costs margin
+     - None needed. A lower g_m1 lowers the crossover, and the margin rises to 84.5 to 98.3
+       degrees. The white noise of the worst sample is 7.5 nV/rtHz.
+     - row ota1_phase_margin_mismatch (4 samples at tt)
+   * - M3
+     - The comparator's threshold lies between -16 and +14 mV in the four samples, because its
+       1/0.5 um input pair is sized for low kickback.
+     - cosmetic
+     - None. Referred to the bridge it is divided by both integrators' gains, and the model,
+       which takes vos_cmp from each sample, traces the same residual within 0.005 Ohm.
+     - row residual_after_trim_mismatch; the comparator deck of the block simulations finds the
+       threshold before it measures the delay
+   * - M4
+     - OTA1 alone in its own configuration is fed 5 uA by an ideal sink, while pbx_bias gives it
+       5.92 uA. With pbx_bias it draws 191 uA at tt, against the 180 uA row of that configuration.
+     - cosmetic
+     - The macro's own row covers the real bias: the whole macro draws 215 uA at tt against
+       250 uA. OTA1's configuration judges the block at the plan's bias, and says so.
+     - row supply_current (macro); ota1_loop prints ``ota1_ua``
+   * - M5
+     - OTA2's linear output range (10% gain loss) is 336 mV at ff_hot, and an untrimmed read at
+       +12 Ohm swings V2 to about 450 mV (F6).
+     - costs margin
+     - None. The model clips V2 there, and it still reads the untrimmed offsets within 0.003 Ohm
+       at every corner, because the comparator needs only V2's sign.
+     - the trim bench's ``offset_before_trim_ohm`` of each case; ``make untrimmed`` on
+       transistors
