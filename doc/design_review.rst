@@ -316,8 +316,8 @@ hand through ``panbrix.blocks.simulate``). These cases came out of that work.
      - The comparator's threshold lies between -16 and +14 mV in the four samples, because its
        1/0.5 um input pair is sized for low kickback.
      - cosmetic
-     - None. Referred to the bridge it is divided by both integrators' gains, and the model,
-       which takes vos_cmp from each sample, traces the same residual within 0.005 Ohm.
+     - None. Referred to the bridge it is divided by both integrators' gains. The model takes
+       vos_cmp from each sample, and every sample's residual after trim stays within 0.005 Ohm.
      - row residual_after_trim_mismatch; the comparator deck of the block simulations finds the
        threshold before it measures the delay
    * - M4
