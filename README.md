@@ -118,6 +118,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `make layout` | OTA1's GDS, `build/layout/pbx_ota1.gds` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`runs/crossings.toml`, recorded in `doc/crossings.rst`) |
 | `make untrimmed` | the whole macro at -12 and +12 Ohm and code 64 at ss_cold and ff_hot (`runs/untrimmed.toml`) |
+| `make datasheet RUN="..." SPEC=...` | the datasheet's result tables and curves from a finished sign-off run (installs matplotlib if needed) |
 
 ## Layout of the project
 
@@ -126,13 +127,15 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `cells/` | one SPICE subcircuit a block, and the wiring-only `pbx_top` |
 | `layout/pbx_ota1.tcl` | OTA1's layout, drawn by Magic's device generators at build time |
 | `rtl/pbx_ctrl.sv` | clock, reset and bitstream logic |
+| `model/` | the real-number SystemVerilog model of the loop and its macro testbench |
+| `flow/` | configuration and constraints of the logic's OpenROAD flow |
 | `benches/` | ngspice testbenches that the sign-off configurations name |
-| `panbrix/` | measurements on simulation output, the trim search, the logic netlister, the clock writer and the extracted-netlist tools |
+| `panbrix/` | measurements on simulation output, the block simulations and runner of the model, the sinc3 decimator, the FFT, the trim search, the command benches, the logic netlister, the clock writer and the extracted-netlist tools |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `runs/` | configurations of the recorded runs outside CI |
 | `scripts/` | synthesis and the layout picture |
-| `tests/` | tests of the measurements (`tests/cases/` for inputs the project writes, `tests/faults/` for planted faults) |
-| `doc/` | design review, OTA1's layout, the crossing runs, and short notes on each design failure met |
+| `tests/` | tests of the measurements (`tests/cases/` for inputs the project writes, `tests/faults/` for planted faults, `tests/logic/` for the logic's testbenches) |
+| `doc/` | the datasheet, design review, the model's block simulations, the logic's verification, OTA1's layout, the crossing runs, and short notes on each design failure met |
 
 The logic is synthesised to sky130_fd_sc_hd at build time and turned into a subcircuit of kit cells
 by `panbrix/netlist.py`, so every macro bench simulates it as transistors. The netlister also
@@ -146,6 +149,27 @@ writes one device a finger (548 devices), which made a whole-macro run several t
 every parasitic capacitor kept. The sign-off tool checks that netlist against the schematic and
 against Magic's capacitance. On the ota1_loop bench at tt the merged netlist gives the same phase
 margin (83.6 against 83.5 degrees) and input capacitance (4.26 against 4.24 pF) as Magic's own.
+
+## The model and the logic
+
+Records too long for transistors use a real-number SystemVerilog model of the loop
+(`model/pbx_model.sv`), run in Icarus with the synthesisable RTL of pbx_ctrl in front of it. It
+models the bridge current into the virtual grounds, the share of it that reaches C1 through OTA1's
+g_m1, C1 with OTA1's finite gain and clip, the chopped OTA1 offset and noise, OTA2's G_m2, C2 and
+R_Z2, the comparator's offset and delay, the NRZ feedback DAC and all 128 trim currents. It takes
+every parameter from block simulations that the same bench makes at its own corner
+(`doc/loop_model_blocks.md`), never from a file of figures. It steps on a fixed grid of 2 steps a
+clock, with every clock, comparator and DAC event placed exactly inside its step, and its tests
+show the same counts and swings at 2 and 4 steps (design note on the model's step convergence).
+
+The `model` bench reads the SNDR over 2^17 clocks, with and without the bridge's own noise, and
+compares the model's ones-density at +3 Ohm with a transistor run at the same corner. The `trim`
+bench runs the seven-read search on the model for the five sensor offsets, and `trim_check` runs
+the whole macro on transistors at each code that the same search finds.
+
+The logic has a self-checking Icarus testbench around the model, a power-up reset test and a run
+through the kit's stock OpenROAD flow at its slow and fast corners with a 5% derate
+(`doc/pbx_ctrl.md`). The macro benches simulate the same RTL as kit transistors.
 
 ## Simulation run time
 
