@@ -1,11 +1,12 @@
 import numpy as np
 import pytest
 
-from panbrix import spectrum
+from panbrix import model_bench, spectrum
 
-RATE = 1e6
-BAND = 1e3
-RECORD = 1 << 17
+RATE = model_bench.RATE_HZ
+BAND = model_bench.BAND_HZ
+# the model bench's record, which test_white_noise_record_length justifies
+RECORD = model_bench.SNDR_CLOCKS
 RESOLUTION = RATE / RECORD
 
 
