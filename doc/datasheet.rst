@@ -136,8 +136,8 @@ Operating conditions
 Reset and start-up
 ------------------
 
-The bias starts within about 11 us of a 10 us supply ramp at every corner. RST_N should be held low
-until then. After RST_N rises, INT_RST holds both integrators shorted until the fourth rising CLK
+The bias settles within 20 us of the start of a 10 us supply ramp at every corner (row
+bias_startup below), and RST_N should be held low until then. After RST_N rises, INT_RST holds both integrators shorted until the fourth rising CLK
 edge, and BS is 0 throughout reset. We discard the first few bits after release, as a decimator
 does while it settles.
 
@@ -228,7 +228,9 @@ As an example, a die with a +7.5 Ohm offset reads 0.5 + (7.5 + (code - 64)/4)/40
      - 0.50625
      - cleared
 
-The result is code 34, which the trim bench also finds on the model at every corner for this case.
+The result is code 34, which the trim bench also finds on the model at tt for this case. At the
+resistor corners it finds 29 (res high) and 38 (res low), because one code is a different number of
+Ohm against the fixed bridge there (next section).
 
 Trim span and resistor spread
 -----------------------------
@@ -258,11 +260,11 @@ ngspice drops, so every simulated figure leaves it out. We add it by hand in the
      - -15.9 to +15.7 Ohm
      - 0.239 Ohm
      - 0.265 Ohm
-   * - res high (ss_cold run)
-     - SS_STEP Ohm
-     - SS_SPAN
-     - SS_STEP_COLD Ohm
-     - SS_STEP_HOT Ohm
+   * - res high (ss_cold and ss_hot runs)
+     - 0.216 Ohm
+     - -13.8 to +13.6 Ohm
+     - 0.208 Ohm
+     - 0.231 Ohm
 
 The simulated steps are the trim bench's ``trim_step_ohm`` in the run named under Results. The
 silicon columns divide them by 1 + tc1 (T - 27 C). The narrowest span, res high at 0 C, still
