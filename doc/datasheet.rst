@@ -149,7 +149,9 @@ The clock duty sets the chopper duty, because CHOP follows CLK. An input offset 
 leaves (2D - 1) of itself at DC, so a 2 mV offset at 51% duty reads as about 0.08 Ohm. A die
 trimmed at one duty and read at another moves by that amount. We size the duty limit so that the
 worst trimmed die, read at either limit, stays within the 0.25 Ohm that the specification allows
-(``residual_at_duty_limit_ohm`` below).
+(``residual_at_duty_limit_ohm`` below, 0.221 Ohm at ff_hot in the run named there). On silicon at
+70 C, where one code grows to 0.312 Ohm at res low, half a code (0.156 Ohm) plus the 0.078 Ohm that
+51% duty moves the die still leaves 0.234 Ohm.
 
 Offset trim
 -----------
@@ -275,6 +277,14 @@ Results
 -------
 
 .. include:: datasheet_results.rst
+
+OTA1 alone
+~~~~~~~~~~
+
+OTA1's own configuration, in the same run, judges its extracted layout: no DRC error, an LVS
+match, an output common-mode error of 4.31, 0.52 and 7.26 mV (tt, ss_cold, ff_hot, limit 20 mV)
+and a supply current of 163.9, 161.3 and 166.9 uA (limit 180 uA, with the plan's ideal 5 uA bias),
+on 44,768 um^2.
 
 Curves
 ------

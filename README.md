@@ -39,45 +39,57 @@ DAC cancels sensor offsets of up to about +/-13 Ohm in 0.25 Ohm steps.
 ## Results
 
 The figures come from the whole CI run (`.ci/run` in a fresh clone with an empty HOME) of commit
-c2ea354 on 2026-12-21. OTA1 is simulated from its extracted layout, with its fingers merged, in
-every bench of `signoff/panbrix.toml`, and every other block is schematic, with junction areas and
-estimated wire loads. The model rows have no model to run yet. The worst figure is over the
-specification's corners (tt, ss_cold, ss_hot, ff_hot) and, for the ones-density rows, over -3, 0
-and +3 Ohm.
+7563b47 on 2026-12-21, which ended SIGNOFF PASS on both configurations. Transistor figures
+simulate OTA1 from its extracted layout, with its fingers merged, and every other block from its
+schematic, with junction areas and estimated wire loads. Model figures come from the real-number
+model with that corner's block simulations. The worst figure is over the specification's corners
+(tt, ss_cold, ss_hot, ff_hot) and, for the ones-density rows, over -3, 0 and +3 Ohm. The datasheet
+(`doc/datasheet.rst`) gives every row at every corner.
 
-| row | limit | tt | worst | where | status |
-| --- | --- | --- | --- | --- | --- |
-| noise_white (.noise estimate, choppers held) | at most 14 nV/rtHz | 6.62 | 8.01 | ss_hot | met |
-| sndr | at least 66 dB | | | | pending, no model yet |
-| sndr_bridge (stretch) | at least 66 dB | | | | not built, no model yet |
-| ones_density_tt | at most 0.03 | 0.0047 | 0.0047 | tt, -3 Ohm | met |
-| ones_density | at most 0.05 | 0.0047 | 0.0148 | ss_hot, +3 Ohm | met |
-| ones_density_mismatch (4 samples) | at most 0.03 | 0.0039 | 0.0039 | tt, sample 4 | met |
-| int1_swing | at most 400 mV | 105.9 | 172.6 | ff_hot, -3 Ohm | met |
-| int2_swing | at most 400 mV | 57.3 | 108.6 | ff_hot, -3 Ohm | met |
-| residual_after_trim, residual_after_trim_mismatch | at most 0.25 Ohm | | | | pending, no model yet |
-| trim_density | at most 0.03 | 0.0039 | 0.0078 | ss_hot | met |
-| ota1_phase_margin | at least 55 deg | 85.2 | 81.6 | ff_hot | met |
-| ota1_cmfb_phase_margin | at least 45 deg | 94.6 | 94.1 | ss_cold | met |
-| ota2_cmfb_phase_margin | at least 45 deg | 110.5 | 108.4 | ff_hot | met |
-| bias_startup | at most 20 us | 10.6 | 11.0 | ss_cold | met |
-| supply_current | at most 250 uA | 215.1 | 215.1 | tt, 0 Ohm | met |
-| model_agreement | at most 0.02 | | | | pending, no model yet |
-| logic_bench, logic_reset, flow_violations, flow_setup_slack, flow_hold_slack | 0, 0, 0, 0 ns, 0 ns | | | | pending, not built yet |
+| row | source | limit | tt | worst | where | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| noise_white | .noise estimate, choppers held | at most 14 nV/rtHz | 6.62 | 8.01 | ss_hot | met |
+| sndr | model | at least 66 dB | 77.2 | 75.2 | ss_hot | met |
+| sndr_bridge (stretch) | model | at least 66 dB | 73.6 | 72.1 | ss_hot | met |
+| ones_density_tt | transistors | at most 0.03 | 0.0047 | 0.0047 | tt, -3 Ohm | met |
+| ones_density | transistors | at most 0.05 | 0.0047 | 0.0148 | ss_cold and ss_hot, +3 Ohm | met |
+| ones_density_mismatch (4 samples) | transistors | at most 0.03 | 0.0039 | 0.0039 | tt, samples 2 to 4 | met |
+| int1_swing | transistors | at most 400 mV | 105.9 | 172.6 | ff_hot, -3 Ohm | met |
+| int2_swing | transistors | at most 400 mV | 57.3 | 108.6 | ff_hot, -3 Ohm | met |
+| residual_after_trim | model | at most 0.25 Ohm | 0.0024 | 0.1465 | ff_hot | met |
+| residual_after_trim_mismatch (4 samples) | model | at most 0.25 Ohm | 0.0049 | 0.0049 | tt, samples 3 and 4 | met |
+| trim_density | transistors | at most 0.03 | 0.0039 | 0.0078 | ss_hot and ff_hot | met |
+| ota1_phase_margin | transistors | at least 55 deg | 85.2 | 81.6 | ff_hot | met |
+| ota1_cmfb_phase_margin | transistors | at least 45 deg | 94.6 | 94.1 | ss_cold | met |
+| ota2_cmfb_phase_margin | transistors | at least 45 deg | 110.5 | 108.4 | ff_hot | met |
+| bias_startup | transistors | at most 20 us | 10.6 | 11.0 | ss_cold | met |
+| supply_current | transistors | at most 250 uA | 215.1 | 215.1 | tt, 0 Ohm | met |
+| model_agreement | model and transistors | at most 0.02 | 0.0078 | 0.0078 | tt and ss_hot | met |
+| logic_bench | RTL in Icarus | 0 failures | 0 of 1151 checks | | | met |
+| logic_reset | RTL in Icarus | 0 unknown outputs | 0 | | | met |
+| flow_violations | routed layout | 0 | 0 | | | met |
+| flow_setup_slack | routed layout, slow and fast | at least 0 ns | 19.82 | | slow | met |
+| flow_hold_slack | routed layout, slow and fast | at least 0 ns | 0.23 | | fast | met |
 
-The project's own rows, in the same run:
+The project's own rows, in the same run, all on transistors:
 
 | row | limit | tt | worst | where | status |
 | --- | --- | --- | --- | --- | --- |
 | trim_ladder_dnl (8 samples) | at most 0.1 LSB | 0.051 | 0.051 | tt, sample 4 | met |
 | trim_ladder_monotonic (8 samples) | 0 falling steps | 0 | 0 | | met |
 | ota1_offset_unchopped (8 samples) | at most 2 mV | 0.60 | 0.60 | tt, sample 6 | met |
+| ota1_phase_margin_mismatch (4 samples) | at least 55 deg | 84.5 | 84.5 | tt, sample 1 | met |
 | ota2_cm_error | at most 30 mV | 3.2 | 5.4 | ff_hot | met |
 | ota2_cm_mismatch (8 samples) | at most 30 mV | 22.5 | 23.9 | ff_hot, sample 7 | met |
 | cmp_decisions | 0 | 0 | 0 | | met |
 | cmp_hysteresis | at most 500 uV | 50 | 50 | every corner, the bench's step | met |
-| ota1_swing | at least 580 mV | 680 | 607 | ss_cold | met |
-| ota1_output_chopper_drop | at most 20 mV | 2.9 | 5.9 | ss_cold | met |
+| ota1_swing | at least 580 mV | 806 | 639 | ss_cold | met |
+| ota1_output_chopper_drop | at most 20 mV | 7.4 | 9.7 | ss_hot | met |
+
+The four planted faults are caught in the same run: the bias start-up device left open
+(bias_startup), the trim ladder's top leg drawn one unit short (residual_after_trim, 15.7 Ohm at
+tt when applied by hand), BS registered on the rising edge (logic_bench), and a missing gate
+contact in OTA1's layout (LVS of OTA1's configuration).
 
 OTA1 alone (`signoff/pbx_ota1.toml`, extracted, in the same CI run) ends SIGNOFF PASS. It passes
 DRC and LVS, and its rows read an output common-mode error of at most 7.3 mV (limit 20 mV) and a
@@ -174,15 +186,20 @@ through the kit's stock OpenROAD flow at its slow and fast corners with a 5% der
 ## Simulation run time
 
 A whole-macro density run is 278 us of simulated time: the 10 us supply ramp, reset released at
-12.5 us, then 4 settling and 256 counted clocks. In the CI run of commit c2ea354, with eight runs at
-once on 8 cores, the run at tt and 0 Ohm took 28,072 time points (1,088 rejected), 109,919 Newton
-iterations and 428 CPU-seconds, and the sixteen density runs 394 to 500 CPU-seconds each. That is
-over the plan's budget of 4 CPU-minutes a run. The best run so far, alone on the machine with the
-withdrawn current-mode trim ladder (commit abb0553), took 323 CPU-seconds.
+12.5 us, then 4 settling and 256 counted clocks. In the CI run of commit 7563b47 the run at tt and
+0 Ohm took 28,072 time points (1,088 rejected), 109,892 Newton iterations and 377 CPU-seconds, and
+the 40 whole-macro runs (16 density runs, 20 in trim_check and 4 in the model bench) 367 to 790
+CPU-seconds each. The longest ones ran while signoff had twelve ngspice processes on the 8 cores.
+That is over the plan's budget of 4 CPU-minutes a run. The best run so far, alone on the machine
+with the withdrawn current-mode trim ladder (commit abb0553), took 323 CPU-seconds.
 
-The whole CI run has 36 such runs (16 density runs and 20 in trim_check). The CI run of commit
-c2ea354 printed 39 minutes 12 seconds and 275 CPU-minutes at its end, against the 30 minutes on 8
-cores and 200 CPU-minutes that it should take, and both budgets stay open in `signoff/pending`
-(item ci_time). The design note on the whole-macro run time gives the profile, the attempts, the
+Beside its transistor run, the model bench spends about 40 CPU-seconds on its block simulations
+and about 70 on the model, within the 2 CPU-minutes it is allowed on top of a macro run. The trim
+bench took 87 CPU-seconds at ff_hot (`signoff sim signoff/panbrix.toml trim --corner ff_hot`),
+within its 2 CPU-minutes.
+
+The CI run of commit 7563b47 printed 48 minutes 38 seconds and 327.8 CPU-minutes at its end,
+against the 30 minutes on 8 cores and 200 CPU-minutes that it should take, and both budgets stay
+open in `signoff/pending` (item ci_time). The design note on the whole-macro run time gives the profile, the attempts, the
 cost of running more simulations than cores, and the check against runs at reltol 1e-4, and the
 design note on latch flips the time-step control.

@@ -208,3 +208,12 @@ that the specification requires in the two DACs and that OTA1's layout has. The 
 commit c2ea354 printed 39 minutes 12 seconds and 275 CPU-minutes, against 30 minutes and 200
 CPU-minutes (the run of commit 96c77e6, with the current-mode ladder and without OTA1's own
 configuration, printed 31 minutes 42 seconds and 220 CPU-minutes).
+
+## With the model benches
+
+The CI run of commit 7563b47 added the model bench (one macro run at each corner) and took the
+trim search onto the model. It printed 48 minutes 38 seconds and 327.8 CPU-minutes for 40 macro
+runs, and the run at tt and 0 Ohm took 377 CPU-seconds. For part of that run signoff had twelve
+ngspice processes on the 8 cores, and the macro runs of that stretch took up to 790 CPU-seconds.
+Nothing in the circuits changed, so the attempts above still stand as the record for the run
+time of one macro run.
