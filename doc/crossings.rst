@@ -127,22 +127,27 @@ the specification or of the project's own rows in ``signoff/panbrix.toml``.
      - 50
    * - ota1_swing (mV)
      - at least 580
-     - 607
-     - 659
-     - 738
-     - 595
+     - 639
+     - 945
+     - 931
+     - 674
    * - ota1_output_chopper_drop (mV)
      - at most 20
-     - 5.9
-     - 2.8
-     - 5.2
-     - 3.9
+     - 9.4
+     - 7.3
+     - 9.6
+     - 5.6
 
 Every row holds at every crossing. The comparator's hysteresis reads the bench's step of 50 uV,
 so it is below that. The least margins are at slow_rc_low, where OTA2's common-mode error is
 18.6 mV (1.8 to 4.9 mV at the other crossings) and OTA1's phase margin is 77.6 degrees, and at
-fast_rc_high, where OTA1's swing is 595 mV against 580. We have not yet looked into why
-slow_rc_low stands out.
+slow_cold, where OTA1's swing is 639 mV against 580. We have not looked into why slow_rc_low
+stands out.
+
+The two ota1_swing rows were rerun at the crossings (``signoff sim runs/crossings.toml
+ota1_swing`` at commit 38f4ba9) after the bench's loads moved to a buffered copy of VCM (design
+note on the OTA1 swing bench). Before that change fast_rc_high read the least swing, 595 mV,
+with VCM pulled far below VDD/2.
 
 Earlier runs
 ------------

@@ -137,8 +137,8 @@ Reset and start-up
 ------------------
 
 The bias settles within 20 us of the start of a 10 us supply ramp at every corner (row
-bias_startup below), and RST_N should be held low until then. After RST_N rises, INT_RST holds both integrators shorted until the fourth rising CLK
-edge, and BS is 0 throughout reset. We discard the first few bits after release, as a decimator
+bias_startup below), and RST_N should be held low until then. After RST_N rises, INT_RST holds
+both integrators shorted until the fourth rising CLK edge, and BS is 0 throughout reset. We discard the first few bits after release, as a decimator
 does while it settles.
 
 CHOP_EN must be high for every read and for the trim search. With CHOP_EN low the choppers stop in
