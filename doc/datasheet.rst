@@ -138,12 +138,13 @@ Reset and start-up
 
 The bias settles within 20 us of the start of a 10 us supply ramp at every corner (row
 bias_startup below), and RST_N should be held low until then. After RST_N rises, INT_RST holds
-both integrators shorted until the fourth rising CLK edge, and BS is 0 throughout reset. We discard the first few bits after release, as a decimator
-does while it settles.
+both integrators shorted until the fourth rising CLK edge, and BS is 0 throughout reset. We
+discard the first few bits after release, as a decimator does while it settles.
 
 CHOP_EN must be high for every read and for the trim search. With CHOP_EN low the choppers stop in
 phase A and OTA1's own offset, together with the 2 mV that our benches apply at its input, appears
-as about 3.9 Ohm of bridge offset (the trim bench's ``offset_unchopped_ohm`` below).
+as 3.7 to 4.2 Ohm of bridge offset over the corners (the trim bench's ``offset_unchopped_ohm``
+below).
 
 The clock duty sets the chopper duty, because CHOP follows CLK. An input offset chopped at a duty D
 leaves (2D - 1) of itself at DC, so a 2 mV offset at 51% duty reads as about 0.08 Ohm. A die
