@@ -129,9 +129,9 @@ Operating conditions
      - full scale, offset included
    * - supply current
      -
-     -
+     - 215 uA
      - 250 uA
-     - bridge excitation (about 510 uA at 1.8 V) excluded
+     - at tt, on transistors, bridge excitation (about 510 uA at 1.8 V) excluded
 
 Reset and start-up
 ------------------
