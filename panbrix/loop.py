@@ -1,4 +1,4 @@
-"""Ideal second-order feedforward loop for the trim search.
+"""Ideal second-order feedforward loop, the reference that the model is checked against.
 
 The state is in units of the feedback DAC's full-scale charge per clock. With a constant
 input u over a clock and an NRZ DAC, the first integrator ramps by u - v and the second

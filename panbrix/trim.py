@@ -8,8 +8,6 @@ half a step above 0.5 makes the search round to the nearest code instead of trun
 
 from dataclasses import dataclass, field
 
-from panbrix import sinc3
-
 BITS = 7
 MID_CODE = 1 << (BITS - 1)
 DECIMATION = 512
@@ -37,12 +35,3 @@ def search(read_density):
             result.code = trial
     return result
 
-
-def loop_reader(loop, normalised_input):
-    """A read_density for the ideal loop, with normalised_input(code) in full-scale units."""
-    clocks = sinc3.length(DECIMATION)
-
-    def read(code):
-        return sinc3.read(loop.run(normalised_input(code), clocks), DECIMATION)
-
-    return read

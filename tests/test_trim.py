@@ -51,7 +51,11 @@ def test_ideal_loop_read_through_sinc3():
 def test_search_on_ideal_loop():
     offset = 5.3
     loop = IdealLoop()
-    result = trim.search(trim.loop_reader(loop, lambda code: (offset + (code - 64) / 4) / 20))
+
+    def read(code):
+        return sinc3.read(loop.run((offset + (code - 64) / 4) / 20, sinc3.length(512)), 512)
+
+    result = trim.search(read)
     assert result.code == round(64 - 4 * offset)
 
 
