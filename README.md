@@ -120,7 +120,8 @@ CI runs `bash .ci/run`, which installs the Debian and Python packages it uses, p
 list, runs `make test` and `make`, and prints its wall time and CPU time at the end.
 
 The project needs `signoff`, the sign-off tool of this design flow, on the PATH, with ngspice,
-Yosys, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is
+Yosys, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under
+`$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending` with its reason.
 
