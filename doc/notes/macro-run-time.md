@@ -193,6 +193,25 @@ misses the 0.002 and 5 mV that this check allows. As in the earlier check, a cou
 of 0.0039 and the peak is taken over a bit pattern that drifts with any change of the time points.
 The tight runs took 1,839 to 1,886 CPU-seconds each with about ten runs at once.
 
+## Check against a tight run with the two trim ladders
+
+The check above used the current-mode trim ladder that was later withdrawn. With the final
+circuit, the three tt cases of the CI run of commit 7563b47 were rerun by hand from their own
+decks with reltol 1e-4, trtol 7 and a 100 ns maximum step on the default solver, and measured by
+the same density script.
+
+| case | ones-density | first integrator (mV) | second integrator (mV) | iterations at reltol 1e-4 |
+| --- | --- | --- | --- | --- |
+| -3 Ohm | 0.42969 against 0.42578 | 94.5 against 93.7 | 54.2 against 51.2 | 285,930 |
+| 0 Ohm | 0.50391 against 0.50391 | 105.9 against 99.7 | 57.3 against 48.8 | 287,903 |
+| +3 Ohm | 0.57812 against 0.57812 | 94.0 against 92.5 | 53.9 against 56.3 | 285,939 |
+
+At 0 and +3 Ohm the ones-density agrees exactly, and at -3 Ohm one decision of 256 differs. The
+swings agree within 3 mV at -3 and +3 Ohm and within 8.5 mV at 0 Ohm, where the peaks come from
+bit patterns that have drifted apart. So the check again misses its own 0.002 and 5 mV, by one
+bit and by 3.5 mV, while every row keeps a margin of at least 0.035 in ones-density and 220 mV in
+swing at tt. The tight runs took 1,464 to 1,473 CPU-seconds each, three at once.
+
 ## Attempts on the budget
 
 | attempt | commit | what changed | tt run at 0 Ohm |
