@@ -209,7 +209,7 @@ the same density script.
 At 0 and +3 Ohm the ones-density agrees exactly, and at -3 Ohm one decision of 256 differs. The
 swings agree within 3 mV at -3 and +3 Ohm and within 8.5 mV at 0 Ohm, where the peaks come from
 bit patterns that have drifted apart. So the check again misses its own 0.002 and 5 mV, by one
-bit and by 3.5 mV, while every row keeps a margin of at least 0.035 in ones-density and 220 mV in
+bit and by 3.5 mV, while every row keeps a margin of at least 0.025 in ones-density and 290 mV in
 swing at tt. The tight runs took 1,464 to 1,473 CPU-seconds each, three at once.
 
 ## Attempts on the budget
