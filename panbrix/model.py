@@ -62,6 +62,10 @@ class Parameters:
         """Resistance of each virtual ground to AC ground: both arms, the DAC and the trim ladder."""
         return 1.0 / (2.0 / self.r_arm + 1.0 / self.r_dac + 1.0 / self.r_trim)
 
+    def bridge_current_per_ohm(self):
+        """Differential bridge current for one Ohm of arm change, 2 vdd/r_arm^2."""
+        return 2.0 * self.vdd / self.r_arm**2
+
     def current_fraction(self):
         """Share of every input current that reaches C1, g_m1 R_s/(1 + g_m1 R_s)."""
         loop_gain = self.gm1 * self.source_resistance()

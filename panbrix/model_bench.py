@@ -42,7 +42,7 @@ def main():
         header, netlist, folder, vdd, temp = trim_bench.environment()
         params = trim_bench.corner_parameters(folder / "blocks", header, netlist, vdd)
         model.write_parameters(folder / "params.txt", params)
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with ThreadPoolExecutor(max_workers=1) as pool:
             transistor = pool.submit(trim_check.check_case, folder / "transistor", header, netlist, AGREEMENT_OHM, 64)
             figures = {
                 "sndr_db": sndr(params, temp, folder / "sndr"),

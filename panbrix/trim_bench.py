@@ -33,9 +33,7 @@ def density_per_ohm(params):
     full_scale = params.idac_0 - params.idac_1
     if full_scale <= 0:
         raise BenchError("the feedback DAC currents do not give negative feedback")
-    arm = params.r_arm
-    per_ohm = 2 * params.vdd / arm**2
-    return per_ohm / full_scale
+    return params.bridge_current_per_ohm() / full_scale
 
 
 def offset_ohm(density, params):
@@ -83,9 +81,18 @@ def case_name(offset):
     return ("m" if offset < 0 else "p") + f"{abs(offset):g}".replace(".", "p")
 
 
-def search_all(params, temp, folder, cores=None, offsets=OFFSETS_OHM):
-    cores = cores or max(1, (os.cpu_count() or 1) // 4)
-    with ThreadPoolExecutor(max_workers=min(cores, len(offsets))) as pool:
+def workers(cases, cores=None):
+    """Runs at once at one corner.
+
+    signoff runs the four corners at once, so each corner gets a quarter of the cores. With more
+    ngspice runs than cores every run took up to twice the CPU time an iteration.
+    """
+    cores = cores or os.cpu_count() or 1
+    return max(1, min(cases, cores // 4))
+
+
+def search_all(params, temp, folder, at_once=None, offsets=OFFSETS_OHM):
+    with ThreadPoolExecutor(max_workers=at_once or workers(len(offsets))) as pool:
         runs = [pool.submit(trim_case, params, temp, folder / case_name(offset), offset) for offset in offsets]
         return [run.result() for run in runs]
 
@@ -115,14 +122,15 @@ def main():
         print(f"offset_before_trim_ohm_{name} = {case['before']:.4f}")
         print(f"code_{name} = {case['code']}")
         print(f"residual_ohm_{name} = {case['residual']:.4f}")
-    print(f"residual_ohm = {abs(worst(case['residual'] for case in cases)):.4f}")
+    residual = abs(worst(case["residual"] for case in cases))
+    print(f"residual_ohm = {residual:.4f}")
     print(f"residual_duty_low_ohm = {duty[0]:.4f}")
     print(f"residual_duty_high_ohm = {duty[1]:.4f}")
     # the duty moves every die alike, so the worst die at a duty limit adds the centre die's shift
     shift = max(abs(value - centre["residual"]) for value in duty)
-    print(f"residual_at_duty_limit_ohm = {abs(worst(case['residual'] for case in cases)) + shift:.4f}")
+    print(f"residual_at_duty_limit_ohm = {residual + shift:.4f}")
     print(f"offset_unchopped_ohm = {unchopped:.4f}")
-    print(f"trim_step_ohm = {abs(params.itrim[65] - params.itrim[63]) / 2 / (2 * vdd / params.r_arm**2):.4f}")
+    print(f"trim_step_ohm = {abs(params.itrim[65] - params.itrim[63]) / 2 / params.bridge_current_per_ohm():.4f}")
     return 0
 
 

@@ -1,6 +1,5 @@
 """Seven-read trim search on the model at one corner, then the transistor macro at each code it finds."""
 
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -35,16 +34,6 @@ def check_case(folder, header, netlist, offset, code):
     return abs(figures["density"] - 0.5), figures
 
 
-def workers(cases, cores=None):
-    """Macro runs at once at one corner.
-
-    signoff runs the four corners at once, so each corner gets a quarter of the cores. With more
-    ngspice runs than cores every run took up to twice the CPU time an iteration.
-    """
-    cores = cores or os.cpu_count() or 1
-    return max(1, min(cases, cores // 4))
-
-
 def main():
     try:
         header, netlist, folder, vdd, temp = trim_bench.environment()
@@ -53,8 +42,8 @@ def main():
         return 2
     try:
         params = trim_bench.corner_parameters(folder / "blocks", header, netlist, vdd)
-        cases = trim_bench.search_all(params, temp, folder / "search", cores=workers(len(trim_bench.OFFSETS_OHM)))
-        with ThreadPoolExecutor(max_workers=workers(len(cases))) as pool:
+        cases = trim_bench.search_all(params, temp, folder / "search")
+        with ThreadPoolExecutor(max_workers=trim_bench.workers(len(cases))) as pool:
             runs = [pool.submit(check_case, folder / trim_bench.case_name(case["offset"]), header, netlist, case["offset"], case["code"])
                     for case in cases]
             checked = [run.result() for run in runs]

@@ -12,7 +12,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from panbrix import model, spectrum  # noqa: E402
+from panbrix import model, model_bench, spectrum  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 MODEL_SWEEP_OHM = np.arange(-18, 19, 2)
@@ -51,7 +51,7 @@ def density_plot(spec, out, work):
 
 
 def spectrum_plot(spec, out):
-    bits = np.frombuffer("".join((spec / "model" / "tt" / "sndr" / "bits.txt").read_text().split()).encode(), np.uint8) - 48
+    bits = model.read_bits(spec / "model" / "tt" / "sndr" / "bits.txt", model_bench.SNDR_CLOCKS)
     samples = spectrum.bipolar(bits)
     power = spectrum.power_spectrum(samples)
     # full scale is a +/-1 sine, whose lobe sums to N/4
@@ -75,8 +75,7 @@ def trim_plot(spec, out):
     plt.figure(figsize=(5, 3.2))
     for corner, style in zip(CORNERS, ("-", "-", ":", "-")):
         params = model.read_parameters(spec / "model" / corner / "params.txt")
-        per_ohm = 2 * params.vdd / params.r_arm**2
-        plt.plot(range(128), np.array(params.itrim) / per_ohm, style, label=corner)
+        plt.plot(range(128), np.array(params.itrim) / params.bridge_current_per_ohm(), style, label=corner)
     plt.xlabel("trim code")
     plt.ylabel("trim as arm change (Ohm)")
     plt.title("Trim transfer from the block simulations", fontsize=10)

@@ -35,7 +35,7 @@ def test_case_names():
 def test_search_on_the_model(tmp_path):
     # +5.3 Ohm needs code 64 - 21 = 43 with the nominal trim table
     params = model.Parameters()
-    cases = trim_bench.search_all(params, 27.0, tmp_path, cores=1, offsets=(5.3,))
+    cases = trim_bench.search_all(params, 27.0, tmp_path, at_once=1, offsets=(5.3,))
     assert cases[0]["code"] == 43
     assert abs(cases[0]["residual"]) < 0.15
     assert cases[0]["before"] == pytest.approx(5.3, abs=0.1)
@@ -45,7 +45,7 @@ def test_dac_mismatch_is_trimmed_out(tmp_path):
     # a DAC that pushes 2% of full scale more into BRP reads as a positive offset
     skew = 0.02 * 5.9e-6
     params = model.Parameters(idac_1=-5.9e-6 + skew, idac_0=5.9e-6 + skew)
-    cases = trim_bench.search_all(params, 27.0, tmp_path, cores=1, offsets=(0.0,))
+    cases = trim_bench.search_all(params, 27.0, tmp_path, at_once=1, offsets=(0.0,))
     assert cases[0]["code"] < 64
     assert cases[0]["before"] > 0.3
     assert abs(cases[0]["residual"]) < 0.15

@@ -1,4 +1,4 @@
-from panbrix import trim_check
+from panbrix import trim_bench, trim_check
 
 
 def test_macro_deck_sets_case_last(tmp_path):
@@ -21,7 +21,7 @@ def test_missing_environment_fails(monkeypatch):
 
 
 def test_workers_share_the_cores_among_four_corners():
-    assert trim_check.workers(5, cores=8) == 2
-    assert trim_check.workers(5, cores=32) == 5
-    assert trim_check.workers(5, cores=2) == 1
-    assert trim_check.workers(3, cores=16) == 3
+    assert trim_bench.workers(5, cores=8) == 2
+    assert trim_bench.workers(5, cores=32) == 5
+    assert trim_bench.workers(5, cores=2) == 1
+    assert trim_bench.workers(3, cores=16) == 3
