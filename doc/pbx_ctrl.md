@@ -79,7 +79,7 @@ each corner from a report that the flow writes after its final timing, then prin
 the two corners. Any missing count, a corner with no timed path or a failed flow stops it with an
 error. A note under `doc/notes/` explains why CHOP has no generated clock.
 
-The figures below come from one run of the flow bench on this version of the RTL and constraints.
+The figures below come from the flow bench in the clean-clone CI run of commit 7563b47, on the routed layout of this RTL and these constraints.
 
 | figure | result |
 | --- | --- |
