@@ -263,22 +263,49 @@ proc row {elements x y {gap 0.0}} {
     return [list $top $x]
 }
 
+# order of tracks or risers, with VSS shields around the differential pairs
+# A chopper phase or bias line that runs beside one side of a pair for a hundred microns
+# couples 20 fF to it and nothing to the other side, which chopping turns into offset.
+# So the pairs go last, each pair between two shields, and every other net stays
+# outside them.
+set pairs {{g1 g2} {INP INN} {o1 o2}}
+proc arrange {nets} {
+    global pairs
+    set paired [concat {*}$pairs]
+    set order [lsort [lmap net $nets {if {$net in $paired} continue; set net}]]
+    set shielded 0
+    foreach pair $pairs {
+        set present [lmap net $pair {if {$net ni $nets} continue; set net}]
+        if {$present eq ""} continue
+        lappend order shield {*}$present
+        set shielded 1
+    }
+    if {$shielded} {lappend order shield}
+    return $order
+}
+
 # channel above a row: stubs from the row's stacks, one track a net
 # Every stub has its own x, so metal3 never crosses metal3 and the tracks can run
 # under all of them.
 set channels {}
+set shield_tracks {}
 proc channel {first y} {
-    global stacks channels pitch pad
+    global stacks channels shield_tracks pitch pad
     set nets {}
     foreach s [lrange $stacks $first end] {
         set net [lindex $s 2]
         if {[lsearch $nets $net] < 0} {lappend nets $net}
     }
-    set nets [lsort $nets]
     set tracks {}
+    set shields {}
     set t 0
-    foreach net $nets {
-        dict set tracks $net [list [expr {$y + 0.2 + $t * $pitch}] 1e9 -1e9]
+    foreach net [arrange $nets] {
+        set ty [expr {$y + 0.2 + $t * $pitch}]
+        if {$net eq "shield"} {
+            lappend shields $ty
+        } else {
+            dict set tracks $net [list $ty 1e9 -1e9]
+        }
         incr t
     }
     foreach s [lrange $stacks $first end] {
@@ -288,6 +315,8 @@ proc channel {first y} {
         rect via2 $sx [expr {$ty - $pad / 2}] [expr {$sx + $pad}] [expr {$ty + $pad / 2}]
         dict set tracks $net [list $ty [expr {min($lo, $sx)}] [expr {max($hi, $sx + $pad)}]]
     }
+    set left [tcl::mathfunc::min {*}[lmap {net track} $tracks {lindex $track 1}]]
+    foreach ty $shields {lappend shield_tracks [list $ty [expr {$left - 2 * $pitch}]]}
     lappend channels $tracks
     return [expr {$y + $t * $pitch + 0.4}]
 }
@@ -435,8 +464,13 @@ foreach net [lsort -unique [concat {*}[lmap c $channels {dict keys $c}]]] {
 set ring_y1 2.0
 set riser_x [expr {$x_right + 1.5}]
 set riser_at {}
-foreach net $riser_nets {
-    dict set riser_at $net $riser_x
+set shield_risers {}
+foreach net [arrange $riser_nets] {
+    if {$net eq "shield"} {
+        lappend shield_risers $riser_x
+    } else {
+        dict set riser_at $net $riser_x
+    }
     set riser_x [expr {$riser_x + $pitch}]
 }
 set ring_x2 [expr {$riser_x + 1.0}]
@@ -460,16 +494,33 @@ foreach c $channels {
         }
     }
 }
+
+# shield tracks run from the left end of their channel to the VSS riser
+set vss_x [dict get $riser_at VSS]
+foreach shield $shield_tracks {
+    lassign $shield ty lo
+    rect m2 $lo [expr {$ty - $pad / 2}] [expr {$vss_x + $pad}] [expr {$ty + $pad / 2}]
+    rect via2 $vss_x [expr {$ty - $pad / 2}] [expr {$vss_x + $pad}] [expr {$ty + $pad / 2}]
+}
+
 foreach net $riser_nets {
     set rx [dict get $riser_at $net]
     set ys {}
     foreach c $channels {if {[dict exists $c $net]} {lappend ys [lindex [dict get $c $net] 0]}}
     if {$net eq "VSS"} {
+        lappend ys {*}[lmap shield $shield_tracks {lindex $shield 0}]
         lappend ys [expr {$ring_y1 + 0.3}]
         rect m1 $rx [expr {$ring_y1 + 0.1}] [expr {$rx + $pad}] [expr {$ring_y1 + 0.5}]
         lappend stacks [list $rx [expr {$ring_y1 + 0.3}] VSS]
     }
     rect m3 $rx [expr {[tcl::mathfunc::min {*}$ys] - $pad / 2}] [expr {$rx + $pad}] [expr {[tcl::mathfunc::max {*}$ys] + $pad / 2}]
+}
+
+# shield risers from the guard ring to the top channel
+foreach rx $shield_risers {
+    rect m1 $rx [expr {$ring_y1 + 0.1}] [expr {$rx + $pad}] [expr {$ring_y1 + 0.5}]
+    lappend stacks [list $rx [expr {$ring_y1 + 0.3}] VSS]
+    rect m3 $rx [expr {$ring_y1 + 0.1}] [expr {$rx + $pad}] [expr {$y_top - 0.8}]
 }
 
 # guard ring around the core, on VSS
