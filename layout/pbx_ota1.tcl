@@ -268,7 +268,7 @@ proc row {elements x y {gap 0.0}} {
 # couples 20 fF to it and nothing to the other side, which chopping turns into offset.
 # So the pairs go last, each pair between two shields, and every other net stays
 # outside them.
-set pairs {{g1 g2} {INP INN} {o1 o2}}
+set pairs {{g1 g2} {INP INN} {d1 d2} {f1 f2} {n1 n2} {o1 o2}}
 proc arrange {nets} {
     global pairs
     set paired [concat {*}$pairs]
