@@ -2,7 +2,8 @@
 
 Each aggressor must couple alike to both nets of every differential pair, within 1 fF or 10% of
 the larger coupling, whichever is greater. The figure is the worst ratio of the mismatch to that
-allowance, so 1 is the limit.
+allowance, so 1 is the limit. The pairs inside the output chopper count too, because charge put
+on one folding node at every CHOP edge is turned into DC there.
 """
 
 import os
@@ -13,8 +14,8 @@ from pathlib import Path
 from panbrix.fingers import FingerError, subckt_lines
 from panbrix.merge import MergeError, number
 
-AGGRESSORS = ("cha", "chb", "IB", "nb", "pbf")
-PAIRS = (("g1", "g2"), ("INP", "INN"), ("o1", "o2"))
+AGGRESSORS = ("CHOP", "cha", "chb", "IB", "nb", "pbf")
+PAIRS = (("g1", "g2"), ("INP", "INN"), ("d1", "d2"), ("f1", "f2"), ("n1", "n2"), ("o1", "o2"))
 FLOOR = 1e-15
 SHARE = 0.1
 

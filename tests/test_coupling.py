@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from panbrix.coupling import AGGRESSORS, CouplingError, main, score, table, worst
+from panbrix.coupling import AGGRESSORS, PAIRS, CouplingError, main, score, table, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE_PATH = ROOT / "tests" / "cases" / "coupling.spice"
@@ -21,13 +21,15 @@ def swap(text, a, b):
 
 def test_known_couplings_and_scores():
     rows = table(CASE)
-    assert len(rows) == len(AGGRESSORS) * 3
+    assert len(rows) == len(AGGRESSORS) * len(PAIRS)
     _, _, a, _, b, ratio = row(rows, "chb", "g1")
     assert a == pytest.approx(20.5 * FF)
     assert b == pytest.approx(3.9 * FF)
     assert ratio == pytest.approx(16.6 / 2.05)
     assert row(rows, "cha", "g1")[5] == pytest.approx(0.2)
     assert row(rows, "IB", "INP")[2:5:2] == pytest.approx((0.05 * FF, 7.4 * FF))
+    assert row(rows, "CHOP", "f1")[5] == pytest.approx(2.5)
+    assert row(rows, "CHOP", "g1")[5] == 0
 
 
 def test_floor_of_one_femtofarad():

@@ -1,4 +1,4 @@
-* OTA1 cut down to its chopper, bias lines and one side each of the pair, with the couplings of
+* OTA1 cut down to its choppers, bias lines and one device a side, with couplings like those of
 * the first layout
 .subckt pbx_ota1 VDD VSS INP INN OUTP OUTN SENSEP SENSEN CHOP RST IB VCM
 X0 INP cha g1 VDD sky130_fd_pr__pfet_01v8_lvt ad=1.16 pd=8.29 as=1.16 ps=8.29 w=8 l=0.35
@@ -11,6 +11,9 @@ X6 o1 vcn n1 VSS sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l
 X7 o2 vcn n2 VSS sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=0.5
 X8 nb nb VSS VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=2
 X9 IB pbf VSS sky130_fd_pr__res_xhigh_po_0p35 l=175
+X10 o1 vcp f1 VDD sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=21.16 as=2.9 ps=21.16 w=10 l=0.5
+X11 o2 vcp f2 VDD sky130_fd_pr__pfet_01v8_lvt ad=2.9 pd=21.16 as=2.9 ps=21.16 w=10 l=0.5
+X12 chb CHOP VSS VSS sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 w=1 l=0.15
 Cw0 cha g1 3.0e-15
 Cw1 cha g2 3.2e-15
 Cw2 cha o1 1.0e-15
@@ -28,4 +31,6 @@ Cw12 o1 pbf 0.28f
 Cw13 g1 VSS 1.2e-13
 Cw14 g2 VSS 1.2e-13
 Cw15 cha chb 3.6e-14
+Cw16 CHOP f1 2.8e-15
+Cw17 f2 CHOP 0.3e-15
 .ends pbx_ota1
