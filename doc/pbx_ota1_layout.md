@@ -68,9 +68,9 @@ OTA1 has its own sign-off configuration of kind analog. Its rows are on the ota1
 alone, fed from a bridge at 0 Ohm and a 5 uA sink on IB, with resistive feedback for its operating
 point) and on the coupling bench. Its layout fault leaves out the gate via of one XM1 unit, which
 LVS catches. The extracted figures below come from `signoff run signoff/pbx_ota1.toml` at commit
-577d2d0, which ends SIGNOFF PASS with DRC, LVS and the fault met, and the schematic ones from
-`signoff sim signoff/pbx_ota1.toml ota1_op --corner tt,ss_cold,ff_hot --schematic` at the same
-commit.
+78ae59c, which ends SIGNOFF PASS with DRC, LVS and the fault met, and the schematic ones from
+`signoff sim signoff/pbx_ota1.toml ota1_op --corner tt,ss_cold,ff_hot --schematic` at commit
+577d2d0 (the same layout).
 
 | bench | corner | figure | extracted | schematic | limit |
 | --- | --- | --- | --- | --- | --- |
@@ -80,25 +80,31 @@ commit.
 | ota1_op | tt | supply current | 163.9 uA | 164.0 uA | at most 180 uA |
 | ota1_op | ss_cold | supply current | 161.3 uA | 162.2 uA | at most 180 uA |
 | ota1_op | ff_hot | supply current | 166.9 uA | 166.1 uA | at most 180 uA |
-| coupling | all | coupling asymmetry | 0.089 | | at most 1 |
+| coupling | all | coupling asymmetry | 0.21 | | at most 1 |
 
 ### Coupling symmetry
 
 `panbrix/coupling.py` reads the extracted netlist and sums the capacitance between every two nets.
-For each aggressor (cha, chb, IB, nb and pbf) and each pair (g1/g2, INP/INN and o1/o2) it prints
-both couplings and the ratio |a - b| / max(1 fF, 0.1 max(a, b)). The row takes the worst ratio,
-which must stay at most 1. It runs once, since the extraction is the same at every corner. The
-worst couplings, before and after the shields:
+For each aggressor (CHOP, cha, chb, IB, nb and pbf) and each pair (g1/g2, INP/INN, d1/d2, f1/f2,
+n1/n2 and o1/o2) it prints both couplings and the ratio |a - b| / max(1 fF, 0.1 max(a, b)). The row
+takes the worst ratio, which must stay at most 1. It runs once, since the extraction is the same at
+every corner. The pairs inside the output chopper are included because the layout of commit
+fa00c35, which shielded only g1/g2, INP/INN and o1/o2, still coupled chb, cmy, nb and pbf to one
+folding node by up to 10 fF more than to the other. The ota1_residual bench read -0.0205 Ohm on it
+at tt, against -0.0139 Ohm once the other pairs were shielded too. The worst couplings, before and
+after the shields:
 
 | aggressor | pair | first layout | now |
 | --- | --- | --- | --- |
 | chb | g1/g2 | 20.53 and 3.91 fF | 3.53 and 3.54 fF |
 | cha | g1/g2 | 3.66 and 3.46 fF | 3.12 and 3.14 fF |
 | IB | INP/INN | 0.05 and 7.38 fF | 0.05 and 0.05 fF |
-| nb | g1/g2 | 0.68 and 15.24 fF | 0.06 and 0.06 fF |
-| nb | o1/o2 | 20.30 and 0.34 fF | 0.28 and 0.33 fF |
-| pbf | o1/o2 | 0.28 and 20.64 fF | 0.20 and 0.21 fF |
-| worst ratio | | 9.87 (pbf on o1/o2) | 0.089 (chb on INP/INN) |
+| nb | g1/g2 | 0.68 and 15.24 fF | 0.07 and 0.06 fF |
+| nb | o1/o2 | 20.30 and 0.34 fF | 0.29 and 0.33 fF |
+| pbf | o1/o2 | 0.28 and 20.64 fF | 0.19 and 0.19 fF |
+| chb | f1/f2 | 2.71 and 0.27 fF | 0.26 and 0.27 fF |
+| pbf | f1/f2 | 3.34 and 13.00 fF | 3.47 and 3.68 fF |
+| worst ratio | | 9.87 (pbf on o1/o2) | 0.21 (pbf on f1/f2) |
 
 ### Chopped residual offset
 
