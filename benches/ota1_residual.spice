@@ -69,7 +69,7 @@ if abs(v1_diff) gt 0.05 or abs(v1_cm - v(vcm)) gt 0.1 or abs(bridge_cm - v(vdd)/
 end
 
 * The drift is calibrated against a known arm change rather than computed from C1 and the
-* bridge current, because the chopped loop delivers only about three quarters of a bridge
+* bridge current, because the chopped loop delivers only about two thirds of a bridge
 * current to C1 at these rates. The 0 Ohm run goes last so that its vectors stay current.
 set step = 0.5
 set drifts = ( )

@@ -118,9 +118,10 @@ straight line, and repeats the run with the arms moved by 0.5 Ohm. The residual 
 drift at 0 Ohm over the drift per Ohm, so it reads directly in Ohm of arm change and has the
 sign of dR.
 
-The calibration matters. The chopped integrator delivers only about 0.65 to 0.75 of a bridge
-current to C1 at these rates, so a drift converted with C1 and the bridge current per Ohm
-(VDD/R^2) reads about 35% low. We checked the bench at tt by hand with the arms at 0.05 Ohm in
+The calibration matters. Over this window the drift per Ohm is only 0.62 (ss_cold) to 0.67
+(ff_hot) of what C1 and the bridge current per Ohm (VDD/R^2) predict, so a drift converted with
+them reads about a third low. Part of the loss appears at once after the reset and part grows
+with V1, because the chopped integrator leaks with a time constant of about 220 us at tt. We checked the bench at tt by hand with the arms at 0.05 Ohm in
 both runs, which read 0.0361 Ohm, exactly 0.05 Ohm above the 0 Ohm figure. A run with reltol
 1e-4 and a 5 ns maximum step read -0.0137 Ohm against -0.0139 Ohm.
 
