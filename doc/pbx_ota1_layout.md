@@ -118,11 +118,12 @@ straight line, and repeats the run with the arms moved by 0.5 Ohm. The residual 
 drift at 0 Ohm over the drift per Ohm, so it reads directly in Ohm of arm change and has the
 sign of dR.
 
-The calibration matters. Over this window the drift per Ohm is only 0.62 (ss_cold) to 0.67
-(ff_hot) of what C1 and the bridge current per Ohm (VDD/R^2) predict, so a drift converted with
-them reads about a third low. Part of the loss appears at once after the reset and part grows
-with V1, because the chopped integrator leaks with a time constant of about 220 us at tt. We checked the bench at tt by hand with the arms at 0.05 Ohm in
-both runs, which read 0.0361 Ohm, exactly 0.05 Ohm above the 0 Ohm figure. A run with reltol
+The calibration matters. Over this window the drift per Ohm is only 0.62 (ss_cold) to 0.67 (ff_hot)
+of what C1 and the bridge current per Ohm (VDD/R^2) predict, so a drift converted with them reads
+about a third low. At tt about 0.73 of a bridge current reaches C1 at the start of the window, and
+we have not traced why. The rest of the loss grows with V1, because the chopped integrator leaks
+with a time constant of about 220 us at tt. We checked the bench at tt by hand with the arms at 0.05
+Ohm in both runs, which read 0.0361 Ohm, exactly 0.05 Ohm above the 0 Ohm figure. A run with reltol
 1e-4 and a 5 ns maximum step read -0.0137 Ohm against -0.0139 Ohm.
 
 `signoff sim signoff/panbrix.toml ota1_residual --corner C --samples 0`, with `--schematic` for the
@@ -137,10 +138,11 @@ Every other block is the schematic.
 | ss_hot | +0.135 Ohm | -0.0160 Ohm | -0.0073 Ohm | 87 mV | at most 0.03 Ohm |
 | ff_hot | +0.095 Ohm | -0.0090 Ohm | -0.0057 Ohm | 134 mV | at most 0.03 Ohm |
 
-The extracted OTA1 still reads 0.003 to 0.009 Ohm more negative than the schematic. The wiring
-couplings that are left are all within 1 fF between the two sides of each pair, so we expect the
-rest in the drawn junction areas and device parasitics, which the schematic only estimates. One
-run of the bench takes about 40 CPU-seconds at each corner.
+The extracted OTA1 still reads 0.003 to 0.009 Ohm more negative than the schematic. The phase and
+bias lines now differ by at most 0.21 fF between the two sides of any pair, so the rest must come
+from elsewhere, for example the drawn junction areas, which the schematic only estimates, or the
+static capacitance to VSS (g1 has 5.5 fF more than g2). We have not traced it further. One run of
+the bench takes about 40 CPU-seconds at each corner.
 
 ### In the macro's benches
 
@@ -155,12 +157,12 @@ With the extracted OTA1 in the macro's benches (the other blocks stay schematic)
 | ota1_loop | ff_hot | 81.7 deg | 26.9 MHz | 3.37 | 4.50 pF | 95.4 deg |
 | ota1_loop, schematic OTA1 | tt | 92.3 deg | 24.8 MHz | 2.86 | 3.77 pF | 94.8 deg |
 
-The schematic row adds `--schematic`. The noise bench at ss_hot (`signoff sim
-signoff/panbrix.toml noise --corner ss_hot --samples 0`, same commit) gives 8.01 nV/rtHz with the extracted OTA1 (the specification's limit is 14 nV/rtHz).
-Extraction adds 6.0 pF of wiring capacitance in all, 0.4 pF more than the first layout because of
-the shields, and puts 0.7 pF more at OTA1's input than the schematic has. We have not found out why
-the output common-mode error moves by up to 7 mV between schematic and extraction at ss_cold and
-ff_hot.
+The schematic row adds `--schematic`. The noise bench at ss_hot (`signoff sim signoff/panbrix.toml
+noise --corner ss_hot --samples 0`, same commit) gives 8.01 nV/rtHz with the extracted OTA1 (the
+specification's limit is 14 nV/rtHz). Extraction adds 6.0 pF of wiring capacitance in all, 0.4 pF
+more than the first layout because of the shields, and puts 0.7 pF more at OTA1's input than the
+schematic has. We have not found out why the output common-mode error moves by up to 7 mV between
+schematic and extraction at ss_cold and ff_hot.
 
 ## Extracted netlist and the input offset
 
