@@ -4,7 +4,8 @@ import dataclasses
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from panbrix import blocks, density, model, spectrum, trim_bench, trim_check
+from panbrix import blocks, density, model, runs, spectrum
+from panbrix.waveform import WaveformError
 
 SNDR_CLOCKS = 1 << 17
 SNDR_SETTLE_CLOCKS = 256
@@ -39,19 +40,19 @@ def review_parameters(params):
 
 def main():
     try:
-        header, netlist, folder, vdd, temp = trim_bench.environment()
-        params = trim_bench.corner_parameters(folder / "blocks", header, netlist, vdd)
+        header, netlist, folder, vdd, temp = runs.environment()
+        params = blocks.corner_parameters(folder / "blocks", header, netlist, vdd)
         model.write_parameters(folder / "params.txt", params)
         with ThreadPoolExecutor(max_workers=1) as pool:
-            transistor = pool.submit(trim_check.check_case, folder / "transistor", header, netlist, AGREEMENT_OHM, 64)
+            transistor = pool.submit(runs.macro_density, folder / "transistor", header, netlist, AGREEMENT_OHM, 64)
             figures = {
                 "sndr_db": sndr(params, temp, folder / "sndr"),
                 "sndr_bridge_db": sndr(params, temp, folder / "sndr_bridge", bridge_noise=True),
                 "sndr_review_db": sndr(review_parameters(params), temp, folder / "sndr_review"),
                 "model_density": model_density(params, temp, folder / "agreement"),
             }
-            _, transistor_figures = transistor.result()
-    except (trim_bench.BenchError, trim_check.CheckError, blocks.BlockError, model.ModelError, ValueError) as error:
+            transistor_figures = transistor.result()
+    except (runs.RunError, WaveformError, model.ModelError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 

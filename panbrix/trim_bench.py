@@ -3,12 +3,10 @@
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-from panbrix import blocks, model, sinc3, trim
+from panbrix import blocks, model, runs, sinc3, trim
 
 OFFSETS_OHM = (-12.0, -7.5, 0.0, 7.5, 12.0)
-BENCH_OFFSET_V = 2e-3
 RESIDUAL_CLOCKS = 1 << 14
 READ_SETTLE_CLOCKS = 16
 
@@ -18,14 +16,6 @@ DUTY_LIMIT = 0.01
 
 class BenchError(Exception):
     pass
-
-
-def corner_parameters(folder, header, netlist, vdd):
-    """Model parameters from this corner's block simulations, with the bench's 2 mV offset."""
-    measured = blocks.simulate(folder, header, netlist, vdd)
-    measured["vos1"] = measured["vos1"] + BENCH_OFFSET_V
-    measured["vdd"] = vdd
-    return model.Parameters(**measured)
 
 
 def density_per_ohm(params):
@@ -93,27 +83,19 @@ def workers(cases, cores=None):
 
 def search_all(params, temp, folder, at_once=None, offsets=OFFSETS_OHM):
     with ThreadPoolExecutor(max_workers=at_once or workers(len(offsets))) as pool:
-        runs = [pool.submit(trim_case, params, temp, folder / case_name(offset), offset) for offset in offsets]
-        return [run.result() for run in runs]
-
-
-def environment():
-    try:
-        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]),
-                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
-    except (KeyError, ValueError) as error:
-        raise BenchError(f"environment incomplete: {error}") from error
+        jobs = [pool.submit(trim_case, params, temp, folder / case_name(offset), offset) for offset in offsets]
+        return [job.result() for job in jobs]
 
 
 def main():
     try:
-        header, netlist, folder, vdd, temp = environment()
-        params = corner_parameters(folder / "blocks", header, netlist, vdd)
+        header, netlist, folder, vdd, temp = runs.environment()
+        params = blocks.corner_parameters(folder / "blocks", header, netlist, vdd)
         cases = search_all(params, temp, folder)
         centre = next(case for case in cases if case["offset"] == 0.0)
         duty = duty_residuals(params, temp, folder / "duty", centre["code"])
         unchopped = offset_ohm(long_density(params, temp, folder / "unchopped", 0.0, trim.MID_CODE, chop_en=False), params)
-    except (BenchError, blocks.BlockError, model.ModelError) as error:
+    except (BenchError, runs.RunError, model.ModelError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 

@@ -1,9 +1,10 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
-from panbrix import blocks
+from panbrix import blocks, runs
 from panbrix.waveform import WaveformError
 
 
@@ -237,26 +238,6 @@ def test_input_source_changes_before_each_edge():
     assert "2600n -0.001 2610n 0.002" in text
 
 
-# decks
-
-def test_currents_deck_has_numeric_supply_in_control():
-    deck = blocks.currents_deck(1.7)
-    control = deck[deck.index(".control"):]
-    assert "dc Vq 0 1.7 1.7" in control
-    assert "dc Vhold 0.845 0.855 0.005 Vcode 64 64 1" in control
-    assert "{" not in control
-    assert deck.count("Bt") == 7
-
-
-def test_every_deck_is_filled_in():
-    decks = [blocks.ota1_ac_deck(), blocks.ota1_swing_deck(), blocks.ota2_deck(), blocks.ota2_swing_deck(),
-             blocks.comparator_deck(blocks.ramp_inputs(0, 4e-3, 14)), blocks.currents_deck(1.8)]
-    for deck in decks:
-        for token in ("NOISE_", "GAIN_HZ", "SWING_", "TRANSFER_", "SWEEPS", "STOP_TIME", "HOLD_", "BITS", "VDD_VALUE"):
-            assert token not in deck
-        assert deck.rstrip().endswith(".end")
-
-
 # sweeps written by wrdata
 
 def write_sweep(path, rows, header="v-sweep v2d ihold"):
@@ -284,20 +265,23 @@ def test_sweep_garbled_or_missing_fails(tmp_path):
         blocks.read_sweep(tmp_path / "short.dat", ["v2d"])
 
 
+OTA2_STEP = 0.01
+
+
 def write_ota2_sweeps(folder, transconductance, conductance):
     """Held-output sweeps of an OTA2 whose output conductance rises with the output."""
     for side, sign in (("up", 1), ("down", -1)):
-        held = sign * np.arange(0, blocks.SWING_END + 1e-9, blocks.SWING_STEP)
-        for step in (0, blocks.OTA2_STEP):
+        held = sign * np.arange(0, 0.8 + 1e-9, 0.02)
+        for state, step in (("still", 0), ("stepped", OTA2_STEP)):
             current = transconductance * step - np.array([conductance(value) for value in held])
-            write_sweep(folder / f"swing_{side}_{step:g}.dat", list(zip(held, held, current)))
+            write_sweep(folder / f"swing_{side}_{state}.dat", list(zip(held, held, current)))
 
 
 def test_ota2_dc_gain_known_answer(tmp_path):
     # i = gm v1 - g0 (v2 + v2^3/0.3), so the open-loop gain is gm / (g0 (1 + 10 v2^2))
     gm, g0 = 1.5e-6, 1.8e-9
     write_ota2_sweeps(tmp_path, gm, lambda v: g0 * (v + v**3 / 0.3))
-    position, gain = blocks.ota2_dc_gain(tmp_path, 1.8)
+    position, gain = blocks.ota2_dc_gain(tmp_path, OTA2_STEP)
     assert np.interp(0.0, position, gain) == pytest.approx(gm / g0, rel=3e-3)
     # 1 / (1 + 10 v^2) = 0.9 at v = 1/30^0.5
     assert blocks.falloff(position, gain) == pytest.approx(1 / math.sqrt(90), abs=2e-3)
@@ -305,9 +289,9 @@ def test_ota2_dc_gain_known_answer(tmp_path):
 
 def test_ota2_false_point_fails(tmp_path):
     write_ota2_sweeps(tmp_path, 1.5e-6, lambda v: 1.8e-9 * v)
-    write_sweep(tmp_path / "swing_up_0.dat", [(0, 0, 0), (0.02, 0.02, 3e-3)])
+    write_sweep(tmp_path / "swing_up_still.dat", [(0, 0, 0), (0.02, 0.02, 3e-3)])
     with pytest.raises(blocks.BlockError):
-        blocks.ota2_dc_gain(tmp_path, 1.8)
+        blocks.ota2_dc_gain(tmp_path, OTA2_STEP)
 
 
 # figures of the OTA decks
@@ -322,6 +306,9 @@ gm_re = 0.00145
 gm_im = -3e-08
 noise_low = {low}
 noise_high = {high}
+gain_hz = 1000
+noise_low_hz = 1000
+noise_high_hz = 100000
 """
 
 
@@ -362,22 +349,23 @@ def test_ota1_railed_or_inverted_fails():
 
 def test_ota2_figures_known_answer(tmp_path):
     gm2, c2, rz2 = 3e-6, 10e-12, 160e3
-    low = 2 * math.pi * blocks.TRANSFER_LOW_HZ
-    high = 2 * math.pi * blocks.TRANSFER_HIGH_HZ
+    low = 2 * math.pi * 10e3
+    high = 2 * math.pi * 1e6
     h_low = gm2 * complex(rz2, -1 / (low * c2))
     h_high = gm2 * complex(rz2, -1 / (high * c2))
     z_low = complex(rz2, -1 / (low * c2))
     text = (f"h_low_re = {h_low.real}\nh_low_im = {h_low.imag}\nh_high_re = {h_high.real}\n"
             f"h_high_im = {h_high.imag}\nz_low_re = {z_low.real}\nz_low_im = {z_low.imag}\n"
-            f"c1p = 70.1e-12\nc1n = 70.3e-12\n")
+            f"c1p = 70.1e-12\nc1n = 70.3e-12\ntransfer_low_hz = 10000\ntransfer_high_hz = 1e+06\n")
+    swing = f"input_step = {OTA2_STEP}\n"
     write_ota2_sweeps(tmp_path, 1.5e-6, lambda v: 1.8e-9 * (v + v**3 / 0.3))
-    figures = blocks.ota2_figures(text, tmp_path, 1.8)
+    figures = blocks.ota2_figures(text, swing, tmp_path)
     assert figures["gm2"] == pytest.approx(gm2, rel=1e-9)
     assert figures["c2"] == pytest.approx(c2, rel=1e-9)
     assert figures["rz2"] == pytest.approx(rz2, rel=1e-9)
     assert figures["c1"] == pytest.approx(70.2e-12)
     with pytest.raises(blocks.BlockError):
-        blocks.ota2_figures(text.replace("z_low_im = -", "z_low_im = "), tmp_path, 1.8)
+        blocks.ota2_figures(text.replace("z_low_im = -", "z_low_im = "), swing, tmp_path)
 
 
 # the bench's output
@@ -410,13 +398,14 @@ def test_figure_lines_missing_or_not_a_number_fail():
 
 
 def test_main_fails_without_environment_or_on_a_failed_simulation(monkeypatch, capsys):
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert blocks.main() == 2
     monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
     monkeypatch.setenv("SIGNOFF_DIR", "/tmp")
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
 
     def failed(*arguments):
         raise blocks.BlockError("ngspice failed")
@@ -427,3 +416,47 @@ def test_main_fails_without_environment_or_on_a_failed_simulation(monkeypatch, c
     monkeypatch.setattr(blocks, "simulate", lambda *arguments: model_parameters())
     assert blocks.main() == 0
     assert "gm1 = 0.0016561" in capsys.readouterr().out
+
+
+# decks
+
+def test_comparator_deck_holds_the_stimulus_that_blocks_writes():
+    text = (runs.BENCHES / "model_cmp.spice").read_text()
+    begin, end = text.index(blocks.STIMULUS_BEGIN), text.index(blocks.STIMULUS_END) + len(blocks.STIMULUS_END)
+    assert text[begin:end] == blocks.comparator_stimulus(list(blocks.CMP_OVERDRIVES))
+
+
+def test_comparator_deck_takes_each_run_stimulus():
+    values = blocks.ramp_inputs(0.0, 4e-3, 14)
+    text = blocks.comparator_deck("/h.spice", "/n.spice", values)
+    assert text.count(blocks.STIMULUS_BEGIN) == 1
+    assert ".csparam stop_time=1.5e-05" in text
+    assert "+ 13600n -0.022 13610n -0.026" not in text
+    assert "+ 13600n 0.022 13610n 0.026)" in text
+    assert text.index(".endc") < text.index("vvd vd 0 pwl(") < text.rindex(".end")
+
+
+def test_comparator_deck_without_markers_fails(monkeypatch, tmp_path):
+    (tmp_path / "model_cmp.spice").write_text("comparator\nr1 a 0 1k\n.end\n")
+    monkeypatch.setattr(runs, "BENCHES", tmp_path)
+    with pytest.raises(blocks.BlockError):
+        blocks.comparator_deck("/h.spice", "/n.spice", [1e-3])
+
+
+@pytest.mark.parametrize("name", ["model_currents", "model_ota1_swing", "model_ota1_ac", "model_ota2",
+                                  "model_ota2_swing", "model_cmp"])
+def test_block_decks_are_plain_decks(name):
+    text = (runs.BENCHES / f"{name}.spice").read_text()
+    assert not text.startswith(("*", "."))
+    assert not re.search(r"^\.include", text, re.MULTILINE | re.IGNORECASE)
+    assert text.rstrip().endswith(".end")
+
+
+@pytest.mark.parametrize("name", ["model_currents", "model_ota1_ac", "model_ota2", "model_ota2_swing", "model_cmp"])
+def test_analyses_read_only_defined_constants(name):
+    text = (runs.BENCHES / f"{name}.spice").read_text()
+    defined = set(re.findall(r"^\.csparam (\w+)=", text, re.MULTILINE))
+    analyses = re.findall(r"^(?:dc|ac|tran|noise|alter) .*$", text, re.MULTILINE)
+    used = {name for line in analyses for name in re.findall(r"\$&(\w+)", line)}
+    assert used
+    assert used <= defined

@@ -1,6 +1,6 @@
 import pytest
 
-from panbrix import model, trim_bench
+from panbrix import blocks, model, trim_bench
 
 
 def test_offset_of_a_known_density():
@@ -53,7 +53,7 @@ def test_dac_mismatch_is_trimmed_out(tmp_path):
 
 def test_corner_parameters_take_the_corner_supply(monkeypatch, tmp_path):
     measured = {name: value for name, value in vars(model.Parameters()).items() if name != "vdd"}
-    monkeypatch.setattr(trim_bench.blocks, "simulate", lambda *args: dict(measured))
-    params = trim_bench.corner_parameters(tmp_path, "header", "netlist", 1.7)
+    monkeypatch.setattr(blocks, "simulate", lambda *args: dict(measured))
+    params = blocks.corner_parameters(tmp_path, "header", "netlist", 1.7)
     assert params.vdd == 1.7
     assert params.vos1 == pytest.approx(2e-3)

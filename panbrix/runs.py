@@ -1,0 +1,77 @@
+"""Pieces that the command benches share: signoff's environment, one ngspice run and a whole-macro run."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from panbrix import density
+from panbrix.waveform import read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+FAILURE = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small", re.MULTILINE | re.IGNORECASE)
+
+
+class RunError(Exception):
+    pass
+
+
+def environment():
+    """Header, netlist, run folder, supply and temperature that signoff gives a command bench."""
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]),
+                float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except (KeyError, ValueError) as error:
+        raise RunError(f"environment incomplete: {error}") from error
+
+
+def include_lines(header, netlist, title):
+    return f"* {title}\n.include {header}\n.include {netlist}\n"
+
+
+def deck_text(name, header, netlist):
+    """A plain deck of benches/ with the run's header and netlist included under its title.
+
+    $ROOT is the project's folder, as in a deck that signoff runs.
+    """
+    path = BENCHES / f"{name}.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RunError(f"no deck {name}: {error}") from error
+    title, _, body = text.partition("\n")
+    if not title.strip() or title.startswith(("*", ".")):
+        raise RunError(f"{path} does not begin with a title line")
+    return include_lines(header, netlist, title.strip()) + body.replace("$ROOT", str(ROOT))
+
+
+def run_ngspice(folder, text):
+    """Run one deck in its own folder and return its log, refusing any failure."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "run.sp"
+    deck.write_text(text)
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    log_text = (folder / "run.log").read_text(errors="replace")
+    if done.returncode != 0 or FAILURE.search(log_text):
+        raise RunError(f"ngspice failed in {folder}")
+    return log_text
+
+
+def macro_deck(header, netlist, offset, code):
+    """benches/density.spice with the arm change and trim code of one case."""
+    text = deck_text("density", header, netlist)
+    # the deck looks up OTA1's input fingers in the netlist that signoff gives a deck run
+    if " cells.spice " not in text:
+        raise RunError("the density deck no longer names cells.spice")
+    text = text.replace(" cells.spice ", f" {netlist} ")
+    head, tail = text.rsplit(".end", 1)
+    return head + f".param dr={offset} code={code}\n.end" + tail
+
+
+def macro_density(folder, header, netlist, offset, code):
+    """Figures of one whole-macro run on transistors, as the density bench measures them."""
+    run_ngspice(folder, macro_deck(header, netlist, offset, code))
+    return density.measure(read_wrdata(Path(folder) / "density.dat", density.COLUMNS))

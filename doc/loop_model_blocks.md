@@ -1,12 +1,23 @@
 # Block simulations for the loop model
 
 The real-number model of the modulator takes its parameters from block simulations made at the
-same corner, never from a file of figures. `panbrix/blocks.py` writes one small ngspice deck per
-block, runs them two at a time and works every figure out of what the decks write. Its
-`simulate()` returns the parameters to the `model`, `trim` and `trim_check` command benches of
-`signoff/panbrix.toml`, each of which calls it at its own corner. Each deck has the real neighbours of its block or their loads, takes its
-bias currents from pbx_bias, and simulates OTA1 from its extracted netlist. A figure that is
-missing or not a number makes the bench fail.
+same corner, never from a file of figures. Each block has a plain ngspice deck under `benches/`
+(`model_ota1_ac.spice`, `model_ota1_swing.spice`, `model_ota2.spice`, `model_ota2_swing.spice`,
+`model_cmp.spice` and `model_currents.spice`). `panbrix/blocks.py` puts the corner's header and
+netlist under each deck's title line, runs the decks two at a time and works every figure out of
+what they write. Its `simulate()` returns the parameters to the `model`, `trim` and `trim_check`
+command benches of `signoff/panbrix.toml`, each of which calls it at its own corner. Each deck has
+the real neighbours of its block or their loads, takes its bias currents from pbx_bias, and
+simulates OTA1 from its extracted netlist. A figure that is missing or not a number makes the
+bench fail.
+
+Only the comparator deck is changed for a run. Its stimulus (stop time, input and clock) lies
+between two marker lines and is rewritten for each of its three runs, and the copy in the file is
+the delay run at a zero threshold. Every other deck runs as it is. The frequencies and steps that
+the measurements need are `.csparam` lines of the deck, which the deck echoes and `blocks.py`
+reads back from the log. To run a deck by hand, put `.include` lines for the `header.spice` and
+`cells.spice` of a signoff run folder under its title, and start ngspice in an empty folder with
+`SPICE_USERINIT_DIR` set to that run's `spice` folder.
 
 ## What each deck measures
 
