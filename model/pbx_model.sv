@@ -3,8 +3,9 @@
 // Real-number model of the Panbrix loop. The bridge, the feedback DAC and the trim ladder push
 // currents into the two virtual grounds, the fraction f of them reaches C1, OTA2 turns V1 into V2
 // through R_Z2 and C2, and the comparator decides on V2 at every rising cmp_clk.
-// Time advances on a fixed grid of steps_per_clock steps a clock, and every port event splits the
-// step it falls in, so clock edges and the comparator and DAC delays are exact.
+// Those three currents follow the supply, VDD (1 + ripple/VDD sin(2 pi f t)), while OTA1's offsets
+// and noise do not. Time advances on a fixed grid of steps_per_clock steps a clock, and every port
+// event splits the step it falls in, so clock edges and the comparator and DAC delays are exact.
 module pbx_model (
     input  logic       cmp_clk,
     input  logic       chop,
@@ -41,11 +42,17 @@ module pbx_model (
     real r_dac = 306e3;
     real r_trim = 383e3;
     real itrim [0:127];
+    real residual_ohm = 0.0;
 
     // bridge and run settings
     real dr = 0.0;
     real tone_ohm = 0.0;
     real tone_hz = 503.0;
+    real ripple_v = 0.0;
+    real ripple_hz = 0.0;
+    real ripple_origin = 0.0;
+    real step_ohm = 0.0;
+    int step_clock = 0;
     real temp = 27.0;
     int bridge_noise = 0;
     int circuit_noise = 1;
@@ -63,19 +70,25 @@ module pbx_model (
     bit loaded = 0;
 
     // derived
-    real r_s, f, leak, white_psd, flicker_variance;
+    real r_s, f, leak, white_psd, flicker_variance, i_residual, ripple_share, omega;
     bit q_on_positive;
 
     // state
     real v1 = 0.0, w2 = 0.0, v2 = 0.0;
     real now = 0.0, step, next_step = 0.0, last_rise = -1.0;
-    real i_trim, i_fixed, i_step;
+    real i_trim, i_fixed, i_supply, i_bridge, i_noise;
+    real ripple_plain, ripple_weighted;
     real chop_sign = -1.0;
     bit holding = 1;
     logic dac_q = 0;
     int edges_after_release = 0;
     bit tracking = 0;
     real peak_v1 = 0.0, peak_v2 = 0.0;
+    real count_start = -1.0;
+
+    // per-clock peaks, written to +trace=PATH
+    int trace_file = 0;
+    real clock_peak_v1 = 0.0, clock_peak_v2 = 0.0;
 
     // noise
     longint unsigned random_state;
@@ -119,9 +132,15 @@ module pbx_model (
         else if (name == "idac_0")          idac_0 = value;
         else if (name == "r_dac")           r_dac = value;
         else if (name == "r_trim")          r_trim = value;
+        else if (name == "residual_ohm")    residual_ohm = value;
         else if (name == "dr")              dr = value;
         else if (name == "tone_ohm")        tone_ohm = value;
         else if (name == "tone_hz")         tone_hz = value;
+        else if (name == "ripple_v")        ripple_v = value;
+        else if (name == "ripple_hz")       ripple_hz = value;
+        else if (name == "ripple_origin")   ripple_origin = value;
+        else if (name == "step_ohm")        step_ohm = value;
+        else if (name == "step_clock")      step_clock = whole(path, number, name, value);
         else if (name == "temp")            temp = value;
         else if (name == "clock_period")    clock_period = value;
         else if (name == "duty")            duty = value;
@@ -193,10 +212,13 @@ module pbx_model (
             rz2 <= 0 || r_dac <= 0 || r_trim <= 0 || clock_period <= 0)
             $fatal(1, "pbx_model: supplies, gains, resistors, capacitors and the clock period must be positive");
         if (v1_max <= 0 || v2_max <= 0) $fatal(1, "pbx_model: v1_max and v2_max must be positive");
-        if (t_cmp < 0 || t_dac < 0 || vn1_white < 0 || vn1_corner_hz < 0 || tone_hz < 0)
-            $fatal(1, "pbx_model: delays, noise densities and the tone frequency must not be negative");
+        if (t_cmp < 0 || t_dac < 0 || vn1_white < 0 || vn1_corner_hz < 0 || tone_hz < 0 || ripple_hz < 0)
+            $fatal(1, "pbx_model: delays, noise densities and the tone and ripple frequencies must not be negative");
+        if ((ripple_v < 0 ? -ripple_v : ripple_v) >= vdd) $fatal(1, "pbx_model: the ripple reaches the supply");
+        if (step_clock < 0) $fatal(1, "pbx_model: step_clock must not be negative");
         if (idac_0 == idac_1) $fatal(1, "pbx_model: idac_0 and idac_1 are equal, so the loop has no feedback");
-        if ((dr < 0 ? -dr : dr) + (tone_ohm < 0 ? -tone_ohm : tone_ohm) >= r_arm)
+        if ((dr < 0 ? -dr : dr) + (tone_ohm < 0 ? -tone_ohm : tone_ohm) >= r_arm ||
+            (dr + step_ohm < 0 ? -dr - step_ohm : dr + step_ohm) + (tone_ohm < 0 ? -tone_ohm : tone_ohm) >= r_arm)
             $fatal(1, "pbx_model: the arm change reaches the arm resistance");
         if (temp <= -273.15) $fatal(1, "pbx_model: temp is below absolute zero");
         if (steps_per_clock < 1 || clocks < 1 || settle_clocks < 0)
@@ -275,26 +297,51 @@ module pbx_model (
         return $realtime * 1e-9;
     endfunction
 
+    // DAC and trim follow the supply, the offsets do not
     function void refresh_inputs();
-        i_fixed = (dac_q ? idac_1 : idac_0) + i_trim + chop_sign * (vos1 + flicker) / r_s;
+        i_supply = (dac_q ? idac_1 : idac_0) + i_trim;
+        i_fixed = chop_sign * (vos1 + flicker) / r_s + i_residual;
     endfunction
 
     // Bridge current and white noise are held over one grid step, the current taken at its middle.
     // OTA1's white noise goes in unchopped, because a white noise times a known +/-1 sequence is
     // the same white noise.
-    function void begin_step();
+    function void set_bridge();
         real change;
         change = dr + tone_ohm * $sin(TWO_PI * tone_hz * (now + 0.5 * step));
-        i_step = 2.0 * vdd * change / (r_arm * r_arm - change * change);
-        if (white_psd > 0.0) i_step = i_step + $sqrt(white_psd / (2.0 * step)) * gaussian();
+        i_bridge = 2.0 * vdd * change / (r_arm * r_arm - change * change);
+    endfunction
+
+    function void begin_step();
+        set_bridge();
+        i_noise = white_psd > 0.0 ? $sqrt(white_psd / (2.0 * step)) * gaussian() : 0.0;
         next_step = now + step;
+    endfunction
+
+    // Integrals of sin(omega t) over a span of 2 h about centre, plain and weighted by the time
+    // left to the span's end. The weighted one takes a series where its two terms nearly cancel.
+    function void ripple_integrals(input real centre, input real h);
+        real x, sine, cosine, odd;
+        x = omega * h;
+        sine = $sin(omega * centre);
+        cosine = $cos(omega * centre);
+        if (x < 1e-2) begin
+            ripple_plain = 2.0 * h * sine * (1.0 - x * x / 6.0 * (1.0 - x * x / 20.0));
+            odd = x / 3.0 * (1.0 - x * x / 10.0 * (1.0 - x * x / 28.0));
+        end else begin
+            ripple_plain = 2.0 * h * sine * $sin(x) / x;
+            odd = ($sin(x) - x * $cos(x)) / (x * x);
+        end
+        ripple_weighted = h * ripple_plain - 2.0 * h * h * cosine * odd;
     endfunction
 
     // c1 dV1/dt = f i - V1 f/(a1_dc r_s) and V2 = gm2 (rz2 V1 + integral of V1/c2). V1 and its
     // integral are stepped with the exact solution, so a step of any length is exact for inputs
     // held over it. Only a clip inside a step is taken at the step's end.
+    // The ripple's share of the current is integrated exactly too, but without the leak, which
+    // changes V1 by less than 1e-3 of its own size over a step.
     function void integrate(input real span);
-        real x, slope, ramp, area, v1_next, i2;
+        real x, slope, ramp, area, v1_next, i2, share;
         if (holding) return;
 
         x = leak * span / c1;
@@ -305,9 +352,15 @@ module pbx_model (
             ramp = (1.0 - $exp(-x)) / x;
             area = (x - 1.0 + $exp(-x)) / (x * x);
         end
-        slope = (f * (i_fixed + i_step) - leak * v1) / c1;
+        slope = (f * ((i_supply + i_fixed) + (i_bridge + i_noise)) - leak * v1) / c1;
         v1_next = v1 + slope * span * ramp;
         area = v1 * span + slope * span * span * area;
+        if (ripple_share != 0.0) begin
+            ripple_integrals(now + 0.5 * span - ripple_origin, 0.5 * span);
+            share = ripple_share * f * (i_supply + i_bridge) / c1;
+            v1_next = v1_next + share * ripple_plain;
+            area = area + share * ripple_weighted;
+        end
 
         // OTA1 clip
         if (v1_next > v1_max || v1_next < -v1_max) begin
@@ -330,6 +383,10 @@ module pbx_model (
             else if (-v1 > peak_v1) peak_v1 = -v1;
             if (v2 > peak_v2) peak_v2 = v2;
             else if (-v2 > peak_v2) peak_v2 = -v2;
+            if (v1 > clock_peak_v1) clock_peak_v1 = v1;
+            else if (-v1 > clock_peak_v1) clock_peak_v1 = -v1;
+            if (v2 > clock_peak_v2) clock_peak_v2 = v2;
+            else if (-v2 > clock_peak_v2) clock_peak_v2 = -v2;
         end
     endfunction
 
@@ -356,6 +413,10 @@ module pbx_model (
         else foreach (itrim[k]) itrim[k] = vdd * (k - 64) / (64.0 * r_trim);
         if ($value$plusargs("steps_per_clock=%d", override)) steps_per_clock = override;
         check_parameters();
+        if ($value$plusargs("trace=%s", path)) begin
+            trace_file = $fopen(path, "w");
+            if (trace_file == 0) $fatal(1, "pbx_model: cannot write the trace %0s", path);
+        end
 
         r_s = 1.0 / (2.0 / r_arm + 1.0 / r_dac + 1.0 / r_trim);
         f = gm1 * r_s / (1.0 + gm1 * r_s);
@@ -364,6 +425,9 @@ module pbx_model (
         if (circuit_noise) white_psd = white_psd + (vn1_white / r_s) ** 2;
         if (bridge_noise) white_psd = white_psd + 16.0 * BOLTZMANN * (temp + 273.15) / r_arm;
         flicker_variance = circuit_noise ? vn1_white ** 2 * vn1_corner_hz * $ln(10.0) : 0.0;
+        i_residual = residual_ohm * 2.0 * vdd / (r_arm * r_arm);
+        ripple_share = ripple_v / vdd;
+        omega = TWO_PI * ripple_hz;
 
         // A positive V2 means excess charge on C1, so q asserts on it when q = 1 lowers the DAC
         // current. Only the given currents decide this, whatever their sign.
@@ -396,8 +460,18 @@ module pbx_model (
             q <= #(t_cmp * 1e9) ((v2 - vos_cmp > 0.0) == q_on_positive);
 
             // peaks over the same window as the bits the testbench keeps
+            if (tracking && trace_file != 0) $fwrite(trace_file, "%.6e %.6e\n", clock_peak_v1, clock_peak_v2);
+            clock_peak_v1 = 0.0;
+            clock_peak_v2 = 0.0;
             if (!holding) edges_after_release++;
             tracking = edges_after_release > settle_clocks;
+            if (tracking && count_start < 0.0) count_start = now;
+
+            // input step after step_clock counted clocks
+            if (step_ohm != 0.0 && edges_after_release == settle_clocks + step_clock + 1) begin
+                dr = dr + step_ohm;
+                set_bridge();
+            end
         end
         if (flicker_variance > 0.0) begin
             update_flicker(cmp_clk === 1'b1);
@@ -447,6 +521,8 @@ module pbx_model (
     final begin
         $display("peak_v1 = %.6e", peak_v1);
         $display("peak_v2 = %.6e", peak_v2);
+        $display("count_start = %.9e", count_start);
+        if (trace_file != 0) $fclose(trace_file);
     end
 
 endmodule

@@ -20,10 +20,11 @@ TRIM_CODES = 128
 RUN_SETTINGS = {
     "dr", "tone_ohm", "tone_hz", "temp", "bridge_noise", "circuit_noise", "seed",
     "steps_per_clock", "settle_clocks", "clock_period", "duty", "chop_en", "code", "clocks",
+    "ripple_v", "ripple_hz", "ripple_origin", "step_ohm", "step_clock",
 }
 
 ERROR_LINE = re.compile(r"\b(error|fatal|sorry)\b", re.IGNORECASE)
-PEAK_LINE = re.compile(r"^(peak_v[12]) = (\S+)\s*$", re.MULTILINE)
+PEAK_LINE = re.compile(r"^(peak_v[12]|count_start) = (\S+)\s*$", re.MULTILINE)
 
 
 class ModelError(RuntimeError):
@@ -57,6 +58,7 @@ class Parameters:
     r_dac: float = 306e3
     itrim: list = dataclasses.field(default_factory=nominal_trim)
     r_trim: float = 383e3
+    residual_ohm: float = 0.0
 
     def source_resistance(self):
         """Resistance of each virtual ground to AC ground: both arms, the DAC and the trim ladder."""
@@ -73,17 +75,25 @@ class Parameters:
 
 
 class Bitstream(np.ndarray):
-    """Bits of one run, with the peak differential swings of both integrators in volts."""
+    """Bits of one run, with the peak differential swings of both integrators in volts.
 
-    def __new__(cls, bits, peak_v1, peak_v2):
+    count_start is the model's time of the first counted clock edge, and trace, when asked for,
+    holds the peak |V1| and |V2| of every counted clock as rows.
+    """
+
+    def __new__(cls, bits, peak_v1, peak_v2, count_start=None, trace=None):
         array = np.asarray(bits, dtype=int).view(cls)
         array.peak_v1 = peak_v1
         array.peak_v2 = peak_v2
+        array.count_start = count_start
+        array.trace = trace
         return array
 
     def __array_finalize__(self, source):
         self.peak_v1 = getattr(source, "peak_v1", None)
         self.peak_v2 = getattr(source, "peak_v2", None)
+        self.count_start = getattr(source, "count_start", None)
+        self.trace = getattr(source, "trace", None)
 
     def __array_wrap__(self, result, context=None, return_scalar=False):
         # reductions such as mean() give plain numbers
@@ -151,7 +161,7 @@ def build(folder, sources=SOURCES):
 
 
 def check_log(log):
-    """Peaks printed by the model, refusing any error line."""
+    """Peaks and the start of the count printed by the model, refusing any error line."""
     for line in log.splitlines():
         if ERROR_LINE.search(line):
             raise ModelError(f"the model run reported: {line.strip()}")
@@ -163,7 +173,7 @@ def check_log(log):
             raise ModelError(f"the model run printed {name} = {text}") from None
         if not np.isfinite(peaks[name]) or peaks[name] < 0:
             raise ModelError(f"the model run printed {name} = {text}")
-    for name in ("peak_v1", "peak_v2"):
+    for name in ("peak_v1", "peak_v2", "count_start"):
         if name not in peaks:
             raise ModelError(f"the model run printed no {name}")
     return peaks
@@ -182,16 +192,37 @@ def read_bits(path, clocks):
     return np.frombuffer(text.encode(), dtype=np.uint8) - ord("0")
 
 
-def simulate(folder, parameter_path, clocks):
+def read_trace(path, clocks):
+    """Peak |V1| and |V2| of each counted clock, one row a clock."""
+    try:
+        rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+        trace = np.array(rows, dtype=float)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"no trace from the model run: {error}") from error
+    if trace.ndim != 2 or trace.shape[1] != 2 or not np.all(np.isfinite(trace)) or np.any(trace < 0):
+        raise ModelError(f"{path} is not two peaks a clock")
+    # Row k is the clock from counted edge k + 1 to k + 2. The model writes it at its closing edge,
+    # and the run stops at the last counted edge before the model has seen it.
+    if trace.shape[0] != clocks - 2:
+        raise ModelError(f"{path} holds {trace.shape[0]} clocks, {clocks - 2} expected")
+    return trace
+
+
+def simulate(folder, parameter_path, clocks, trace=False):
     """One run of the built program on an existing parameter file."""
     program = build(folder)
     parameter_path = Path(parameter_path).resolve()
     handle, bits_path = tempfile.mkstemp(dir=folder, prefix="run-", suffix=".bits")
     os.close(handle)
+    arguments = ["vvp", "-n", str(program), f"+params={parameter_path}", f"+bits={bits_path}"]
+    trace_path = None
+    if trace:
+        handle, trace_path = tempfile.mkstemp(dir=folder, prefix="run-", suffix=".trace")
+        os.close(handle)
+        arguments.append(f"+trace={trace_path}")
     try:
         try:
-            result = subprocess.run(["vvp", "-n", str(program), f"+params={parameter_path}",
-                                     f"+bits={bits_path}"], capture_output=True, text=True, cwd=folder)
+            result = subprocess.run(arguments, capture_output=True, text=True, cwd=folder)
         except FileNotFoundError as error:
             raise ModelError(f"vvp is not installed: {error}") from error
         log = result.stdout + result.stderr
@@ -199,15 +230,23 @@ def simulate(folder, parameter_path, clocks):
             raise ModelError(f"the model run exited with {result.returncode}:\n{log}")
         peaks = check_log(log)
         bits = read_bits(bits_path, clocks)
+        peaks_a_clock = read_trace(trace_path, clocks) if trace else None
     finally:
         os.unlink(bits_path)
-    return Bitstream(bits, peaks["peak_v1"], peaks["peak_v2"])
+        if trace_path:
+            os.unlink(trace_path)
+    return Bitstream(bits, peaks["peak_v1"], peaks["peak_v2"], peaks["count_start"], peaks_a_clock)
 
 
 def run(params, folder, clocks, dr_ohm=0.0, tone_ohm=0.0, tone_hz=503.0, code=64, duty=0.5,
         chop_en=True, bridge_noise=False, circuit_noise=True, seed=1, settle_clocks=4,
-        steps_per_clock=STEPS_PER_CLOCK, temp=27.0, clock_period=1e-6):
-    """Bits of a macro run of the model, with peak_v1 and peak_v2 as attributes."""
+        steps_per_clock=STEPS_PER_CLOCK, temp=27.0, clock_period=1e-6, ripple_v=0.0, ripple_hz=0.0,
+        ripple_origin=0.0, step_ohm=0.0, step_clock=0, trace=False):
+    """Bits of a macro run of the model, with peak_v1, peak_v2 and count_start as attributes.
+
+    The supply carries ripple_v sin(2 pi ripple_hz (t - ripple_origin)) in the model's time, and
+    the arm change steps by step_ohm after step_clock counted clocks.
+    """
     folder = Path(folder)
     build(folder)
     handle, parameter_path = tempfile.mkstemp(dir=folder, prefix="run-", suffix=".params")
@@ -217,8 +256,9 @@ def run(params, folder, clocks, dr_ohm=0.0, tone_ohm=0.0, tone_hz=503.0, code=64
                          code=int(code), duty=duty, chop_en=bool(chop_en), bridge_noise=bool(bridge_noise),
                          circuit_noise=bool(circuit_noise), seed=int(seed), settle_clocks=int(settle_clocks),
                          steps_per_clock=int(steps_per_clock), temp=temp, clock_period=clock_period,
-                         clocks=int(clocks))
-        return simulate(folder, parameter_path, int(clocks))
+                         clocks=int(clocks), ripple_v=ripple_v, ripple_hz=ripple_hz, ripple_origin=ripple_origin,
+                         step_ohm=step_ohm, step_clock=int(step_clock))
+        return simulate(folder, parameter_path, int(clocks), trace=trace)
     finally:
         os.unlink(parameter_path)
 

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from panbrix import model
+from panbrix import model, spectrum
 from panbrix.loop import IdealLoop
 
 CASES = Path(__file__).parent / "cases"
@@ -39,7 +39,7 @@ def test_parameter_names():
     names = [field.name for field in dataclasses.fields(model.Parameters)]
     assert names == ["vdd", "r_arm", "gm1", "a1_dc", "v1_max", "vos1", "vn1_white", "vn1_corner_hz", "c1",
                      "gm2", "c2", "rz2", "v2_max", "vos_cmp", "t_cmp", "t_dac", "idac_1", "idac_0", "r_dac",
-                     "itrim", "r_trim"]
+                     "itrim", "r_trim", "residual_ohm"]
     params = model.Parameters()
     assert len(params.itrim) == 128
     assert params.itrim[64] == 0.0
@@ -218,15 +218,17 @@ def test_bits_file_reads(tmp_path):
 
 
 def test_log_checks():
-    log = "peak_v1 = 1.5e-01\npeak_v2 = 9.0e-02\n"
-    assert model.check_log(log) == {"peak_v1": 0.15, "peak_v2": 0.09}
+    log = "peak_v1 = 1.5e-01\npeak_v2 = 9.0e-02\ncount_start = 1.15e-05\n"
+    assert model.check_log(log) == {"peak_v1": 0.15, "peak_v2": 0.09, "count_start": 1.15e-5}
+    with pytest.raises(model.ModelError, match="count_start"):
+        model.check_log("peak_v1 = 1.5e-01\npeak_v2 = 9.0e-02\n")
     with pytest.raises(model.ModelError, match="peak_v2"):
         model.check_log("peak_v1 = 1.5e-01\n")
     with pytest.raises(model.ModelError, match="reported"):
         model.check_log("ERROR: pbx_model.sv:12: something\n" + log)
     for garbled in ("peak_v1 = 0.1x\n", "peak_v1 = nan\n", "peak_v1 = -0.1\n"):
         with pytest.raises(model.ModelError, match="peak_v1"):
-            model.check_log(garbled + "peak_v2 = 9.0e-02\n")
+            model.check_log(garbled + "peak_v2 = 9.0e-02\ncount_start = 1.15e-05\n")
 
 
 def test_parameters_read_back(tmp_path):
@@ -246,3 +248,71 @@ def test_garbled_parameters_fail(tmp_path, change):
         model.read_parameters(tmp_path / "params.txt")
     with pytest.raises(model.ModelError):
         model.read_parameters(tmp_path / "missing.txt")
+
+
+def density_per_ohm(params):
+    return params.bridge_current_per_ohm() / (params.idac_0 - params.idac_1)
+
+
+@pytest.mark.parametrize("ohm", [2.5, -2.5])
+def test_residual_reads_as_an_arm_change(folder, ohm):
+    settings = dict(clocks=8192, circuit_noise=False)
+    residual = density(folder, model.Parameters(residual_ohm=ohm), **settings)
+    bridge = density(folder, dr_ohm=ohm, **settings)
+    assert residual == pytest.approx(bridge, abs=1e-3)
+    assert residual - 0.5 == pytest.approx(ohm * density_per_ohm(model.Parameters()), abs=1e-3)
+
+
+def test_residual_is_not_chopped(folder):
+    # a chopped offset would cancel at 50% duty and leave the density at 0.5
+    assert density(folder, model.Parameters(residual_ohm=4.0), clocks=8192, circuit_noise=False) > 0.58
+
+
+def test_slow_ripple_is_ratiometric(folder):
+    settings = dict(clocks=8192, dr_ohm=3.0, circuit_noise=False)
+    assert density(folder, ripple_v=0.05, ripple_hz=1e3, **settings) == pytest.approx(density(folder, **settings), abs=1e-3)
+
+
+def test_ripple_scales_the_supply_currents_only(folder):
+    # The supply held 10% high by a ripple far slower than the run raises the bridge and DAC
+    # currents alike but not the residual offset, which then reads 1/1.1 of its size.
+    params = model.Parameters(residual_ohm=4.0)
+    settings = dict(clocks=8192, circuit_noise=False)
+    high = density(folder, params, ripple_v=0.18, ripple_hz=1e-3, ripple_origin=-250.0, **settings)
+    shift = high - density(folder, params, **settings)
+    assert shift == pytest.approx(4.0 * density_per_ohm(params) * (1 / 1.1 - 1), abs=1.5e-3)
+
+
+def test_ripple_converged_with_steps(folder):
+    # The ripple's share is integrated exactly, so twice the steps give the same in-band noise,
+    # which the ripple raises well above its own level. The folded noise scatters by about 1 dB
+    # between runs of 2^17 clocks that differ only numerically.
+    settings = dict(tone_ohm=3.8, tone_hz=503.0, circuit_noise=False, settle_clocks=256)
+
+    def sndr(**extra):
+        bits = model.run(model.Parameters(), folder, 1 << 17, **settings, **extra)
+        return spectrum.sndr_db(spectrum.bipolar(bits), 1e6, 1e3, 503.0)
+
+    coarse = sndr(ripple_v=20e-3, ripple_hz=1221.1e3)
+    fine = sndr(ripple_v=20e-3, ripple_hz=1221.1e3, steps_per_clock=2 * model.STEPS_PER_CLOCK)
+    assert coarse == pytest.approx(fine, abs=1.5)
+    assert sndr() > coarse + 10
+
+
+def test_step_and_trace(folder):
+    bits = model.run(model.Parameters(), folder, 2000, dr_ohm=6.0, step_ohm=-12.0, step_clock=1000,
+                     circuit_noise=False, trace=True)
+    assert bits[:1000].mean() == pytest.approx(0.5 + 6 / 40, abs=0.005)
+    assert bits[1002:].mean() == pytest.approx(0.5 - 6 / 40, abs=0.005)
+    assert bits.trace.shape == (1998, 2)
+    assert bits.trace.max(axis=0) == pytest.approx([bits.peak_v1, bits.peak_v2])
+    assert bits.count_start > 0
+
+
+@pytest.mark.parametrize("rows", [["0.1 0.2"] * 3, ["0.1 0.2"] * 4 + ["0.1"], ["0.1 0.2"] * 3 + ["0.1 -0.2"],
+                                  ["0.1 0.2"] * 3 + ["0.1 x"]])
+def test_bad_trace_fails(tmp_path, rows):
+    path = tmp_path / "run.trace"
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(model.ModelError):
+        model.read_trace(path, 6)
