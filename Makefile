@@ -10,7 +10,7 @@ CTRL_PORTS := clk=CLK,rst_n=RST_N,chop_en=CHOP_EN,q=Q,cmp_clk=CMP_CLK,chop=CHOP,
 BENCH ?= density
 CORNER ?= tt
 
-.PHONY: all build layout signoff sim crossings untrimmed datasheet test deps clean
+.PHONY: all build layout signoff sim crossings untrimmed ripple range datasheet test deps clean
 
 all: signoff
 
@@ -50,6 +50,31 @@ crossings: build
 
 untrimmed: build
 	signoff run runs/untrimmed.toml
+
+# The model's sweeps run one corner at a time, and the tables and the curve are written from the
+# four logs, e.g. make ripple SWEEP_RUN="run of commit 1234abc"
+SWEEP_CORNERS := tt ss_cold ss_hot ff_hot
+SWEEP_RUN ?= run of commit $(shell git rev-parse --short HEAD)
+
+ripple: build
+	mkdir -p build/sweeps/ripple
+	for corner in $(SWEEP_CORNERS); do \
+		signoff sim runs/model_sweeps.toml ripple --corner $$corner --samples 0; \
+		cp build/signoff/model_sweeps.sim.ripple/spec/ripple/$$corner/command.log build/sweeps/ripple/$$corner.log || exit 1; \
+	done
+	$(PYTHON) -m panbrix.ripple table build/sweeps/ripple "$(SWEEP_RUN)" > build/sweeps/ripple.md
+	mv build/sweeps/ripple.md doc/ripple.md
+
+range: build
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	mkdir -p build/sweeps/input_range
+	for corner in $(SWEEP_CORNERS); do \
+		signoff sim runs/model_sweeps.toml input_range --corner $$corner --samples 0; \
+		cp build/signoff/model_sweeps.sim.input_range/spec/input_range/$$corner/command.log build/sweeps/input_range/$$corner.log || exit 1; \
+	done
+	$(PYTHON) -m panbrix.input_range table build/sweeps/input_range "$(SWEEP_RUN)" > build/sweeps/input_range.md
+	mv build/sweeps/input_range.md doc/input_range.md
+	$(PYTHON) scripts/range_plot.py build/sweeps/input_range "$(SWEEP_RUN)" doc/datasheet_range.png
 
 # datasheet tables and curves from a finished sign-off run, e.g.
 # make datasheet RUN="CI run of commit 1234abc" SPEC=/path/to/clone/build/signoff/panbrix/spec

@@ -26,6 +26,16 @@ def environment():
         raise RunError(f"environment incomplete: {error}") from error
 
 
+def workers(cases, cores=None):
+    """Runs at once at one corner.
+
+    signoff runs the four corners at once, so each corner gets a quarter of the cores. With more
+    ngspice runs than cores every run took up to twice the CPU time an iteration.
+    """
+    cores = cores or os.cpu_count() or 1
+    return max(1, min(cases, cores // 4))
+
+
 def include_lines(header, netlist, title):
     return f"* {title}\n.include {header}\n.include {netlist}\n"
 

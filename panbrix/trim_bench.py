@@ -1,6 +1,5 @@
 """Seven-read trim search on the model, with this corner's block simulations."""
 
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -71,18 +70,8 @@ def case_name(offset):
     return ("m" if offset < 0 else "p") + f"{abs(offset):g}".replace(".", "p")
 
 
-def workers(cases, cores=None):
-    """Runs at once at one corner.
-
-    signoff runs the four corners at once, so each corner gets a quarter of the cores. With more
-    ngspice runs than cores every run took up to twice the CPU time an iteration.
-    """
-    cores = cores or os.cpu_count() or 1
-    return max(1, min(cases, cores // 4))
-
-
 def search_all(params, temp, folder, at_once=None, offsets=OFFSETS_OHM):
-    with ThreadPoolExecutor(max_workers=at_once or workers(len(offsets))) as pool:
+    with ThreadPoolExecutor(max_workers=at_once or runs.workers(len(offsets))) as pool:
         jobs = [pool.submit(trim_case, params, temp, folder / case_name(offset), offset) for offset in offsets]
         return [job.result() for job in jobs]
 

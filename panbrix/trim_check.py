@@ -16,7 +16,7 @@ def main():
     try:
         params = blocks.corner_parameters(folder / "blocks", header, netlist, vdd)
         cases = trim_bench.search_all(params, temp, folder / "search")
-        with ThreadPoolExecutor(max_workers=trim_bench.workers(len(cases))) as pool:
+        with ThreadPoolExecutor(max_workers=runs.workers(len(cases))) as pool:
             jobs = [pool.submit(runs.macro_density, folder / trim_bench.case_name(case["offset"]), header, netlist,
                                 case["offset"], case["code"])
                     for case in cases]

@@ -1,4 +1,4 @@
-from panbrix import trim_bench, trim_check
+from panbrix import runs, trim_check
 
 
 def test_missing_environment_fails(monkeypatch):
@@ -7,7 +7,7 @@ def test_missing_environment_fails(monkeypatch):
 
 
 def test_workers_share_the_cores_among_four_corners():
-    assert trim_bench.workers(5, cores=8) == 2
-    assert trim_bench.workers(5, cores=32) == 5
-    assert trim_bench.workers(5, cores=2) == 1
-    assert trim_bench.workers(3, cores=16) == 3
+    assert runs.workers(5, cores=8) == 2
+    assert runs.workers(5, cores=32) == 5
+    assert runs.workers(5, cores=2) == 1
+    assert runs.workers(3, cores=16) == 3
