@@ -33,7 +33,7 @@ STIMULUS_END = "* end of stimulus"
 SCALARS = (
     "gm1", "a1_dc", "v1_max", "vos1", "vn1_white", "vn1_corner_hz", "c1",
     "gm2", "c2", "rz2", "v2_max", "vos_cmp", "t_cmp", "t_dac",
-    "idac_1", "idac_0", "r_dac", "r_trim",
+    "idac_1", "idac_0", "r_dac", "r_trim", "residual_ohm",
 )
 
 
@@ -369,8 +369,8 @@ def simulate(folder, header, netlist, vdd):
     """Every parameter of the loop model at this corner, SI units."""
     folder = Path(folder)
 
-    def start(name):
-        return runs.run_ngspice(folder / name, runs.deck_text(f"model_{name}", header, netlist))
+    def start(name, deck=None):
+        return runs.run_ngspice(folder / name, runs.deck_text(deck or f"model_{name}", header, netlist))
 
     def comparator(name, values):
         runs.run_ngspice(folder / name, comparator_deck(header, netlist, values))
@@ -384,6 +384,7 @@ def simulate(folder, header, netlist, vdd):
             "ota2": pool.submit(start, "ota2"),
             "ota2_swing": pool.submit(start, "ota2_swing"),
             "currents": pool.submit(start, "currents"),
+            "residual": pool.submit(start, "residual", "ota1_residual"),
         }
         done = {name: job.result() for name, job in jobs.items()}
 
@@ -394,6 +395,7 @@ def simulate(folder, header, netlist, vdd):
     parameters.update(ota1_ac_figures(done["ota1_ac"]))
     parameters.update(ota2_figures(done["ota2"], done["ota2_swing"], folder / "ota2_swing"))
     parameters.update(done["cmp"])
+    parameters.update(read_figures(done["residual"], ["residual_ohm"]))
     parameters["itrim"] = [float(value) for value in trim_current]
     return parameters
 

@@ -38,11 +38,18 @@ into BRN.
 | t_cmp, t_dac | cmp_delay | 1 mV either side of the threshold, CLK 50% to Q 50% and Q 50% to the midpoint of the DAC current, both from the slower of a rising and a falling Q |
 | idac_1, idac_0, itrim | currents | the feedback DAC in each state and the trim ladders at every code, into nodes held at VDD/2 |
 | r_dac, r_trim | currents | both held nodes moved by +/-5 mV at Q = 0 and code 64, mean of the two sides |
+| residual_ohm | ota1_residual | the chopped OTA1 at 0 Ohm with the bridge, both DACs and OTA2, its residual offset read as an arm change (positive reads like a positive dR) |
 
 The OTA2 model is v2d/v1d = gm2 (rz2 + 1/(s c2)). Its impedance gives c2 = -1/(w Im Z) at 10 kHz,
 the transfer's imaginary part at 10 kHz gives gm2/c2, and its real part at 1 MHz gives gm2 rz2.
 With the outputs open, OTA2's DC gain is its transconductance over its output conductance, and
 both are read at each held output, so its offset needs no search.
+
+The residual offset is what chopping leaves of OTA1's offset, mostly charge that the chopper
+phase lines couple unequally into OTA1's two inputs (the design review, finding G1). The model adds
+it unchopped, as a current of residual_ohm times the bridge current per Ohm into the virtual
+grounds, so the trim search and the agreement with transistors see it like a sensor offset. Its
+deck is `benches/ota1_residual.spice`.
 
 The offsets are thresholds. OTA1's output difference is zero at a differential input of vos1, and
 Q is high when v(INP) - v(INN) exceeds vos_cmp. A higher threshold of XM1 in OTA1, as the density
