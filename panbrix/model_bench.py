@@ -20,9 +20,9 @@ AGREEMENT_OHM = 3.0
 REVIEW_SCALE = 2.0
 
 
-def sndr(params, temp, folder, bridge_noise=False):
+def sndr(params, temp, folder, bridge_noise=False, **settings):
     bits = model.run(params, folder, SNDR_CLOCKS, tone_ohm=TONE_OHM, tone_hz=TONE_HZ, code=64,
-                     bridge_noise=bridge_noise, settle_clocks=SNDR_SETTLE_CLOCKS, seed=7, temp=temp)
+                     bridge_noise=bridge_noise, settle_clocks=SNDR_SETTLE_CLOCKS, seed=7, temp=temp, **settings)
     (folder / "bits.txt").write_text("".join(map(str, bits)) + "\n")
     return spectrum.sndr_db(spectrum.bipolar(bits), RATE_HZ, BAND_HZ, TONE_HZ)
 

@@ -29,11 +29,12 @@ def main(argv):
     offsets = np.array(input_range.SWEEP_OHM)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.6), sharex=True, height_ratios=(2, 1))
     top.plot(offsets, 0.5 + offsets / 40, color="0.7", lw=1, label="ideal, 0.5 + dR/40")
-    for corner, measured in corners.items():
+    # ss_cold and ss_hot lie on top of each other, so one of them is dotted
+    for (corner, measured), style in zip(corners.items(), ("-", "-", ":", "-")):
         found = input_range.deviations(measured)
         label = f"{corner}, gain {input_range.gain(measured):.3f}"
-        top.plot(offsets, [measured[offset] for offset in offsets], "-", lw=1, label=label)
-        bottom.plot(offsets, [1e3 * found[offset] for offset in offsets], "-", lw=1)
+        top.plot(offsets, [measured[offset] for offset in offsets], style, lw=1, label=label)
+        bottom.plot(offsets, [1e3 * found[offset] for offset in offsets], style, lw=1)
     for edge in input_range.EDGE_OHM:
         bottom.axvline(edge, color="0.6", ls=":", lw=0.8)
     top.set_ylabel("ones-density")
