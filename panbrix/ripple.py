@@ -25,6 +25,8 @@ GRID_HZ = (50.2e3, 78.9e3, 124.6e3, 196.7e3, 310.4e3, 490.1e3, 773.6e3, 1221.1e3
 FREQUENCIES_HZ = tuple(sorted(ALIASES_HZ + GRID_HZ))
 
 SNDR_LIMIT_DB = 66.0
+# Runs that differ only numerically scatter by about this much, so a smaller loss is no loss.
+SCATTER_DB = 0.5
 FIGURE = re.compile(r"^sndr_db_(\d+)mv_(\d+)p(\d)khz = (\S+)\s*$")
 
 
@@ -93,7 +95,7 @@ def read_log(path):
 def allowed_ripple(clean, sndr, amplitude, limit=SNDR_LIMIT_DB):
     """Peak ripple at which the SNDR reaches the limit, taking the ripple's noise to grow as its square.
 
-    Returns infinity where the ripple adds no noise that the run can tell from its own.
+    Returns infinity where the ripple costs less than the runs' own scatter.
     """
     total = 10 ** (-sndr / 10)
     own = 10 ** (-clean / 10)
@@ -101,7 +103,7 @@ def allowed_ripple(clean, sndr, amplitude, limit=SNDR_LIMIT_DB):
     if allowed <= own:
         raise ValueError(f"the SNDR without ripple, {clean:.1f} dB, is already below {limit:g} dB")
     added = total - own
-    if added <= 0:
+    if clean - sndr < SCATTER_DB:
         return np.inf
     return amplitude * np.sqrt((allowed - own) / added)
 
@@ -127,15 +129,16 @@ def table(logs, run):
 
     lines += ["", "## Ripple that keeps 66 dB", "",
               "The largest peak ripple at which every corner keeps the specification's 66 dB, scaled "
-              "from the 20 mV run with the ripple's noise power growing as the square of its peak. "
-              "Above 20 mV it is an extrapolation.", "",
+              "from the 20 mV run with the ripple's noise power growing as the square of its peak, and "
+              f"rounded down to 0.5 mV. Where 20 mV cost less than {SCATTER_DB:g} dB at every corner, "
+              "the table says so and gives no limit.", "",
               "| ripple (kHz) | largest peak ripple (mV) | corner |", "| --- | --- | --- |"]
     for frequency in FREQUENCIES_HZ:
         limits = {corner: allowed_ripple(corners[corner][0], corners[corner][1][(AMPLITUDES_V[-1], frequency)],
                                          AMPLITUDES_V[-1]) for corner in CORNERS}
         corner = min(limits, key=limits.get)
         value = limits[corner]
-        text = "no effect seen" if np.isinf(value) else f"{1e3 * value:.0f}"
+        text = "over 20, no loss seen" if np.isinf(value) else f"{np.floor(2e3 * value) / 2:.1f}"
         lines.append(f"| {frequency / 1e3:.1f} | {text} | {corner if np.isfinite(value) else ''} |")
 
     worst_cases = [(corners[corner][1][(AMPLITUDES_V[0], frequency)], frequency, corner)
