@@ -1,10 +1,10 @@
-"""The model at one corner: SNDR, and its ones-density against a transistor run."""
+"""The model at one corner: SNDR with and without supply ripple, gain, input range, and agreement with transistors."""
 
 import dataclasses
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from panbrix import blocks, density, model, runs, spectrum
+from panbrix import blocks, density, input_range, model, runs, spectrum
 from panbrix.waveform import WaveformError
 
 SNDR_CLOCKS = 1 << 17
@@ -14,6 +14,14 @@ BAND_HZ = 1e3
 TONE_HZ = 503.0
 TONE_OHM = 3.8
 AGREEMENT_OHM = 3.0
+
+# 10 mV of supply ripple at the frequency with the lowest SNDR in the ripple sweep
+RIPPLE_V = 10e-3
+RIPPLE_HZ = 200.2e3
+# first counted clock edge of the density bench, where its ripple has run since t = 0
+TRANSISTOR_COUNT_START = 21e-6
+
+RANGE_OHM = input_range.LINE_OHM + input_range.EDGE_OHM
 
 # OTA1's offset and flicker for the review case, twice the bench's 2 mV and the block's own
 # flicker, which covers the worst of the eight mismatch samples of the ota1_offset bench
@@ -27,11 +35,16 @@ def sndr(params, temp, folder, bridge_noise=False, **settings):
     return spectrum.sndr_db(spectrum.bipolar(bits), RATE_HZ, BAND_HZ, TONE_HZ)
 
 
-def model_density(params, temp, folder):
+def model_density(params, temp, folder, **settings):
     """The transistor bench's sequence: reset, four clocks, then 256 counted clocks."""
-    bits = model.run(params, folder, density.COUNT_CLOCKS, dr_ohm=AGREEMENT_OHM, code=64,
-                     settle_clocks=density.SETTLE_CLOCKS, seed=3, temp=temp)
-    return float(bits.mean())
+    return model.run(params, folder, density.COUNT_CLOCKS, dr_ohm=AGREEMENT_OHM, code=64,
+                     settle_clocks=density.SETTLE_CLOCKS, seed=3, temp=temp, **settings)
+
+
+def ripple_density(params, temp, folder, count_start):
+    """The same with the ripple in the phase that the density bench gives it at its counted clocks."""
+    return model_density(params, temp, folder, ripple_v=RIPPLE_V, ripple_hz=RIPPLE_HZ,
+                         ripple_origin=count_start - TRANSISTOR_COUNT_START)
 
 
 def review_parameters(params):
@@ -45,19 +58,27 @@ def main():
         model.write_parameters(folder / "params.txt", params)
         with ThreadPoolExecutor(max_workers=1) as pool:
             transistor = pool.submit(runs.macro_density, folder / "transistor", header, netlist, AGREEMENT_OHM, 64)
+            agreement = model_density(params, temp, folder / "agreement")
+            rippled = ripple_density(params, temp, folder / "agreement_ripple", agreement.count_start)
+            measured = input_range.densities(params, temp, folder / "range", RANGE_OHM)
             figures = {
                 "sndr_db": sndr(params, temp, folder / "sndr"),
                 "sndr_bridge_db": sndr(params, temp, folder / "sndr_bridge", bridge_noise=True),
                 "sndr_review_db": sndr(review_parameters(params), temp, folder / "sndr_review"),
-                "model_density": model_density(params, temp, folder / "agreement"),
+                "sndr_ripple_db": sndr(params, temp, folder / "sndr_ripple", ripple_v=RIPPLE_V, ripple_hz=RIPPLE_HZ),
+                "model_density": float(agreement.mean()),
+                "model_density_ripple": float(rippled.mean()),
+                "gain": input_range.gain(measured),
+                "range_deviation": input_range.range_deviation(measured),
             }
             transistor_figures = transistor.result()
-    except (runs.RunError, WaveformError, model.ModelError, ValueError) as error:
+    except (runs.RunError, WaveformError, model.ModelError, input_range.RangeError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
     figures["transistor_density"] = transistor_figures["density"]
     figures["agreement"] = abs(figures["model_density"] - figures["transistor_density"])
+    figures["ripple_density_shift"] = figures["model_density_ripple"] - figures["model_density"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for field in dataclasses.fields(params):

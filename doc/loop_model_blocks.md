@@ -87,3 +87,37 @@ output current. The ota1_loop bench has no mismatch samples and has not been run
 The decks take about 41 CPU-seconds at one corner, two thirds of them in the two DC sweeps (see
 the design note on the DC sweeps' run time), and the whole bench about 36 s of wall time with two
 runs at once.
+
+## Supply ripple, gain and input range
+
+The bridge current, the feedback DAC and the trim ladder all take their current from VDD, so the
+model scales those three by VDD(t)/VDD with VDD(t) = VDD + a sin(2 pi f t). OTA1's offsets, its
+noise and the residual offset do not follow the supply. The ripple's share of the current is
+integrated exactly over each step, so the grid of two steps a clock holds up to 3 MHz (the model's
+tests compare it with four steps at 1.2 MHz). A ripple far slower than the band changes nothing,
+because the loop balances the bridge against the DAC at every instant. Faster ripple scales the
+charge that each bit feeds back, which folds the shaped quantization noise near the ripple
+frequency into the band (design note on supply ripple).
+
+`make ripple` runs `panbrix/ripple.py` at each corner in turn (`runs/model_sweeps.toml`) and
+writes `doc/ripple.md`: the SNDR as in the sndr row with 10 and 20 mV peak, at 200.2, 500.2,
+1000.2 and 2000.2 kHz, whose aliases fall 1 kHz or less from DC, and on a log grid from 50 kHz
+to 3 MHz. `make range` runs `panbrix/input_range.py` the same way and writes `doc/input_range.md`
+and `doc/datasheet_range.png`: the ones-density from -20 to +20 Ohm in 1 Ohm steps, each over
+8192 clocks so that no single bit decides it, the gain, and the recovery from +20 Ohm. The gain
+is the slope through the corner's own densities at -3 and +3 Ohm over the ideal 1/40 per Ohm. It
+follows R_DAC, which is xhigh_po against a bridge of fixed resistance (the design review, finding
+G7).
+
+The model bench adds four figures a corner.
+
+| figure | run |
+| --- | --- |
+| sndr_ripple_db | as sndr_db, with 10 mV at the ripple sweep's worst frequency (RIPPLE_HZ in `panbrix/model_bench.py`) |
+| gain | densities at -3 and +3 Ohm, 8192 clocks each |
+| range_deviation | the larger distance from that line at -16 and +16 Ohm, 8192 clocks each |
+| model_density_ripple, ripple_density_shift | the agreement run (+3 Ohm, 256 counted clocks) with 10 mV at RIPPLE_HZ, and its change against the run without ripple |
+
+For `model_density_ripple` the ripple is placed as a sine that starts at 0 V at t = 0 of the
+density bench, whose first counted clock edge is at 21 us, so a transistor run with the same
+source can check it.
