@@ -118,6 +118,14 @@ The model bench adds four figures a corner.
 | range_deviation | the larger distance from that line at -16 and +16 Ohm, 8192 clocks each |
 | model_density_ripple, ripple_density_shift | the agreement run (+3 Ohm, 256 counted clocks) with 10 mV at RIPPLE_HZ, and its change against the run without ripple |
 
+At tt (`signoff sim signoff/panbrix.toml model --corner tt --samples 0`, commit 60a6180, with
+residual_ohm held at 0.091 Ohm because OTA1's residual deck was not yet in the project) the bench
+printed sndr_ripple_db 58.1 against sndr_db 77.2, gain 1.0002, range_deviation 0.0002, and the
+same density of 0.5742 at +3 Ohm with and without the ripple. The sndr_ripple row is therefore
+missed (design note on supply ripple). The four additions cost 16.4 CPU-seconds of model time at
+tt (13.1 for the SNDR with ripple, 3.2 for the four range densities, 0.1 for the rippled agreement
+run), which runs beside the transistor run and adds no wall time.
+
 For `model_density_ripple` the ripple is placed as a sine that starts at 0 V at t = 0 of the
 density bench, whose first counted clock edge is at 21 us, so a transistor run with the same
 source can check it.
