@@ -1,12 +1,23 @@
 # Block simulations for the loop model
 
 The real-number model of the modulator takes its parameters from block simulations made at the
-same corner, never from a file of figures. `panbrix/blocks.py` writes one small ngspice deck per
-block, runs them two at a time and works every figure out of what the decks write. Its
-`simulate()` returns the parameters to the `model`, `trim` and `trim_check` command benches of
-`signoff/panbrix.toml`, each of which calls it at its own corner. Each deck has the real neighbours of its block or their loads, takes its
-bias currents from pbx_bias, and simulates OTA1 from its extracted netlist. A figure that is
-missing or not a number makes the bench fail.
+same corner, never from a file of figures. Each block has a plain ngspice deck under `benches/`
+(`model_ota1_ac.spice`, `model_ota1_swing.spice`, `model_ota2.spice`, `model_ota2_swing.spice`,
+`model_cmp.spice` and `model_currents.spice`). `panbrix/blocks.py` puts the corner's header and
+netlist under each deck's title line, runs the decks two at a time and works every figure out of
+what they write. Its `simulate()` returns the parameters to the `model`, `trim` and `trim_check`
+command benches of `signoff/panbrix.toml`, each of which calls it at its own corner. Each deck has
+the real neighbours of its block or their loads, takes its bias currents from pbx_bias, and
+simulates OTA1 from its extracted netlist. A figure that is missing or not a number makes the
+bench fail.
+
+Only the comparator deck is changed for a run. Its stimulus (stop time, input and clock) lies
+between two marker lines and is rewritten for each of its three runs, and the copy in the file is
+the delay run at a zero threshold. Every other deck runs as it is. The frequencies and steps that
+the measurements need are `.csparam` lines of the deck, which the deck echoes and `blocks.py`
+reads back from the log. To run a deck by hand, put `.include` lines for the `header.spice` and
+`cells.spice` of a signoff run folder under its title, and start ngspice in an empty folder with
+`SPICE_USERINIT_DIR` set to that run's `spice` folder.
 
 ## What each deck measures
 
@@ -27,11 +38,18 @@ into BRN.
 | t_cmp, t_dac | cmp_delay | 1 mV either side of the threshold, CLK 50% to Q 50% and Q 50% to the midpoint of the DAC current, both from the slower of a rising and a falling Q |
 | idac_1, idac_0, itrim | currents | the feedback DAC in each state and the trim ladders at every code, into nodes held at VDD/2 |
 | r_dac, r_trim | currents | both held nodes moved by +/-5 mV at Q = 0 and code 64, mean of the two sides |
+| residual_ohm | ota1_residual | the chopped OTA1 at 0 Ohm with the bridge, both DACs and OTA2, its residual offset read as an arm change (positive reads like a positive dR) |
 
 The OTA2 model is v2d/v1d = gm2 (rz2 + 1/(s c2)). Its impedance gives c2 = -1/(w Im Z) at 10 kHz,
 the transfer's imaginary part at 10 kHz gives gm2/c2, and its real part at 1 MHz gives gm2 rz2.
 With the outputs open, OTA2's DC gain is its transconductance over its output conductance, and
 both are read at each held output, so its offset needs no search.
+
+The residual offset is what chopping leaves of OTA1's offset, mostly charge that the chopper
+phase lines couple unequally into OTA1's two inputs (the design review, finding G1). The model adds
+it unchopped, as a current of residual_ohm times the bridge current per Ohm into the virtual
+grounds, so the trim search and the agreement with transistors see it like a sensor offset. Its
+deck is `benches/ota1_residual.spice`.
 
 The offsets are thresholds. OTA1's output difference is zero at a differential input of vos1, and
 Q is high when v(INP) - v(INN) exceeds vos_cmp. A higher threshold of XM1 in OTA1, as the density
@@ -69,3 +87,45 @@ output current. The ota1_loop bench has no mismatch samples and has not been run
 The decks take about 41 CPU-seconds at one corner, two thirds of them in the two DC sweeps (see
 the design note on the DC sweeps' run time), and the whole bench about 36 s of wall time with two
 runs at once.
+
+## Supply ripple, gain and input range
+
+The bridge current, the feedback DAC and the trim ladder all take their current from VDD, so the
+model scales those three by VDD(t)/VDD with VDD(t) = VDD + a sin(2 pi f t). OTA1's offsets, its
+noise and the residual offset do not follow the supply. The ripple's share of the current is
+integrated exactly over each step, so the grid of two steps a clock holds up to 3 MHz (the model's
+tests compare it with four steps at 1.2 MHz). A ripple far slower than the band changes nothing,
+because the loop balances the bridge against the DAC at every instant. Faster ripple scales the
+charge that each bit feeds back, which folds the shaped quantization noise near the ripple
+frequency into the band (design note on supply ripple).
+
+`make ripple` runs `panbrix/ripple.py` at each corner in turn (`runs/model_sweeps.toml`) and
+writes `doc/ripple.md`: the SNDR as in the sndr row with 10 and 20 mV peak, at 200.2, 500.2,
+1000.2 and 2000.2 kHz, whose aliases fall 1 kHz or less from DC, and on a log grid from 50 kHz
+to 3 MHz. `make range` runs `panbrix/input_range.py` the same way and writes `doc/input_range.md`
+and `doc/datasheet_range.png`: the ones-density from -20 to +20 Ohm in 1 Ohm steps, each over
+8192 clocks so that no single bit decides it, the gain, and the recovery from +20 Ohm. The gain
+is the slope through the corner's own densities at -3 and +3 Ohm over the ideal 1/40 per Ohm. It
+follows R_DAC, which is xhigh_po against a bridge of fixed resistance (the design review, finding
+G7).
+
+The model bench adds four figures a corner.
+
+| figure | run |
+| --- | --- |
+| sndr_ripple_db | as sndr_db, with 10 mV at the ripple sweep's worst frequency (RIPPLE_HZ in `panbrix/model_bench.py`) |
+| gain | densities at -3 and +3 Ohm, 8192 clocks each |
+| range_deviation | the larger distance from that line at -16 and +16 Ohm, 8192 clocks each |
+| model_density_ripple, ripple_density_shift | the agreement run (+3 Ohm, 256 counted clocks) with 10 mV at RIPPLE_HZ, and its change against the run without ripple |
+
+At tt (`signoff sim signoff/panbrix.toml model --corner tt --samples 0`, commit 60a6180, with
+residual_ohm held at 0.091 Ohm because OTA1's residual deck was not yet in the project) the bench
+printed sndr_ripple_db 58.1 against sndr_db 77.2, gain 1.0002, range_deviation 0.0002, and the
+same density of 0.5742 at +3 Ohm with and without the ripple. The sndr_ripple row is therefore
+missed (design note on supply ripple). The four additions cost 16.4 CPU-seconds of model time at
+tt (13.1 for the SNDR with ripple, 3.2 for the four range densities, 0.1 for the rippled agreement
+run), which runs beside the transistor run and adds no wall time.
+
+For `model_density_ripple` the ripple is placed as a sine that starts at 0 V at t = 0 of the
+density bench, whose first counted clock edge is at 21 us, so a transistor run with the same
+source can check it.
