@@ -10,7 +10,7 @@ CTRL_PORTS := clk=CLK,rst_n=RST_N,chop_en=CHOP_EN,q=Q,cmp_clk=CMP_CLK,chop=CHOP,
 BENCH ?= density
 CORNER ?= tt
 
-.PHONY: all build layout signoff sim crossings untrimmed ripple range datasheet test deps clean
+.PHONY: all build layout signoff sim crossings untrimmed ripple range model-checks datasheet test deps clean
 
 all: signoff
 
@@ -50,6 +50,9 @@ crossings: build
 
 untrimmed: build
 	signoff run runs/untrimmed.toml
+
+model-checks: build
+	signoff run runs/model_checks.toml
 
 # The model's sweeps run one corner at a time, and the tables and the curve are written from the
 # four logs, e.g. make ripple SWEEP_RUN="run of commit 1234abc"

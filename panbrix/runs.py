@@ -70,18 +70,19 @@ def run_ngspice(folder, text):
     return log_text
 
 
-def macro_deck(header, netlist, offset, code):
-    """benches/density.spice with the arm change and trim code of one case."""
+def macro_deck(header, netlist, offset, code, **params):
+    """benches/density.spice with the arm change, trim code and any other parameters of one case."""
     text = deck_text("density", header, netlist)
     # the deck looks up OTA1's input fingers in the netlist that signoff gives a deck run
     if " cells.spice " not in text:
         raise RunError("the density deck no longer names cells.spice")
     text = text.replace(" cells.spice ", f" {netlist} ")
     head, tail = text.rsplit(".end", 1)
-    return head + f".param dr={offset} code={code}\n.end" + tail
+    settings = "".join(f" {name}={value}" for name, value in params.items())
+    return head + f".param dr={offset} code={code}{settings}\n.end" + tail
 
 
-def macro_density(folder, header, netlist, offset, code):
+def macro_density(folder, header, netlist, offset, code, **params):
     """Figures of one whole-macro run on transistors, as the density bench measures them."""
-    run_ngspice(folder, macro_deck(header, netlist, offset, code))
+    run_ngspice(folder, macro_deck(header, netlist, offset, code, **params))
     return density.measure(read_wrdata(Path(folder) / "density.dat", density.COLUMNS))
