@@ -17,6 +17,6 @@ has to add what belongs to the corner itself.
 
 ## Fix
 
-The benches set the model's supply from the corner (`trim_bench.corner_parameters`), with a test
+The benches set the model's supply from the corner (`blocks.corner_parameters`), with a test
 that a corner at 1.7 V reaches the model. The reruns at ss_cold, ss_hot and ff_hot print
 `param_vdd` as 1.7, 1.7 and 1.9, and an agreement of 0.0039, 0.0078 and 0.0039.
