@@ -131,6 +131,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `make layout` | OTA1's GDS, `build/layout/pbx_ota1.gds` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`runs/crossings.toml`, recorded in `doc/crossings.rst`) |
 | `make untrimmed` | the whole macro at -12 and +12 Ohm and code 64 at ss_cold and ff_hot (`runs/untrimmed.toml`) |
+| `make ripple` | the model's SNDR with 10 and 20 mV of supply ripple from 50 kHz to 3 MHz at every corner (`runs/model_sweeps.toml`, recorded in `doc/ripple.md`) |
+| `make range` | the model's ones-density from -20 to +20 Ohm, its gain and its recovery from overload at every corner (recorded in `doc/input_range.md` and `doc/datasheet_range.png`) |
+| `make model-checks` | the model against the whole macro on transistors at +16 Ohm (ss_cold, ff_hot) and at +3 Ohm with and without 10 mV of ripple (tt) (`runs/model_checks.toml`) |
+| `make tight` | density runs at tt, ss_cold and ff_hot against the same runs at tight tolerances (`runs/tight.toml`) |
+| `make logic-views` | density runs at tt with the logic as XSPICE primitives against the logic on transistors (`runs/logic_views.toml`) |
 | `make datasheet RUN="..." SPEC=...` | the datasheet's result tables and curves from a finished sign-off run (installs matplotlib if needed) |
 
 ## Layout of the project
