@@ -3,8 +3,8 @@
 // Real-number model of the Panbrix loop. The bridge, the feedback DAC and the trim ladder push
 // currents into the two virtual grounds, the fraction f of them reaches C1, OTA2 turns V1 into V2
 // through R_Z2 and C2, and the comparator decides on V2 at every rising cmp_clk.
-// Those three currents follow the supply, VDD (1 + ripple/VDD sin(2 pi f t)), while OTA1's offsets
-// and noise do not. Time advances on a fixed grid of steps_per_clock steps a clock, and every port
+// Those three currents follow the supply, VDD (1 + ripple/VDD sin(2 pi f t)), the DAC's through its
+// reference filter, while OTA1's offsets and noise do not. Time advances on a fixed grid of steps_per_clock steps a clock, and every port
 // event splits the step it falls in, so clock edges and the comparator and DAC delays are exact.
 module pbx_model (
     input  logic       cmp_clk,
@@ -41,6 +41,9 @@ module pbx_model (
     real idac_0 = 5.9e-6;
     real r_dac = 306e3;
     real r_trim = 383e3;
+    real reference_pole_tau = 0.0;
+    real reference_zero_tau = 0.0;
+    real reference_droop = 0.0;
     real itrim [0:127];
     real residual_ohm = 0.0;
 
@@ -71,13 +74,15 @@ module pbx_model (
 
     // derived
     real r_s, f, leak, white_psd, flicker_variance, i_residual, ripple_share, omega;
+    real dac_ripple_gain, dac_ripple_cos, dac_ripple_sin;
     bit q_on_positive;
 
     // state
     real v1 = 0.0, w2 = 0.0, v2 = 0.0;
     real now = 0.0, step, next_step = 0.0, last_rise = -1.0;
-    real i_trim, i_fixed, i_supply, i_bridge, i_noise;
-    real ripple_plain, ripple_weighted;
+    real i_trim, i_fixed, i_dac, i_bridge, i_noise;
+    real ripple_plain, ripple_weighted, dac_plain, dac_weighted;
+    real droop = 0.0, droop_time = 0.0;
     real chop_sign = -1.0;
     bit holding = 1;
     logic dac_q = 0;
@@ -132,6 +137,9 @@ module pbx_model (
         else if (name == "idac_0")          idac_0 = value;
         else if (name == "r_dac")           r_dac = value;
         else if (name == "r_trim")          r_trim = value;
+        else if (name == "reference_pole_tau") reference_pole_tau = value;
+        else if (name == "reference_zero_tau") reference_zero_tau = value;
+        else if (name == "reference_droop") reference_droop = value;
         else if (name == "residual_ohm")    residual_ohm = value;
         else if (name == "dr")              dr = value;
         else if (name == "tone_ohm")        tone_ohm = value;
@@ -216,6 +224,10 @@ module pbx_model (
             $fatal(1, "pbx_model: delays, noise densities and the tone and ripple frequencies must not be negative");
         if ((ripple_v < 0 ? -ripple_v : ripple_v) >= vdd) $fatal(1, "pbx_model: the ripple reaches the supply");
         if (step_clock < 0) $fatal(1, "pbx_model: step_clock must not be negative");
+        if (reference_pole_tau < 0 || reference_zero_tau < 0 || reference_droop < 0 || reference_droop >= 1)
+            $fatal(1, "pbx_model: the reference's time constants and droop must not be negative, and the droop below 1");
+        if (reference_pole_tau == 0 && (reference_zero_tau != 0 || reference_droop != 0))
+            $fatal(1, "pbx_model: a reference zero or droop needs a reference pole");
         if (idac_0 == idac_1) $fatal(1, "pbx_model: idac_0 and idac_1 are equal, so the loop has no feedback");
         if ((dr < 0 ? -dr : dr) + (tone_ohm < 0 ? -tone_ohm : tone_ohm) >= r_arm ||
             (dr + step_ohm < 0 ? -dr - step_ohm : dr + step_ohm) + (tone_ohm < 0 ? -tone_ohm : tone_ohm) >= r_arm)
@@ -299,8 +311,16 @@ module pbx_model (
 
     // DAC and trim follow the supply, the offsets do not
     function void refresh_inputs();
-        i_supply = (dac_q ? idac_1 : idac_0) + i_trim;
+        i_dac = (dac_q ? idac_1 : idac_0) * (1.0 - droop);
         i_fixed = chop_sign * (vos1 + flicker) / r_s + i_residual;
+    endfunction
+
+    // Every DAC edge takes a fixed charge from the reference filter, which it recovers with its
+    // own time constant.
+    function void update_droop();
+        if (reference_droop == 0.0) return;
+        droop = droop * $exp(-(now - droop_time) / reference_pole_tau);
+        droop_time = now;
     endfunction
 
     // Bridge current and white noise are held over one grid step, the current taken at its middle.
@@ -314,25 +334,35 @@ module pbx_model (
 
     function void begin_step();
         set_bridge();
+        if (reference_droop != 0.0) begin
+            update_droop();
+            refresh_inputs();
+        end
         i_noise = white_psd > 0.0 ? $sqrt(white_psd / (2.0 * step)) * gaussian() : 0.0;
         next_step = now + step;
     endfunction
 
     // Integrals of sin(omega t) over a span of 2 h about centre, plain and weighted by the time
-    // left to the span's end. The weighted one takes a series where its two terms nearly cancel.
+    // left to the span's end, and the same for the DAC's filtered sine, which is shifted by its
+    // phase. The weighted one takes a series where its two terms nearly cancel.
     function void ripple_integrals(input real centre, input real h);
-        real x, sine, cosine, odd;
+        real x, sine, cosine, even, odd, dac_sine, dac_cosine;
         x = omega * h;
         sine = $sin(omega * centre);
         cosine = $cos(omega * centre);
         if (x < 1e-2) begin
-            ripple_plain = 2.0 * h * sine * (1.0 - x * x / 6.0 * (1.0 - x * x / 20.0));
+            even = 2.0 * h * (1.0 - x * x / 6.0 * (1.0 - x * x / 20.0));
             odd = x / 3.0 * (1.0 - x * x / 10.0 * (1.0 - x * x / 28.0));
         end else begin
-            ripple_plain = 2.0 * h * sine * $sin(x) / x;
+            even = 2.0 * h * $sin(x) / x;
             odd = ($sin(x) - x * $cos(x)) / (x * x);
         end
+        ripple_plain = even * sine;
         ripple_weighted = h * ripple_plain - 2.0 * h * h * cosine * odd;
+        dac_sine = sine * dac_ripple_cos + cosine * dac_ripple_sin;
+        dac_cosine = cosine * dac_ripple_cos - sine * dac_ripple_sin;
+        dac_plain = even * dac_sine;
+        dac_weighted = h * dac_plain - 2.0 * h * h * dac_cosine * odd;
     endfunction
 
     // c1 dV1/dt = f i - V1 f/(a1_dc r_s) and V2 = gm2 (rz2 V1 + integral of V1/c2). V1 and its
@@ -352,14 +382,17 @@ module pbx_model (
             ramp = (1.0 - $exp(-x)) / x;
             area = (x - 1.0 + $exp(-x)) / (x * x);
         end
-        slope = (f * ((i_supply + i_fixed) + (i_bridge + i_noise)) - leak * v1) / c1;
+        slope = (f * ((i_dac + i_trim + i_fixed) + (i_bridge + i_noise)) - leak * v1) / c1;
         v1_next = v1 + slope * span * ramp;
         area = v1 * span + slope * span * span * area;
         if (ripple_share != 0.0) begin
             ripple_integrals(now + 0.5 * span - ripple_origin, 0.5 * span);
-            share = ripple_share * f * (i_supply + i_bridge) / c1;
+            share = ripple_share * f * (i_trim + i_bridge) / c1;
             v1_next = v1_next + share * ripple_plain;
             area = area + share * ripple_weighted;
+            share = ripple_share * dac_ripple_gain * f * i_dac / c1;
+            v1_next = v1_next + share * dac_plain;
+            area = area + share * dac_weighted;
         end
 
         // OTA1 clip
@@ -429,6 +462,11 @@ module pbx_model (
         ripple_share = ripple_v / vdd;
         omega = TWO_PI * ripple_hz;
 
+        // the reference's response (1 + s zero_tau)/(1 + s pole_tau) at the ripple frequency
+        dac_ripple_gain = $sqrt((1.0 + (omega * reference_zero_tau) ** 2) / (1.0 + (omega * reference_pole_tau) ** 2));
+        dac_ripple_cos = $cos($atan(omega * reference_zero_tau) - $atan(omega * reference_pole_tau));
+        dac_ripple_sin = $sin($atan(omega * reference_zero_tau) - $atan(omega * reference_pole_tau));
+
         // A positive V2 means excess charge on C1, so q asserts on it when q = 1 lowers the DAC
         // current. Only the given currents decide this, whatever their sign.
         q_on_positive = idac_1 < idac_0;
@@ -441,6 +479,7 @@ module pbx_model (
 
         now = seconds();
         flicker_time = now;
+        droop_time = now;
         flicker_span[0] = -1.0;
         flicker_span[1] = -1.0;
         step = clock_period / steps_per_clock;
@@ -484,6 +523,10 @@ module pbx_model (
 
     always @(dac_q) if (loaded) begin
         advance(seconds());
+        if (reference_droop != 0.0) begin
+            update_droop();
+            droop = droop + reference_droop;
+        end
         refresh_inputs();
     end
 

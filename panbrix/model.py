@@ -59,6 +59,11 @@ class Parameters:
     itrim: list = dataclasses.field(default_factory=nominal_trim)
     r_trim: float = 383e3
     residual_ohm: float = 0.0
+    # the DAC reference's response to the supply, (1 + s zero_tau)/(1 + s pole_tau), and the
+    # relative drop of the DAC current at each DAC edge; a zero pole means it follows VDD
+    reference_pole_tau: float = 0.0
+    reference_zero_tau: float = 0.0
+    reference_droop: float = 0.0
 
     def source_resistance(self):
         """Resistance of each virtual ground to AC ground: both arms, the DAC and the trim ladder."""

@@ -39,7 +39,8 @@ def test_parameter_names():
     names = [field.name for field in dataclasses.fields(model.Parameters)]
     assert names == ["vdd", "r_arm", "gm1", "a1_dc", "v1_max", "vos1", "vn1_white", "vn1_corner_hz", "c1",
                      "gm2", "c2", "rz2", "v2_max", "vos_cmp", "t_cmp", "t_dac", "idac_1", "idac_0", "r_dac",
-                     "itrim", "r_trim", "residual_ohm"]
+                     "itrim", "r_trim", "residual_ohm", "reference_pole_tau", "reference_zero_tau",
+                     "reference_droop"]
     params = model.Parameters()
     assert len(params.itrim) == 128
     assert params.itrim[64] == 0.0
@@ -297,6 +298,55 @@ def test_ripple_converged_with_steps(folder):
     fine = sndr(ripple_v=20e-3, ripple_hz=1221.1e3, steps_per_clock=2 * model.STEPS_PER_CLOCK)
     assert coarse == pytest.approx(fine, abs=1.5)
     assert sndr() > coarse + 10
+
+
+def test_reference_filters_the_dac_ripple(folder):
+    # A reference whose pole leaves half of a 20 mV ripple in the DAC current folds as much noise
+    # as 10 mV on an unfiltered reference, and 6 dB less than 20 mV.
+    settings = dict(tone_ohm=3.8, tone_hz=503.0, circuit_noise=False, settle_clocks=256, ripple_hz=1221.1e3)
+    pole = np.sqrt(3) / (2 * np.pi * 1221.1e3)
+
+    def sndr(params, ripple_v):
+        bits = model.run(params, folder, 1 << 17, ripple_v=ripple_v, **settings)
+        return spectrum.sndr_db(spectrum.bipolar(bits), 1e6, 1e3, 503.0)
+
+    filtered = sndr(model.Parameters(reference_pole_tau=pole), 20e-3)
+    assert filtered == pytest.approx(sndr(model.Parameters(), 10e-3), abs=1.5)
+    assert filtered > sndr(model.Parameters(), 20e-3) + 4
+
+
+def test_reference_zero_passes_the_ripple(folder):
+    # A zero at the pole cancels it, so the DAC follows the supply again.
+    settings = dict(tone_ohm=3.8, tone_hz=503.0, circuit_noise=False, settle_clocks=256, ripple_hz=1221.1e3,
+                    ripple_v=20e-3)
+
+    def bits(params):
+        return model.run(params, folder, 1 << 14, **settings)
+
+    plain = bits(model.Parameters())
+    cancelled = bits(model.Parameters(reference_pole_tau=1e-6, reference_zero_tau=1e-6))
+    filtered = bits(model.Parameters(reference_pole_tau=1e-6))
+    assert np.array_equal(plain, cancelled)
+    assert not np.array_equal(plain, filtered)
+
+
+@pytest.mark.parametrize("dr", [3.0, -3.0])
+def test_reference_droop_lowers_the_dac_current(folder, dr):
+    # Each DAC edge takes k from the DAC current, and it recovers with the pole's time constant,
+    # so t edges a clock lower the mean DAC current by k t tau/T and raise the gain by its inverse.
+    params = model.Parameters(reference_pole_tau=5e-6, reference_droop=0.03)
+    bits = model.run(params, folder, 8192, dr_ohm=dr, circuit_noise=False)
+    edges = np.mean(bits[1:] != bits[:-1])
+    droop = 0.03 * edges * 5e-6 / 1e-6
+    assert bits.mean() == pytest.approx(0.5 + dr * density_per_ohm(params) / (1 - droop), abs=1.5e-3)
+    assert abs(bits.mean() - 0.5) > abs(dr) * density_per_ohm(params) + 0.004
+
+
+@pytest.mark.parametrize("settings", [dict(reference_pole_tau=-1e-6), dict(reference_droop=0.01),
+                                      dict(reference_zero_tau=1e-7), dict(reference_pole_tau=1e-6, reference_droop=1.0)])
+def test_reference_settings_refused(folder, settings):
+    with pytest.raises(model.ModelError):
+        model.run(model.Parameters(**settings), folder, 64)
 
 
 def test_step_and_trace(folder):
