@@ -34,7 +34,11 @@ SCALARS = (
     "gm1", "a1_dc", "v1_max", "vos1", "vn1_white", "vn1_corner_hz", "c1",
     "gm2", "c2", "rz2", "v2_max", "vos_cmp", "t_cmp", "t_dac",
     "idac_1", "idac_0", "r_dac", "r_trim", "residual_ohm",
+    "reference_pole_tau", "reference_zero_tau", "reference_droop",
 )
+
+# the reference's fit must follow the simulated response this closely at every frequency
+REFERENCE_FIT_ERROR = 0.1
 
 
 class BlockError(runs.RunError):
@@ -162,6 +166,46 @@ def sampled_decisions(time, clk, q, vdd, count):
     return np.interp(edges + CMP_READ_NS * 1e-9, time, q) > vdd / 2
 
 
+def reference_response(frequency, real, imag):
+    """Pole and zero time constants of (1 + s zero)/(1 + s pole) fitted to the DAC current's response to the supply.
+
+    The response is taken relative to its size at the lowest frequency, which must lie well below
+    the pole. H - 1 = s (zero - H pole) is linear in the two time constants, so a least-squares
+    fit over every frequency gives them directly.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(real, dtype=float) + 1j * np.asarray(imag, dtype=float)
+    if frequency.size != response.size or frequency.size < 4 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise BlockError("the reference's response needs at least four rising positive frequencies")
+    if abs(response[0]) == 0 or abs(np.angle(response[0])) > math.radians(5):
+        raise BlockError("the DAC current does not follow the supply at the lowest frequency")
+    response = response / abs(response[0])
+    omega = 2 * math.pi * frequency
+    rows = np.concatenate([np.column_stack([np.zeros_like(omega), omega * response.imag]),
+                           np.column_stack([omega, -omega * response.real])])
+    targets = np.concatenate([response.real - 1, response.imag])
+    (zero, pole), *_ = np.linalg.lstsq(rows, targets, rcond=None)
+    if not pole > 0 or zero < 0:
+        raise BlockError(f"the reference's response is no low-pass: pole {pole:.3g} s, zero {zero:.3g} s")
+    if omega[0] * pole > 0.1:
+        raise BlockError("the reference's pole lies too close to the lowest frequency")
+    fit = (1 + 1j * omega * zero) / (1 + 1j * omega * pole)
+    error = float(np.max(np.abs(fit - response) / np.abs(response)))
+    if error > REFERENCE_FIT_ERROR:
+        raise BlockError(f"a pole and a zero miss the reference's response by {100 * error:.0f}%")
+    return float(pole), float(zero)
+
+
+def reference_droop(static, toggled, period, pole):
+    """Relative drop of the DAC current at each DAC edge, from the reference with one edge every period.
+
+    Edges of size k that decay with the pole's time constant lower the mean by k pole/period.
+    """
+    if not static > 0 or not toggled > 0 or not period > 0 or not pole > 0:
+        raise BlockError("the reference's droop needs positive levels, period and pole")
+    return (1 - toggled / static) * period / pole
+
+
 # decks
 
 def simulated_currents(folder):
@@ -254,6 +298,16 @@ def ota1_ac_figures(text):
         "vn1_white": white,
         "vn1_corner_hz": corner,
     }
+
+
+def reference_figures(text, folder):
+    columns = read_wrdata(folder / "reference_ac.dat", ["dac_re", "dac_im"])
+    pole, zero = reference_response(next(iter(columns.values())), columns["dac_re"], columns["dac_im"])
+    figures = read_figures(text, ["reference_static", "reference_toggle", "toggle_period"])
+    droop = reference_droop(figures["reference_static"], figures["reference_toggle"], figures["toggle_period"], pole)
+    if droop < 0:
+        raise BlockError("the DAC reference rises with DAC edges")
+    return {"reference_pole_tau": pole, "reference_zero_tau": zero, "reference_droop": droop}
 
 
 def ota2_figures(text, swing_text, swing_folder):
@@ -385,6 +439,7 @@ def simulate(folder, header, netlist, vdd):
             "ota2_swing": pool.submit(start, "ota2_swing"),
             "currents": pool.submit(start, "currents"),
             "residual": pool.submit(start, "residual", "ota1_residual"),
+            "reference": pool.submit(start, "dac_reference"),
         }
         done = {name: job.result() for name, job in jobs.items()}
 
@@ -396,6 +451,7 @@ def simulate(folder, header, netlist, vdd):
     parameters.update(ota2_figures(done["ota2"], done["ota2_swing"], folder / "ota2_swing"))
     parameters.update(done["cmp"])
     parameters.update(read_figures(done["residual"], ["residual_ohm"]))
+    parameters.update(reference_figures(done["reference"], folder / "dac_reference"))
     parameters["itrim"] = [float(value) for value in trim_current]
     return parameters
 
