@@ -185,8 +185,9 @@ def reference_response(frequency, real, imag):
                            np.column_stack([omega, -omega * response.real])])
     targets = np.concatenate([response.real - 1, response.imag])
     (zero, pole), *_ = np.linalg.lstsq(rows, targets, rcond=None)
-    if not pole > 0 or zero < 0:
+    if not pole > 0 or not -0.01 * pole < zero < pole:
         raise BlockError(f"the reference's response is no low-pass: pole {pole:.3g} s, zero {zero:.3g} s")
+    zero = max(zero, 0.0)
     if omega[0] * pole > 0.1:
         raise BlockError("the reference's pole lies too close to the lowest frequency")
     fit = (1 + 1j * omega * zero) / (1 + 1j * omega * pole)

@@ -444,7 +444,7 @@ def test_comparator_deck_without_markers_fails(monkeypatch, tmp_path):
 
 
 @pytest.mark.parametrize("name", ["model_currents", "model_ota1_swing", "model_ota1_ac", "model_ota2",
-                                  "model_ota2_swing", "model_cmp"])
+                                  "model_ota2_swing", "model_cmp", "model_dac_reference"])
 def test_block_decks_are_plain_decks(name):
     text = (runs.BENCHES / f"{name}.spice").read_text()
     assert not text.startswith(("*", "."))
@@ -452,7 +452,8 @@ def test_block_decks_are_plain_decks(name):
     assert text.rstrip().endswith(".end")
 
 
-@pytest.mark.parametrize("name", ["model_currents", "model_ota1_ac", "model_ota2", "model_ota2_swing", "model_cmp"])
+@pytest.mark.parametrize("name", ["model_currents", "model_ota1_ac", "model_ota2", "model_ota2_swing", "model_cmp",
+                                  "model_dac_reference"])
 def test_analyses_read_only_defined_constants(name):
     text = (runs.BENCHES / f"{name}.spice").read_text()
     defined = set(re.findall(r"^\.csparam (\w+)=", text, re.MULTILINE))
@@ -460,3 +461,81 @@ def test_analyses_read_only_defined_constants(name):
     used = {name for line in analyses for name in re.findall(r"\$&(\w+)", line)}
     assert used
     assert used <= defined
+
+
+# DAC reference
+
+def reference_sweep(pole, zero, scale=3.3e-6, points=51):
+    frequency = np.logspace(2, 7, points)
+    s = 2j * np.pi * frequency
+    response = scale * (1 + s * zero) / (1 + s * pole)
+    return frequency, response.real, response.imag
+
+
+def test_reference_response_known_answer():
+    pole, zero = blocks.reference_response(*reference_sweep(7.5e-6, 9e-8))
+    assert pole == pytest.approx(7.5e-6, rel=1e-3)
+    assert zero == pytest.approx(9e-8, rel=1e-2)
+
+
+def test_reference_response_without_a_zero():
+    pole, zero = blocks.reference_response(*reference_sweep(2e-6, 0.0))
+    assert pole == pytest.approx(2e-6, rel=1e-3)
+    assert zero == pytest.approx(0.0, abs=1e-10)
+
+
+@pytest.mark.parametrize("pole, zero", [(9e-8, 7.5e-6), (-7.5e-6, 0.0)])
+def test_reference_response_that_rises_fails(pole, zero):
+    with pytest.raises(blocks.BlockError):
+        blocks.reference_response(*reference_sweep(pole, zero))
+
+
+def test_reference_response_inverted_or_second_order_fails():
+    frequency, real, imag = reference_sweep(7.5e-6, 0.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.reference_response(frequency, -real, -imag)
+    s = 2j * np.pi * frequency
+    second = 3.3e-6 / (1 + s * 7.5e-6) ** 2
+    with pytest.raises(blocks.BlockError):
+        blocks.reference_response(frequency, second.real, second.imag)
+
+
+def test_reference_response_short_or_unsorted_fails():
+    frequency, real, imag = reference_sweep(7.5e-6, 0.0)
+    with pytest.raises(blocks.BlockError):
+        blocks.reference_response(frequency[:3], real[:3], imag[:3])
+    with pytest.raises(blocks.BlockError):
+        blocks.reference_response(frequency[::-1], real[::-1], imag[::-1])
+
+
+def test_reference_droop_known_answer():
+    # 0.2% lower with an edge every 1 us and a 5 us pole is 4e-4 an edge
+    assert blocks.reference_droop(0.9, 0.9 * 0.998, 1e-6, 5e-6) == pytest.approx(4e-4)
+    assert blocks.reference_droop(0.9, 0.9 * 1.002, 1e-6, 5e-6) == pytest.approx(-4e-4)
+    with pytest.raises(blocks.BlockError):
+        blocks.reference_droop(0.9, 0.9, 1e-6, 0.0)
+
+
+def write_reference_run(folder, static=0.904, toggled=0.9017, pole=7.5e-6):
+    frequency, real, imag = reference_sweep(pole, 9e-8)
+    rows = ["frequency dac_re dac_im"] + [f"{f:.10e} {r:.10e} {i:.10e}" for f, r, i in zip(frequency, real, imag)]
+    (folder / "reference_ac.dat").write_text("\n".join(rows) + "\n")
+    return f"toggle_period = 1e-06\nreference_static = {static}\nreference_toggle = {toggled}\n"
+
+
+def test_reference_figures_known_answer(tmp_path):
+    figures = blocks.reference_figures(write_reference_run(tmp_path), tmp_path)
+    assert figures["reference_pole_tau"] == pytest.approx(7.5e-6, rel=1e-3)
+    assert figures["reference_zero_tau"] == pytest.approx(9e-8, rel=1e-2)
+    assert figures["reference_droop"] == pytest.approx((1 - 0.9017 / 0.904) / 7.5, rel=1e-3)
+
+
+def test_reference_figures_rising_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.reference_figures(write_reference_run(tmp_path, toggled=0.91), tmp_path)
+    log = write_reference_run(tmp_path)
+    with pytest.raises(blocks.BlockError):
+        blocks.reference_figures(log.replace("reference_toggle", "reference_other"), tmp_path)
+    (tmp_path / "reference_ac.dat").write_text("frequency dac_re dac_im\n1e2 3.3e-6\n")
+    with pytest.raises(WaveformError):
+        blocks.reference_figures(log, tmp_path)
