@@ -58,6 +58,9 @@ rrst2 RST2 VDD 1k
 * a lone kit resistor measured against an ideal one. Nominal values are used, which slightly
 * overstates the noise at the res-high corners. The other silent xhigh_po (OTA1's CMFB
 * degeneration) act in common mode and are left out.
+* In the band the DAC's C_F is open, so each DAC path is R_F and R_DAC in series and r_dac
+* stands for the whole path. The injected current is that in-band noise, although the densities
+* below are read at 150 and 400 kHz, above C_F's corner.
 rn_dac_p NDP 0 {r_dac}
 vn_dac_p NDP 0 0
 fn_dac_p 0 BRP vn_dac_p {comp}
