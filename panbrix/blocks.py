@@ -39,6 +39,7 @@ SCALARS = (
 
 # the reference's fit must follow the simulated response this closely at every frequency
 REFERENCE_FIT_ERROR = 0.1
+REFERENCE_FIT_PASSES = 3
 
 
 class BlockError(runs.RunError):
@@ -170,8 +171,10 @@ def reference_response(frequency, real, imag):
     """Pole and zero time constants of (1 + s zero)/(1 + s pole) fitted to the DAC current's response to the supply.
 
     The response is taken relative to its size at the lowest frequency, which must lie well below
-    the pole. H - 1 = s (zero - H pole) is linear in the two time constants, so a least-squares
-    fit over every frequency gives them directly.
+    the pole. H - 1 = s (zero - H pole) is linear in the two time constants, so least squares over
+    every frequency give them directly. That residual is the relative error times 1 + s zero, so
+    the fit is repeated with each frequency weighted by its inverse, to keep the frequencies above
+    the zero from outweighing the pole.
     """
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(real, dtype=float) + 1j * np.asarray(imag, dtype=float)
@@ -181,10 +184,14 @@ def reference_response(frequency, real, imag):
         raise BlockError("the DAC current does not follow the supply at the lowest frequency")
     response = response / abs(response[0])
     omega = 2 * math.pi * frequency
-    rows = np.concatenate([np.column_stack([np.zeros_like(omega), omega * response.imag]),
-                           np.column_stack([omega, -omega * response.real])])
-    targets = np.concatenate([response.real - 1, response.imag])
-    (zero, pole), *_ = np.linalg.lstsq(rows, targets, rcond=None)
+    weight = np.ones_like(omega)
+    for _ in range(REFERENCE_FIT_PASSES):
+        rows = np.concatenate([np.column_stack([np.zeros_like(omega), omega * response.imag]),
+                               np.column_stack([omega, -omega * response.real])])
+        targets = np.concatenate([response.real - 1, response.imag])
+        both = np.concatenate([weight, weight])
+        (zero, pole), *_ = np.linalg.lstsq(rows * both[:, None], targets * both, rcond=None)
+        weight = 1 / np.abs(1 + 1j * omega * zero)
     if not pole > 0 or not -0.01 * pole < zero < pole:
         raise BlockError(f"the reference's response is no low-pass: pole {pole:.3g} s, zero {zero:.3g} s")
     zero = max(zero, 0.0)
