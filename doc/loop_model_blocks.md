@@ -3,7 +3,7 @@
 The real-number model of the modulator takes its parameters from block simulations made at the
 same corner, never from a file of figures. Each block has a plain ngspice deck under `benches/`
 (`model_ota1_ac.spice`, `model_ota1_swing.spice`, `model_ota2.spice`, `model_ota2_swing.spice`,
-`model_cmp.spice` and `model_currents.spice`). `panbrix/blocks.py` puts the corner's header and
+`model_cmp.spice`, `model_currents.spice` and `model_dac_reference.spice`). `panbrix/blocks.py` puts the corner's header and
 netlist under each deck's title line, runs the decks two at a time and works every figure out of
 what they write. Its `simulate()` returns the parameters to the `model`, `trim` and `trim_check`
 command benches of `signoff/panbrix.toml`, each of which calls it at its own corner. Each deck has
@@ -38,6 +38,8 @@ into BRN.
 | t_cmp, t_dac | cmp_delay | 1 mV either side of the threshold, CLK 50% to Q 50% and Q 50% to the midpoint of the DAC current, both from the slower of a rising and a falling Q |
 | idac_1, idac_0, itrim | currents | the feedback DAC in each state and the trim ladders at every code, into nodes held at VDD/2 |
 | r_dac, r_trim | currents | both held nodes moved by +/-5 mV at Q = 0 and code 64, mean of the two sides |
+| reference_pole_tau, reference_zero_tau | dac_reference | `.ac` from VDD to the differential DAC current at Q = 0, with QB and the held nodes (VDD/2) following the supply, taken relative to its size at 100 Hz and fitted from 100 Hz to 10 MHz to (1 + s zero)/(1 + s pole) |
+| reference_droop | dac_reference | REFH - REFL held, then with Q toggling at every clock of 1 MHz from 2 us, means over 1 to 2 us and 52 to 62 us, (1 - toggled/held) times the clock period over the pole |
 | residual_ohm | ota1_residual | the chopped OTA1 at 0 Ohm with the bridge, both DACs and OTA2, its residual offset read as an arm change (positive reads like a positive dR) |
 
 The OTA2 model is v2d/v1d = gm2 (rz2 + 1/(s c2)). Its impedance gives c2 = -1/(w Im Z) at 10 kHz,
@@ -50,6 +52,20 @@ phase lines couple unequally into OTA1's two inputs (the design review, finding 
 it unchopped, as a current of residual_ohm times the bridge current per Ohm into the virtual
 grounds, so the trim search and the agreement with transistors see it like a sensor offset. Its
 deck is `benches/ota1_residual.spice`.
+
+The DAC's references sit behind R_F and a 50 pF C_F, so its current follows the supply through a
+low-pass (design note on supply ripple). Its fit is a pole and a zero because above about 1 MHz
+the response levels off at 1 to 2% of its low-frequency size. The drivers' gates swing with the
+comparator's latch, which follows VDD directly, so their on-resistance moves with the ripple.
+The pole and zero are fitted by linear least squares on H - 1 = s (zero - H pole), repeated with
+each frequency weighted by 1/|1 + s zero| so that the error counted is the relative one. The
+fit must stay within 10% of the simulated response at every frequency.
+
+Every DAC edge moves the charge of the switched node from one reference to the other, so the
+difference of the references sags with the number of edges and recovers with the pole. The model
+lowers the DAC current by reference_droop at each DAC edge and lets it decay with
+reference_pole_tau. With an edge at every clock, the most a bitstream can have, the DAC current
+is about 0.25% low at tt.
 
 The offsets are thresholds. OTA1's output difference is zero at a differential input of vos1, and
 Q is high when v(INP) - v(INN) exceeds vos_cmp. A higher threshold of XM1 in OTA1, as the density
@@ -86,18 +102,21 @@ output current. The ota1_loop bench has no mismatch samples and has not been run
 
 The decks take about 41 CPU-seconds at one corner, two thirds of them in the two DC sweeps (see
 the design note on the DC sweeps' run time), and the whole bench about 36 s of wall time with two
-runs at once.
+runs at once. The DAC reference's deck adds about 1.5 CPU-seconds.
 
 ## Supply ripple, gain and input range
 
 The bridge current, the feedback DAC and the trim ladder all take their current from VDD, so the
-model scales those three by VDD(t)/VDD with VDD(t) = VDD + a sin(2 pi f t). OTA1's offsets, its
+model scales those three by VDD(t)/VDD with VDD(t) = VDD + a sin(2 pi f t). The DAC takes it
+through its reference's response, so its share is a/VDD |H(f)| sin(2 pi f t + arg H(f)) with
+H = (1 + s reference_zero_tau)/(1 + s reference_pole_tau). OTA1's offsets, its
 noise and the residual offset do not follow the supply. The ripple's share of the current is
 integrated exactly over each step, so the grid of two steps a clock holds up to 3 MHz (the model's
 tests compare it with four steps at 1.2 MHz). A ripple far slower than the band changes nothing,
-because the loop balances the bridge against the DAC at every instant. Faster ripple scales the
-charge that each bit feeds back, which folds the shaped quantization noise near the ripple
-frequency into the band (design note on supply ripple).
+because the loop balances the bridge against the DAC at every instant. Faster ripple on an
+unfiltered reference scaled the charge that each bit feeds back, which folded the shaped
+quantization noise near the ripple frequency into the band (design note on supply ripple). The
+reference's filter takes that share down by |H(f)|.
 
 `make ripple` runs `panbrix/ripple.py` at each corner in turn (`runs/model_sweeps.toml`) and
 writes `doc/ripple.md`: the SNDR as in the sndr row with 10 and 20 mV peak, at 200.2, 500.2,
@@ -118,13 +137,15 @@ The model bench adds four figures a corner.
 | range_deviation | the larger distance from that line at -16 and +16 Ohm, 8192 clocks each |
 | model_density_ripple, ripple_density_shift | the agreement run (+3 Ohm, 256 counted clocks) with 10 mV at RIPPLE_HZ, and its change against the run without ripple |
 
-At tt (`signoff sim signoff/panbrix.toml model --corner tt --samples 0`, commit 60a6180, with
-residual_ohm held at 0.091 Ohm because OTA1's residual deck was not yet in the project) the bench
-printed sndr_ripple_db 58.1 against sndr_db 77.2, gain 1.0002, range_deviation 0.0002, and the
-same density of 0.5742 at +3 Ohm with and without the ripple. The sndr_ripple row is therefore
-missed (design note on supply ripple). The four additions cost 16.4 CPU-seconds of model time at
-tt (13.1 for the SNDR with ripple, 3.2 for the four range densities, 0.1 for the rippled agreement
-run), which runs beside the transistor run and adds no wall time.
+With the DAC's reference filtered, at tt (`signoff sim signoff/panbrix.toml model --corner tt
+--samples 0`, commit 1100966) the bench printed sndr_ripple_db 72.7 at 196.7 kHz against sndr_db
+76.6, gain 1.0018, range_deviation 0.0005, and densities of 0.5742 at +3 Ohm without the ripple
+and 0.5703 with it. The reference's pole was 7.66 us (20.8 kHz), its zero 0.095 us and its droop
+3.27e-4 an edge. Before the filter (commit 60a6180, with residual_ohm held at 0.091 Ohm) the same
+bench printed sndr_ripple_db 58.1 at 200.2 kHz and missed the sndr_ripple row (design note on
+supply ripple). The four additions cost 16.4 CPU-seconds of model time at tt (13.1 for the SNDR
+with ripple, 3.2 for the four range densities, 0.1 for the rippled agreement run), measured before
+the filter, which runs beside the transistor run and adds no wall time.
 
 For `model_density_ripple` the ripple is placed as a sine that starts at 0 V at t = 0 of the
 density bench, whose first counted clock edge is at 21 us, so a transistor run with the same
