@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -539,3 +540,15 @@ def test_reference_figures_rising_missing_or_garbled_fail(tmp_path):
     (tmp_path / "reference_ac.dat").write_text("frequency dac_re dac_im\n1e2 3.3e-6\n")
     with pytest.raises(WaveformError):
         blocks.reference_figures(log, tmp_path)
+
+
+def test_reference_fit_of_the_ss_cold_response(monkeypatch):
+    # Above 1 MHz this response levels off more slowly than one zero does, and an unweighted fit
+    # let those frequencies pull the pole 12% off.
+    frequency, real, imag = np.loadtxt(Path(__file__).parent / "cases" / "dac_reference_ss_cold.txt").T
+    pole, zero = blocks.reference_response(frequency, real, imag)
+    assert pole == pytest.approx(9.85e-6, rel=0.01)
+    assert zero / pole == pytest.approx(0.0216, rel=0.05)
+    monkeypatch.setattr(blocks, "REFERENCE_FIT_PASSES", 1)
+    with pytest.raises(blocks.BlockError):
+        blocks.reference_response(frequency, real, imag)
