@@ -39,6 +39,10 @@ filter.
 | C_F | 28 plates of 29.85 um square, 50 pF, about 25,000 um^2 | a corner near 20 kHz at tt, 10 times below the worst ripple frequency |
 | drivers | unchanged | about 1.4 kOhm on at tt with the source at REFH, 0.5% of the path, and each state still uses one PMOS and one NMOS |
 
+An off PMOS now has its gate about 0.45 V above its source at tt and an off NMOS its gate 0.45 V
+below, so both drivers are further off than with their sources on the rails. C_F adds about a
+third of the area of the two C1 (69,500 um^2).
+
 A single C_F from REFH to VSS, with the NMOS sources left on VSS, was considered first. It leaves
 the sinking side without R_F, so the source and sink currents differ and about 0.8 uA of
 common-mode current flows out of the virtual grounds, and it needs four times the capacitance for
