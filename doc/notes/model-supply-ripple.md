@@ -68,8 +68,10 @@ clock, so the constant load holds to about 0.2%.
 
 The references start slowly. From the 10 us supply ramp, REFH - REFL is 24.5% below its final
 0.904 V at 16 us, when the integrators leave reset, and 12.8% below at 21 us, when the density
-bench starts counting (whole-macro run at tt and 0 Ohm). Over the 256 counted clocks that makes
-full scale about 0.4% small on average, or about 0.0003 of density at 3 Ohm, well under one bit.
+bench starts counting (whole-macro run at tt and 0 Ohm). At ss_cold it is 32.5% and 19.5% below
+its final 0.854 V (+3 Ohm). Over the 256 counted clocks that makes full scale about 0.4% small on
+average at tt and 0.7% at ss_cold, or about 0.0003 and 0.0005 of density at 3 Ohm, well under one
+bit.
 The first bits after a power-up carry this gain error, and the
 difference is within 0.3% of its final value about 50 us after the ramp starts.
 
@@ -125,5 +127,10 @@ OTA1 extracted, every other block schematic:
 | second integrator swing | at most 400 mV | 57.3 mV | 57.4 mV (+3 Ohm) |
 | supply current at 0 Ohm | at most 250 uA | 215.1 uA | 215.7 uA |
 
-Not run for this fix: the density bench at the other corners, the trim_check and trim benches,
-the mismatch samples, and `make range`.
+The same by hand at ss_cold, +3 and -3 Ohm, read 0.5859 and 0.4141, an error of 0.0109 each
+(limit 0.05, 0.0148 at +3 Ohm in the CI run of commit 7563b47), with the integrators within 68 and
+34 mV.
+
+Not run for this fix: the density bench at 0 Ohm at ss_cold and at ss_hot and ff_hot, the
+trim_check and trim benches, the mismatch samples, the model bench at the corners other than tt,
+and `make range`.
