@@ -10,11 +10,11 @@ CTRL_PORTS := clk=CLK,rst_n=RST_N,chop_en=CHOP_EN,q=Q,cmp_clk=CMP_CLK,chop=CHOP,
 BENCH ?= density
 CORNER ?= tt
 
-.PHONY: all build layout signoff sim crossings untrimmed datasheet test deps clean
+.PHONY: all build layout signoff sim crossings untrimmed tight logic-views datasheet test deps clean
 
 all: signoff
 
-build: build/ctrl/pbx_ctrl.spice build/ota1/pbx_ota1.spice
+build: build/ctrl/pbx_ctrl.spice build/ctrl/pbx_ctrl_xspice.spice build/ota1/pbx_ota1.spice
 
 layout: build/layout/pbx_ota1.gds
 
@@ -37,6 +37,10 @@ build/ctrl/pbx_ctrl.v: rtl/pbx_ctrl.sv scripts/ctrl_synth.tcl
 build/ctrl/pbx_ctrl.spice: build/ctrl/pbx_ctrl.v $(HD)/spice/sky130_fd_sc_hd.spice panbrix/netlist.py Makefile
 	$(PYTHON) -m panbrix.netlist $< $(HD)/spice/sky130_fd_sc_hd.spice $(CTRL_PORTS) $@
 
+# the same logic as XSPICE primitives with Liberty's delays, and pbx_top with it, for the density bench
+build/ctrl/pbx_ctrl_xspice.spice: build/ctrl/pbx_ctrl.v $(HD_LIB) cells/pbx_top.spice panbrix/netlist.py panbrix/liberty.py Makefile
+	$(PYTHON) -m panbrix.netlist --xspice $< $(HD_LIB) $(CTRL_PORTS) cells/pbx_top.spice $@
+
 signoff: build
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -50,6 +54,16 @@ crossings: build
 
 untrimmed: build
 	signoff run runs/untrimmed.toml
+
+# the density bench against its own tight run (reltol 1e-4, trtol 7, 100 ns steps, no bypass)
+tight: build
+	-signoff run runs/tight.toml
+	$(PYTHON) -m panbrix.density compare build/signoff/tight/spec/density tight
+
+# the density bench's two views of the logic at tt, XSPICE against transistors
+logic-views: build
+	-signoff run runs/logic_views.toml
+	$(PYTHON) -m panbrix.density compare build/signoff/logic_views/spec/density transistor_logic
 
 # datasheet tables and curves from a finished sign-off run, e.g.
 # make datasheet RUN="CI run of commit 1234abc" SPEC=/path/to/clone/build/signoff/panbrix/spec

@@ -2,6 +2,7 @@
 
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -95,7 +96,70 @@ def measure(columns):
     }
 
 
+# Two runs of one case agree when their ones-density is within one bit of 256 and each swing within
+# 10 mV, and a whole set of cases does when the ones-density moves no same way in every dR case
+# at a corner.
+AGREE_DENSITY = 1 / COUNT_CLOCKS
+AGREE_SWING_MV = 10.0
+
+
+def compare(pairs):
+    """Rows (case, figures of the reference run, figures of the other) and the reasons they disagree.
+
+    pairs maps a case name, whose corner is the first word, to the two density.dat files.
+    """
+    rows, faults, shifts = [], [], {}
+    for case, (reference_path, other_path) in sorted(pairs.items()):
+        reference = measure(read_wrdata(reference_path, COLUMNS))
+        other = measure(read_wrdata(other_path, COLUMNS))
+        rows.append((case, reference, other))
+        shift = other["density"] - reference["density"]
+        if abs(shift) > AGREE_DENSITY + 1e-9:
+            faults.append(f"{case}: ones-density {other['density']:.5f} against {reference['density']:.5f}")
+        for name in ("int1_mv", "int2_mv"):
+            if abs(other[name] - reference[name]) > AGREE_SWING_MV:
+                faults.append(f"{case}: {name} {other[name]:.1f} against {reference[name]:.1f}")
+        shifts.setdefault(case.split()[0], []).append(shift)
+    for corner, values in shifts.items():
+        if len(values) > 1 and (all(value > 1e-9 for value in values) or all(value < -1e-9 for value in values)):
+            faults.append(f"{corner}: the ones-density moves the same way in all {len(values)} cases")
+    return rows, faults
+
+
+def paired_cases(folder, parameter):
+    """{case: (run with parameter 0, run with parameter 1)} from signoff's run folders of one bench."""
+    pairs = {}
+    for one in sorted(Path(folder).glob(f"*_{parameter}_1")):
+        zero = one.with_name(one.name[:-1] + "0")
+        if not zero.is_dir():
+            raise WaveformError(f"{one.name} has no run with {parameter} = 0 beside it")
+        case = one.name[:-len(f"_{parameter}_1")].replace("_dr_", " dR=")
+        pairs[case] = (zero / "density.dat", one / "density.dat")
+    if not pairs:
+        raise WaveformError(f"no run with {parameter} = 1 in {folder}")
+    return pairs
+
+
+def compare_main(folder, parameter):
+    try:
+        rows, faults = compare(paired_cases(folder, parameter))
+    except (OSError, WaveformError) as error:
+        print(f"density: {error}", file=sys.stderr)
+        return 1
+    print(f"| case | ones-density, {parameter} = 0 against 1 | first integrator (mV) | second integrator (mV) |")
+    print("| --- | --- | --- | --- |")
+    for case, zero, one in rows:
+        print(f"| {case} | {zero['density']:.5f} against {one['density']:.5f} | {zero['int1_mv']:.1f} against {one['int1_mv']:.1f} "
+              f"| {zero['int2_mv']:.1f} against {one['int2_mv']:.1f} |")
+    for fault in faults:
+        print(f"disagree: {fault}")
+    print("agree" if not faults else f"{len(faults)} disagreements")
+    return 1 if faults else 0
+
+
 def main(argv):
+    if len(argv) == 4 and argv[1] == "compare":
+        return compare_main(argv[2], argv[3])
     if len(argv) > 1:
         path = argv[1]
     else:

@@ -1,8 +1,10 @@
-"""Gate-level Verilog from Yosys to a SPICE subcircuit of sky130_fd_sc_hd cells."""
+"""Gate-level Verilog from Yosys to a SPICE subcircuit of sky130_fd_sc_hd cells, and to XSPICE primitives."""
 
 import re
 import sys
 from pathlib import Path
+
+from panbrix import liberty
 
 POWER = {"VGND": "VSS", "VNB": "VSS", "VPWR": "VDD", "VPB": "VDD"}
 
@@ -115,7 +117,12 @@ def parse_module(verilog):
     return name, ports, directions, cells, assigns
 
 
-def to_spice(verilog, pin_orders, port_map):
+def resolve(verilog, port_map):
+    """The module's name and ports, its cells with the macro's nets on their pins, and the buffers to add.
+
+    Each cell is (cell, instance, {pin: net}), with None for a pin left open; each buffer is
+    (kind, cell, source net, sink net).
+    """
     name, ports, directions, cells, assigns = parse_module(verilog)
     if not cells:
         raise NetlistError("no cells in the netlist")
@@ -150,7 +157,17 @@ def to_spice(verilog, pin_orders, port_map):
         net = alias.get(net, net)
         return input_net(net)
 
-    lines = [f".subckt {name} VDD VSS " + " ".join(port_map[port] for port in ports)]
+    resolved = [(cell, instance, {pin: spice_net(net) if net.strip() else None for pin, net in connections.items()})
+                for cell, instance, connections in cells]
+    buffers = [("in", INPUT_BUFFER, port_map[port], net) for port, net in buffered.items()]
+    buffers += [("out", OUTPUT_BUFFER, input_net(alias.get(net, net)), port_map[port]) for port, net in inner.items()]
+    inputs = [port_map[port] for port in ports if directions[port] == "input"]
+    return name, [port_map[port] for port in ports], inputs, resolved, buffers
+
+
+def to_spice(verilog, pin_orders, port_map):
+    name, pins, _, cells, buffers = resolve(verilog, port_map)
+    lines = [f".subckt {name} VDD VSS " + " ".join(pins)]
     pins_on = {}
     for cell, instance, connections in cells:
         if cell not in pin_orders:
@@ -159,15 +176,17 @@ def to_spice(verilog, pin_orders, port_map):
         for pin in pin_orders[cell]:
             if pin in POWER:
                 nodes.append(POWER[pin])
-            elif pin in connections:
-                net = spice_net(connections[pin]) if connections[pin].strip() else f"{net_name(instance)}_{pin}_open"
+            elif connections.get(pin):
+                net = connections[pin]
                 nodes.append(net)
                 pins_on[net] = pins_on.get(net, 0) + 1
             else:
                 nodes.append(f"{net_name(instance)}_{pin}_open")
+                if pin in connections:
+                    pins_on[nodes[-1]] = pins_on.get(nodes[-1], 0) + 1
         lines.append(f"X{net_name(instance).lstrip('_')} " + " ".join(nodes) + f" {cell}")
 
-    def add_buffer(kind, cell, source, sink):
+    for kind, cell, source, sink in buffers:
         if cell not in pin_orders:
             raise NetlistError(f"cell {cell} is not in the kit's SPICE")
         pins = pin_orders[cell]
@@ -178,12 +197,6 @@ def to_spice(verilog, pin_orders, port_map):
         for net in (source, sink):
             pins_on[net] = pins_on.get(net, 0) + 1
 
-    for port, net in buffered.items():
-        add_buffer("in", INPUT_BUFFER, port_map[port], net)
-    for port, net in inner.items():
-        source = alias.get(net, net)
-        add_buffer("out", OUTPUT_BUFFER, input_net(source), port_map[port])
-
     lines.append("* estimated wire loads")
     for index, (net, count) in enumerate(sorted(pins_on.items())):
         lines.append(f"Cwire{index} {net} VSS {WIRE_FF_PER_PIN * (count + 1):.1f}f")
@@ -191,9 +204,293 @@ def to_spice(verilog, pin_orders, port_map):
     return "\n".join(lines) + "\n"
 
 
+# The XSPICE view: the same cells as event-driven primitives with their Liberty delays
+XSPICE_SUFFIX = "_xspice"
+# 20-80% edge of every input pin, the density bench's 0.5 ns clock ramp. Only the clock's matters:
+# the other inputs feed flop data and reset pins, whose slew moves no delay that the view uses.
+INPUT_TRANSITION = 0.3e-9
+# XSPICE's default delay is 1 ns; a bridge that only converts gets this instead.
+BRIDGE_DELAY = 1e-12
+MIN_DELAY = 1e-12
+# Capacitance on each macro pin that the logic drives, all told: the analog blocks' switch gates,
+# the wires and, on BS, the benches' 50 fF pad input. Found by matching Liberty's buf_4 rise
+# transition to the 20-80% rising edges of the transistor view at tt (106, 167 and 161 ps on
+# CMP_CLK, CHOP and BS); INT_RST rises only in reset, so its load is taken from its falling edge,
+# which is as fast as BS's.
+OUTPUT_LOAD_FF = {"CMP_CLK": 35, "CHOP": 58, "INT_RST": 55, "BS": 53}
+
+
+def function_primitive(function):
+    """The XSPICE gate and its input pins for a Liberty output function."""
+    text = function.replace(" ", "")
+    while text.startswith("(") and text.endswith(")") and text.count("(") == 1:
+        text = text[1:-1]
+    if text in ("1", "0"):
+        return ("d_pullup" if text == "1" else "d_pulldown"), []
+    if re.fullmatch(r"\w+", text):
+        return "d_buffer", [text]
+    if re.fullmatch(r"!\(?\w+\)?", text):
+        return "d_inverter", [text.strip("!()")]
+    for operator, gate in (("&", "d_and"), ("|", "d_or")):
+        if re.fullmatch(rf"\w+(\{operator}\w+)+", text):
+            return gate, text.split(operator)
+        if re.fullmatch(rf"!\(\w+(\{operator}\w+)+\)", text):
+            return "d_n" + gate[2:], text[2:-1].split(operator)
+    raise NetlistError(f"no XSPICE primitive for the function {function!r}")
+
+
+def cell_primitive(library, cell):
+    """(primitive, {role: pin}) of a kit cell, from its Liberty function or flop group."""
+    group = library.cell(cell)
+    pins = {pin.args[0]: pin for pin in group.children("pin")}
+    outputs = [name for name, pin in pins.items() if pin.attributes.get("direction") == "output"]
+    flops = group.children("ff")
+    if flops:
+        flop = flops[0].attributes
+        states = flops[0].args
+        if len(flops) != 1 or len(outputs) != 1 or pins[outputs[0]].attributes.get("function") != states[0]:
+            raise NetlistError(f"{cell}: only a flop with one output Q is supported")
+        if "preset" in flop or set(flop) - {"clear", "clocked_on", "next_state"}:
+            raise NetlistError(f"{cell}: only a flop with a clear is supported, not {sorted(flop)}")
+        clock = re.fullmatch(r"(!?)(\w+)", flop.get("clocked_on", ""))
+        clear = re.fullmatch(r"(!?)(\w+)", flop.get("clear", "")) if "clear" in flop else None
+        data = flop.get("next_state", "")
+        if not clock or not re.fullmatch(r"\w+", data) or ("clear" in flop and not clear):
+            raise NetlistError(f"{cell}: flop pins not understood: {flop}")
+        roles = {"D": data, "CLK": clock.group(2), "Q": outputs[0]}
+        inverted = {"CLK": bool(clock.group(1))}
+        if clear:
+            roles["RESET"] = clear.group(2)
+            inverted["RESET"] = bool(clear.group(1))
+        return "d_dff", roles, inverted
+    if len(outputs) != 1 and not all(pins[name].attributes.get("function") in ("1", "0") for name in outputs):
+        raise NetlistError(f"{cell}: only one output a cell is supported")
+    if len(outputs) == 1:
+        gate, inputs = function_primitive(pins[outputs[0]].attributes.get("function", ""))
+        missing = [pin for pin in inputs if pin not in pins]
+        if missing:
+            raise NetlistError(f"{cell}: the function names pins that it lacks: {missing}")
+        return gate, {"inputs": inputs, "Y": outputs[0]}, {}
+    return "tie", {name: name for name in outputs}, {}
+
+
+def edge_delays(library, cell, output, related, transition, load):
+    """cell_rise, cell_fall and the larger output transition of the arc from a related pin."""
+    arcs = [timing for timing in library.arcs(cell, output) if timing.attributes.get("related_pin") == related
+            and timing.attributes.get("timing_type", "combinational") in ("combinational", "rising_edge", "falling_edge")]
+    if len(arcs) != 1:
+        raise NetlistError(f"{cell}: {len(arcs)} delay arcs from {related} to {output}")
+    rise, fall, rise_slew, fall_slew = (library.table(arcs[0], name).lookup(transition, load)
+                                        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+    return rise, fall, rise_slew, fall_slew
+
+
+def clear_delay(library, cell, output, related, transition, load):
+    arcs = [timing for timing in library.arcs(cell, output) if timing.attributes.get("related_pin") == related
+            and timing.attributes.get("timing_type") == "clear"]
+    if len(arcs) != 1:
+        raise NetlistError(f"{cell}: {len(arcs)} clear arcs from {related} to {output}")
+    return library.table(arcs[0], "cell_fall").lookup(transition, load)
+
+
+def flop_delays(clock_rise, clock_fall, clear_fall):
+    """XSPICE's d_dff delays: clock to Q is clk_delay plus rise_delay or fall_delay, and reset to Q is
+    reset_delay plus fall_delay. fall_delay is taken in the middle of the range that keeps all four positive."""
+    low, high = max(0.0, clock_fall - clock_rise), min(clock_fall, clear_fall)
+    if high <= low:
+        raise NetlistError("the flop's delays leave no positive XSPICE split")
+    fall = (low + high) / 2
+    return {"clk_delay": clock_fall - fall, "rise_delay": clock_rise - clock_fall + fall,
+            "fall_delay": fall, "reset_delay": clear_fall - fall}
+
+
+def seconds(value):
+    return f"{value * 1e12:.1f}p"
+
+
+def to_xspice(verilog, library, port_map, output_loads=None):
+    """pbx_ctrl as XSPICE digital primitives between analog bridges, with the ports of the transistor view."""
+    try:
+        return _to_xspice(verilog, library, port_map, output_loads)
+    except liberty.LibertyError as error:
+        raise NetlistError(f"Liberty: {error}") from None
+
+
+def _to_xspice(verilog, library, port_map, output_loads):
+    output_loads = OUTPUT_LOAD_FF if output_loads is None else output_loads
+    name, pins, inputs, cells, buffers = resolve(verilog, port_map)
+    outputs = [pin for pin in pins if pin not in inputs]
+    missing = [pin for pin in outputs if pin not in output_loads]
+    if missing:
+        raise NetlistError(f"no load given for the outputs {missing}")
+
+    kinds = {cell: cell_primitive(library, cell) for cell in sorted({cell for cell, _, _ in cells} | {cell for _, cell, _, _ in buffers})}
+    for kind, cell, _, _ in buffers:
+        gate, roles, _ = kinds[cell]
+        if gate != "d_buffer" or roles["inputs"] != ["A"] or roles["Y"] != "X":
+            raise NetlistError(f"the {kind}put buffer {cell} is not a buffer from A to X")
+
+    # every gate as (instance, cell, primitive, roles, inverted, {pin: net}, output pin)
+    gates = []
+    for cell, instance, connections in cells:
+        gate, roles, inverted = kinds[cell]
+        label = net_name(instance).strip("_")
+        if gate == "tie":
+            for pin in roles:
+                if connections.get(pin):
+                    gates.append((f"{label}_{pin.lower()}", cell, "d_pullup" if library.pin(cell, pin).attributes["function"] == "1" else "d_pulldown",
+                                  {"Y": pin, "inputs": []}, {}, connections, pin))
+            continue
+        needed = roles["inputs"] if "inputs" in roles else [roles[role] for role in ("D", "CLK", "RESET") if role in roles]
+        unconnected = [pin for pin in needed if not connections.get(pin)]
+        if unconnected:
+            raise NetlistError(f"{instance} ({cell}) has unconnected inputs {unconnected}")
+        output = roles["Y"] if "Y" in roles else roles["Q"]
+        gates.append((label, cell, gate, roles, inverted, connections, output))
+    for kind, cell, source, sink in buffers:
+        gates.append((f"{kind}_{sink.lower()}", cell, "d_buffer", kinds[cell][1], {}, {"A": source, "X": sink}, "X"))
+
+    # loads: the receiving pins' Liberty capacitance and the transistor view's wire estimate
+    receivers, pins_on = {}, {}
+    for _, cell, gate, roles, _, connections, output in gates:
+        for pin, net in connections.items():
+            if net:
+                pins_on[net] = pins_on.get(net, 0) + 1
+                if pin != output:
+                    receivers[net] = receivers.get(net, 0.0) + library.capacitance_of(cell, pin)
+    loads = {net: WIRE_FF_PER_PIN * 1e-15 * (count + 1) + receivers.get(net, 0.0) for net, count in pins_on.items()}
+    for pin in outputs:
+        loads[pin] = output_loads[pin] * 1e-15
+
+    # output transitions, net by net, from the input pins' edges onward
+    slews = {net: INPUT_TRANSITION for net in pins_on}
+    timing = {}
+    for _ in range(len(gates) + 1):
+        changed = False
+        for label, cell, gate, roles, _, connections, output in gates:
+            net = connections[output]
+            if gate in ("d_pullup", "d_pulldown"):
+                continue
+            if gate == "d_dff":
+                clock = roles["CLK"]
+                rise, fall, rise_slew, fall_slew = edge_delays(library, cell, output, clock, slews[connections[clock]], loads[net])
+                figures = {"rise": rise, "fall": fall, "rise_slew": rise_slew, "fall_slew": fall_slew}
+                if "RESET" in roles:
+                    figures["clear"] = clear_delay(library, cell, output, roles["RESET"], slews[connections[roles["RESET"]]], loads[net])
+            else:
+                arcs = [edge_delays(library, cell, output, pin, slews[connections[pin]], loads[net]) for pin in roles["inputs"]]
+                # one delay a primitive: the slowest input's, edge by edge
+                figures = dict(zip(("rise", "fall", "rise_slew", "fall_slew"), (max(values) for values in zip(*arcs))))
+            slew = max(figures["rise_slew"], figures["fall_slew"])
+            changed |= abs(slews[net] - slew) > 1e-15
+            slews[net] = slew
+            timing[label] = figures
+        if not changed:
+            break
+    else:
+        raise NetlistError("the output transitions do not settle")
+
+    digital = {net: f"{net}_d" for net in inputs}
+    lines = [f".subckt {name}{XSPICE_SUFFIX} VDD VSS " + " ".join(pins),
+             "* Inputs switch at half the corner's supply, with no delay of their own, so each",
+             "* cell's Liberty delay runs from the 50% point of its input as in the table.",
+             "A_in [" + " ".join(f"%vd({pin} VSS)" for pin in inputs) + "] [" + " ".join(digital[pin] for pin in inputs) + "] in_bridge",
+             f".model in_bridge adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay={seconds(BRIDGE_DELAY)} fall_delay={seconds(BRIDGE_DELAY)})"]
+    models = []
+
+    def node(net, invert=False):
+        return ("~" if invert else "") + digital.get(net, net)
+
+    bridges = []
+    for label, cell, gate, roles, inverted, connections, output in gates:
+        short = cell.replace("sky130_fd_sc_hd__", "")
+        figures = timing.get(label)
+        out = connections[output]
+        if out in outputs:
+            # The output buffer ends in a dac_bridge, an ideal source that ramps from rail to rail
+            # in the time that Liberty's 20-80% transition takes over 60% of the swing. It stands
+            # for the buffer's drive: the edge is the one that the buffer gives into the pin's
+            # load, but nothing that the analog side does to the pin (charge from the switches'
+            # gates) moves it. Half of the ramp comes off the buffer's delay, so the pin crosses
+            # 50% at the Liberty delay.
+            span = library.slew_high - library.slew_low
+            ramp_rise, ramp_fall = figures["rise_slew"] / span, figures["fall_slew"] / span
+            delays = {"rise_delay": figures["rise"] - ramp_rise / 2, "fall_delay": figures["fall"] - ramp_fall / 2}
+            bridges.append((out, ramp_rise, ramp_fall))
+            out = f"{out}_d"
+        elif gate == "d_dff":
+            delays = flop_delays(figures["rise"], figures["fall"], figures.get("clear", figures["fall"]))
+        elif figures:
+            delays = {"rise_delay": figures["rise"], "fall_delay": figures["fall"]}
+        else:
+            delays = {}
+        delays = {key: max(value, MIN_DELAY) for key, value in delays.items()}
+        model = f"m{label}_{short}"
+        words = " ".join(f"{key}={seconds(value)}" for key, value in delays.items())
+        if gate == "d_dff":
+            reset = node(connections[roles["RESET"]], inverted["RESET"]) if "RESET" in roles else "null"
+            lines.append(f"A_{label} {node(connections[roles['D']])} {node(connections[roles['CLK']], inverted['CLK'])} null {reset} {out} null {model}")
+            models.append(f".model {model} d_dff({words} set_delay={seconds(MIN_DELAY)} ic=0)")
+        elif gate in ("d_pullup", "d_pulldown"):
+            lines.append(f"A_{label} {out} {model}")
+            models.append(f".model {model} {gate}")
+        elif gate in ("d_buffer", "d_inverter"):
+            lines.append(f"A_{label} {node(connections[roles['inputs'][0]])} {out} {model}")
+            models.append(f".model {model} {gate}({words})")
+        else:
+            lines.append(f"A_{label} [" + " ".join(node(connections[pin]) for pin in roles["inputs"]) + f"] {out} {model}")
+            models.append(f".model {model} {gate}({words})")
+    for pin, ramp_rise, ramp_fall in bridges:
+        lines.append(f"A_pin_{pin.lower()} [{pin}_d] [%vd({pin} VSS)] pin_{pin.lower()}")
+        models.append(f".model pin_{pin.lower()} dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
+                      f"t_rise={seconds(ramp_rise)} t_fall={seconds(ramp_fall)})")
+    lines += models
+    lines.append("* the logic's load on the analog side: its input pins' Liberty capacitance and the wire estimate")
+    for index, pin in enumerate(inputs):
+        lines.append(f"Cpin{index} {pin} VSS {loads[pin] * 1e15:.2f}f")
+    lines.append(f".ends {name}{XSPICE_SUFFIX}")
+    return "\n".join(lines) + "\n"
+
+
+def with_view(top_text, top, cell, view):
+    """The top cell's subcircuit under the name TOP_view, with its one instance of cell replaced by view."""
+    match = re.search(rf"^\.subckt\s+{re.escape(top)}\s[^\n]*\n.*?^\.ends\b[^\n]*$", top_text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise NetlistError(f"no subcircuit {top}")
+    lines = match.group(0).splitlines()
+    hits = [index for index, line in enumerate(lines) if line[:1] in ("X", "x") and line.split()[-1] == cell]
+    if len(hits) != 1:
+        raise NetlistError(f"{top} instantiates {cell} {len(hits)} times, once expected")
+    suffix = view[len(cell):]
+    lines[hits[0]] = lines[hits[0]].rsplit(None, 1)[0] + f" {view}"
+    words = lines[0].split()
+    lines[0] = " ".join([words[0], words[1] + suffix] + words[2:])
+    lines[-1] = f".ends {top}{suffix}"
+    return "\n".join(lines) + "\n"
+
+
 def main(argv):
+    if len(argv) == 7 and argv[1] == "--xspice":
+        _, _, gates, liberty_file, ports, top_file, out = argv
+        port_map = dict(pair.split("=") for pair in ports.split(","))
+        verilog = Path(gates).read_text()
+        try:
+            library = liberty.read(Path(liberty_file).read_text())
+            view = to_xspice(verilog, library, port_map)
+        except liberty.LibertyError as error:
+            raise NetlistError(f"{liberty_file}: {error}") from None
+        name = parse_module(verilog)[0]
+        top_text = Path(top_file).read_text()
+        top = read_subcircuits(top_text)
+        if len(top) != 1:
+            raise NetlistError(f"{top_file} holds {len(top)} subcircuits, one expected")
+        header = (f"* Generated by panbrix/netlist.py from {gates}, {liberty_file} and {top_file}; do not edit\n"
+                  f"* {name} as XSPICE primitives, and {next(iter(top))} with it in place of {name}'s transistors\n")
+        Path(out).write_text(header + view + "\n" + with_view(top_text, next(iter(top)), name, name + XSPICE_SUFFIX))
+        return 0
     if len(argv) != 5:
-        print("usage: netlist.py GATES.v KIT_CELLS.spice PORTS OUT.spice", file=sys.stderr)
+        print("usage: netlist.py GATES.v KIT_CELLS.spice PORTS OUT.spice\n"
+              "       netlist.py --xspice GATES.v LIBERTY.lib PORTS TOP.spice OUT.spice", file=sys.stderr)
         return 2
     verilog = Path(argv[1]).read_text()
     kit_text = Path(argv[2]).read_text()

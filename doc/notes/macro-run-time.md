@@ -236,3 +236,52 @@ runs, and the run at tt and 0 Ohm took 377 CPU-seconds. For part of that run sig
 ngspice processes on the 8 cores, and the macro runs of that stretch took up to 790 CPU-seconds.
 Nothing in the circuits changed, so the attempts above still stand as the record for the run
 time of one macro run.
+
+## The logic as XSPICE primitives
+
+`make build` now also writes `build/ctrl/pbx_ctrl_xspice.spice`: the synthesized pbx_ctrl as one
+XSPICE primitive a kit cell (d_dff for dfrtp_1 and dfrtn_1 with their clears and clock edges, d_and,
+d_inverter, d_buffer for the clock input buffer and the four output buffers, d_pullup for conb_1),
+with the delays of the kit's tt Liberty at each net's load and each input's transition, adc bridges
+at half the corner's supply and dac bridges ramping rail to rail in the time that Liberty's 20-80%
+transition takes over 60% of the swing (`panbrix/netlist.py --xspice`, Liberty read by
+`panbrix/liberty.py`). The same file holds pbx_top_xspice, pbx_top with that view in place of
+pbx_ctrl. The density bench uses it unless `transistor_logic = 1`, which the supply current row
+sets; that run keeps trtol 14.
+
+Two things made the first XSPICE runs slower than the transistor logic:
+
+- ngspice sets trtol to 1 for any circuit with an XSPICE 'A' device ("Reducing trtol to 1 for
+  xspice 'A' devices"), unless the control variable xtrtol says otherwise. The deck sets it.
+- `.if` in a deck stops ngspice from dropping unused models, and the combined sky130 models leave
+  89 parameters of unused capacitor and RDL models undefined at tt, ss and ff with the project's
+  res and cap corners; the deck gives them placeholder values (none of them is defined by the kit
+  at those corners, and no kit subcircuit uses those models).
+
+Profile runs of 45 us (supply ramp, reset and 34 clocked periods) at tt and +3 Ohm, made by hand
+from the signoff decks, three at once:
+
+| run (45 us, tt, +3 Ohm) | iterations | accepted points | rejected | analysis time |
+| --- | --- | --- | --- | --- |
+| transistor logic, a813482 | 14,431 | 3,487 | 142 | 20.6 s and 27.1 s (two batches) |
+| XSPICE, trtol forced to 1 | 28,984 | 7,426 | 1,453 | 26.5 s |
+| XSPICE, trtol forced to 1, chgtol 1e-13 trtol 30 in .option | 20,284 | 5,234 | 589 | 19.9 s |
+| XSPICE with every internal delay lumped into the output buffers | 28,837 | 7,426 | 1,461 | 34.5 s |
+| XSPICE, xtrtol 14 | 16,271 | 4,340 | 236 | 19.9 s (against 27.1 s) |
+| XSPICE, xtrtol 30, chgtol 1e-13 | 14,113 | 3,779 | 16 | 15.2 s (against 27.1 s) |
+
+Lumping the internal delays moved nothing, so the internal digital events cost no time points.
+
+Whole runs (`signoff sim signoff/panbrix.toml density --corner tt --samples 0 --at dr=3`, and the
+baseline's own run.sp from a813482 in /work/wt-base by hand), the three at the same time with other
+helpers' runs on the machine:
+
+| run (278 us, tt, +3 Ohm) | iterations | accepted points | rejected | analysis time | density | int1 (mV) | int2 (mV) | idd (uA) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| a813482 (transistor logic, trtol 14) | 109,007 | 26,930 | 1,029 | 178.6 s | 0.57812 | 94.0 | 53.9 | 214.28 |
+| XSPICE logic, xtrtol 30, chgtol 1e-13 | 106,130 | 29,046 | 114 | 109.8 s | 0.58203 | 95.0 | 57.5 | 208.94 |
+| transistor logic, trtol 14, chgtol 1e-13 | 93,218 | 23,283 | 61 | 179.3 s | 0.58203 | 90.2 | 56.4 | 214.39 |
+
+The XSPICE run costs 0.615 of the baseline's time, short of the 0.5 asked. It takes as many
+iterations as the baseline; each costs 1.03 ms against 1.64 ms. The transistor-logic run shows
+that chgtol 1e-13 alone takes 14% of the iterations off, but its time did not fall with them.
