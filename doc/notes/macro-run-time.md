@@ -285,3 +285,15 @@ helpers' runs on the machine:
 The XSPICE run costs 0.615 of the baseline's time, short of the 0.5 asked. It takes as many
 iterations as the baseline; each costs 1.03 ms against 1.64 ms. The transistor-logic run shows
 that chgtol 1e-13 alone takes 14% of the iterations off, but its time did not fall with them.
+
+The two views at tt and 0 Ohm, through signoff (`signoff sim signoff/panbrix.toml density --corner
+tt --samples 0 --at dr=0`, both runs at once, commit 9f0cb89's deck): XSPICE 106,730 iterations,
+29,216 points, 137.8 s, density 0.50391, int1 103.2 mV, int2 53.1 mV, idd 207.3 uA; transistors
+93,693 iterations, 23,270 points, 195.2 s, density 0.50391, int1 103.3 mV, int2 54.5 mV, idd
+212.6 uA. Every row of that case was met, the new ones_density_transistor_logic among them. The
++3 Ohm pair above agrees as well (0.58203 both, swings within 4.8 and 1.1 mV).
+
+Still open: the 0.5 budget (0.615 reached), the tight check at tt, ss_cold and ff_hot (`make
+tight`), the full `make logic-views` record, and the accuracy bar of the earlier sections, which
+this round replaces with: one bit (1/256) in ones-density, 10 mV in each swing, and no shift of one
+sign in all three dR cases at a corner.
