@@ -200,3 +200,101 @@ def test_late_coarse_step_after_an_edge_fails():
                 density.measure(thinned)
         else:
             assert density.measure(thinned)["density"] == 0.5
+
+
+def counted(ones):
+    """A bit pattern whose counted window holds `ones` ones of 256."""
+    return [0] * density.SETTLE_CLOCKS + [1] * ones + [0] * (256 - ones) + [0, 1] * 2
+
+
+def run_pair(folder, case, parameter, zero, one):
+    """Two run folders of one case as signoff names them, each with its density.dat."""
+    paths = []
+    for value, columns in ((0, zero), (1, one)):
+        run = folder / f"{case}_{parameter}_{value}"
+        run.mkdir()
+        write(run / "density.dat", columns)
+        paths.append(run / "density.dat")
+    return tuple(paths)
+
+
+def test_compare_one_bit_agrees_two_bits_do_not(tmp_path):
+    pairs = {
+        "tt dR=0": run_pair(tmp_path, "tt_dr_0.0", "tight", synthetic(counted(128), step=50e-9),
+                            synthetic(counted(129), step=50e-9)),
+        "tt dR=3": run_pair(tmp_path, "tt_dr_3.0", "tight", synthetic(counted(150), dr=3, step=50e-9),
+                            synthetic(counted(148), dr=3, step=50e-9)),
+    }
+    rows, faults = density.compare(pairs)
+    assert [row[0] for row in rows] == ["tt dR=0", "tt dR=3"]
+    assert rows[0][1]["density"] == 0.5 and rows[0][2]["density"] == pytest.approx(129 / 256)
+    assert faults == ["tt dR=3: ones-density 0.57812 against 0.58594"]
+
+
+def test_compare_swing_limit_in_both_orders(tmp_path):
+    for first, second in ((0.100, 0.1095), (0.1095, 0.100), (0.100, 0.111), (0.111, 0.100)):
+        folder = tmp_path / f"{first}_{second}"
+        folder.mkdir()
+        pair = run_pair(folder, "tt_dr_0.0", "tight", synthetic(counted(128), swing2=first, step=50e-9),
+                        synthetic(counted(128), swing2=second, step=50e-9))
+        rows, faults = density.compare({"tt dR=0": pair})
+        if abs(first - second) < 0.010:
+            assert faults == []
+        else:
+            assert len(faults) == 1 and faults[0].startswith("tt dR=0: int2_mv")
+        # a swing of twice the other is caught in either integrator
+        pair = run_pair(folder, "ff_hot_dr_0.0", "tight", synthetic(counted(128), swing1=first, step=50e-9),
+                        synthetic(counted(128), swing1=2 * second, step=50e-9))
+        assert any("int1_mv" in fault for fault in density.compare({"ff_hot dR=0": pair})[1])
+
+
+def test_compare_shift_of_one_sign_at_a_corner(tmp_path):
+    def corner(name, shifts):
+        pairs = {}
+        for dr, shift in zip((-3, 0, 3), shifts):
+            case = f"{name}_dr_{dr:.1f}"
+            pairs[f"{name} dR={dr}"] = run_pair(
+                tmp_path, case, "tight", synthetic(counted(128), dr=dr, step=50e-9),
+                synthetic(counted(128 + shift), dr=dr, step=50e-9))
+        return pairs
+
+    for shifts, moves in (((1, 1, 1), True), ((-1, -1, -1), True), ((1, 0, 1), False),
+                          ((-1, 1, -1), False), ((0, 0, 0), False)):
+        for run in tmp_path.iterdir():
+            for file in run.iterdir():
+                file.unlink()
+            run.rmdir()
+        rows, faults = density.compare(corner("ss_cold", shifts))
+        assert len(rows) == 3
+        assert faults == (["ss_cold: the ones-density moves the same way in all 3 cases"] if moves else [])
+
+
+def test_compare_main_pairs_folders_and_prints_verdict(tmp_path, capsys):
+    run_pair(tmp_path, "tt_dr_0.0", "transistor_logic", synthetic(counted(128), step=50e-9),
+             synthetic(counted(129), step=50e-9))
+    assert density.main(["density", "compare", str(tmp_path), "transistor_logic"]) == 0
+    out = capsys.readouterr().out
+    assert "| tt dR=0.0 | 0.50000 against 0.50391 |" in out
+    assert out.strip().endswith("agree")
+    run_pair(tmp_path, "tt_dr_3.0", "transistor_logic", synthetic(counted(150), dr=3, step=50e-9),
+             synthetic(counted(148), dr=3, step=50e-9))
+    assert density.main(["density", "compare", str(tmp_path), "transistor_logic"]) == 1
+    assert "1 disagreements" in capsys.readouterr().out
+
+
+def test_compare_fails_on_missing_or_garbled_runs(tmp_path, capsys):
+    assert density.main(["density", "compare", str(tmp_path), "tight"]) == 1
+    zero, one = run_pair(tmp_path, "tt_dr_0.0", "tight", synthetic(counted(128), step=50e-9),
+                         synthetic(counted(128), step=50e-9))
+    assert density.main(["density", "compare", str(tmp_path), "tight"]) == 0
+    lines = one.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    one.write_text("\n".join(lines) + "\n")
+    assert density.main(["density", "compare", str(tmp_path), "tight"]) == 1
+    one.unlink()
+    assert density.main(["density", "compare", str(tmp_path), "tight"]) == 1
+    (tmp_path / "tt_dr_3.0_tight_1").mkdir()
+    zero.unlink()
+    with pytest.raises(WaveformError, match="no run with tight = 0"):
+        density.paired_cases(tmp_path, "tight")
+    assert "density:" in capsys.readouterr().err
