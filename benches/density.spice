@@ -1,10 +1,10 @@
 Panbrix whole macro, ones-density over 256 clocks from a supply ramp
 .include $ROOT/cells/pbx_top.spice
-* pbx_ctrl as XSPICE primitives, and pbx_top_xspice with it in place of pbx_ctrl (`make build`)
+* pbx_top_xspice, with pbx_ctrl as XSPICE primitives (`make build`)
 .include $ROOT/build/ctrl/pbx_ctrl_xspice.spice
 .param dr=0 code=64 rarm=3500 transistor_logic=0 ripple_mv=0 ripple_hz=200.2k tight=0
-* tight=1 runs the same deck with reltol 1e-4, trtol 7, a 100 ns maximum step and no bypass, the
-* reference of the time-step check (runs/tight.toml)
+* tight=1 is the reference run for the time-step options: reltol 1e-4, trtol 7, 100 ns maximum
+* step, no bypass
 .csparam tight_run={tight}
 
 * supply ramp, one source for macro and bridge with an ammeter each
@@ -51,13 +51,10 @@ Rt2 t2_src t2 1k
 Rt1 t1_src t1 1k
 Rt0 t0_src t0 1k
 
-* The logic is XSPICE primitives with the kit's Liberty delays, unless transistor_logic is 1. The
-* supply current row sets it, since the XSPICE view draws no supply current. signoff finds a row's
-* parameter in the deck only after an "=" or in braces, hence 1==transistor_logic.
-* A deck with .if keeps every model of the kit, where ngspice otherwise drops the unused ones, and
-* the combined sky130 models leave the parameters of some metal, poly and RDL capacitor and RDL
-* resistor models undefined at every corner that the project uses. No subcircuit of the kit
-* instantiates those models, so they are given placeholder values here to let the deck load.
+* The supply current row sets transistor_logic, since the XSPICE view draws no supply current.
+* signoff sees a row's parameter only after an "=" or in braces, hence 1==transistor_logic.
+* Under .if ngspice keeps every kit model, and the combined sky130 models leave these parameters of
+* unused capacitor and RDL models undefined. No kit subcircuit uses them, so zeros let the deck load.
 .param
 + cl1d=0 cl1dsw=0 cl1f=0 cl1fsw=0 cl1p1=0 cl1p1sw=0 cm1d=0 cm1dsw=0 cm1f=0 cm1fsw=0 cm1l1=0
 + cm1l1sw=0 cm1p1=0 cm1p1sw=0 cm2d=0 cm2dsw=0 cm2f=0 cm2fsw=0 cm2l1=0 cm2l1sw=0 cm2m1=0 cm2m1sw=0
@@ -82,14 +79,15 @@ Cbs bs 0 50f
 * density measurement accepts, and at 30 a flop flipped at ss_cold. xmu=0.4 damps a little.
 * bypass=1 skips the devices whose terminals have not moved, mostly the logic cells between edges.
 * KLU factors and loads this matrix in about a fifth less time than the default solver.
+* chgtol=1e-13 takes about a seventh of the Newton iterations off the transistor logic's run.
 * The direct Newton start of the first operating point overflowed a trim ladder resistor's
 * behavioural model in a few runs at tt, which voids the run. Gmin stepping avoids that.
 .option xmu=0.4 trtol=14 chgtol=1e-13 bypass=1 klu noopiter
 
 .control
-* ngspice sets trtol to 1 for a circuit with XSPICE 'A' devices unless xtrtol says otherwise. The
-* XSPICE logic has no latch of its own left for a long step to flip, so it runs at trtol 30; the
-* transistor logic keeps the trtol 14 of the .option line (see doc/notes/macro-run-time.md).
+* ngspice forces trtol to 1 in a circuit with XSPICE devices unless xtrtol is set. The XSPICE
+* logic has no latch left for a long step to flip, so it runs at 30, and the transistor logic keeps
+* the 14 of the .option line.
 if tight_run > 0.5
   option reltol=1e-4 trtol=7 chgtol=1e-14 bypass=0
   set xtrtol=7
