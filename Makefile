@@ -55,14 +55,16 @@ crossings: build
 untrimmed: build
 	signoff run runs/untrimmed.toml
 
-# the density bench against its own tight run (reltol 1e-4, trtol 7, 100 ns steps, no bypass)
+# the density bench against its own tight run (reltol 1e-4, trtol 7, 100 ns steps, no bypass),
+# 18 macro runs on JOBS cores
+JOBS ?= 3
 tight: build
-	-signoff run runs/tight.toml
+	-signoff run -j $(JOBS) runs/tight.toml
 	$(PYTHON) -m panbrix.density compare build/signoff/tight/spec/density tight
 
 # the density bench's two views of the logic at tt, XSPICE against transistors
 logic-views: build
-	-signoff run runs/logic_views.toml
+	-signoff run -j $(JOBS) runs/logic_views.toml
 	$(PYTHON) -m panbrix.density compare build/signoff/logic_views/spec/density transistor_logic
 
 # datasheet tables and curves from a finished sign-off run, e.g.
