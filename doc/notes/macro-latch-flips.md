@@ -86,3 +86,22 @@ iterations each, against 22,700 and 103,000 before, which is 16% more iterations
 
 In the CI run of commit c2ea354, with bypass, the KLU solver and the 278 us run, none of the 16
 density runs and 20 trim_check runs was refused by the edge-step check.
+
+## With the logic as XSPICE primitives
+
+The density bench, and with it trim_check's macro runs, now simulates pbx_ctrl as XSPICE
+primitives (design note on the whole-macro run time). Its flops are event-driven and cannot settle
+in the wrong state over a long step, which is why that view runs at trtol 30 where the transistor
+logic needed 14. The comparator's StrongARM and SR latch are still transistors, and so is the logic
+in the supply current's run (`transistor_logic = 1`), which keeps trtol 14. The edge-step check is
+unchanged.
+
+The held clock corners were thinned to save time points. ngspice cuts the step after a breakpoint
+to a tenth of the gap to the next one and at most doubles it from one point to the next, so
+between corners h apart no step exceeds about 0.55 h. Three corners 0.6 ns apart now follow the
+rising edge and two 0.85 ns apart the falling edge, which bounds the steps at about 0.33 and
+0.47 ns. Corners 0.85 ns apart after the rising edge as well passed the edge-step check, but at tt
+and +3 Ohm they moved the first integrator's peak from 95.0 to 116.4 mV and the second's from 57.5
+to 71.7 mV, so the comparator's decision and the DAC switching after the rising edge still need the
+closer corners. The trim_check case at ss_cold (+12 Ohm, code 9) that flipped at trtol 30 has not
+been rerun with the XSPICE logic.
