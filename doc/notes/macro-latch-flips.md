@@ -96,13 +96,9 @@ logic needed 14. The comparator's StrongARM and SR latch are still transistors, 
 in the supply current's run (`transistor_logic = 1`), which keeps trtol 14. The edge-step check is
 unchanged.
 
-The held clock corners now depend on the view. ngspice cuts the step after a breakpoint to a tenth
-of the gap to the next one and at most doubles it from one point to the next, so between corners h
-apart no step exceeds about 0.55 h. The transistor logic keeps five corners 0.4 ns apart after
-each edge. The XSPICE logic gets corners 1.0, 1.4, 1.8 and 2.3 ns after the start of the rising
-edge and 1.35 and 2.2 ns after the start of the falling edge, which bounds its steps at about 0.28
-and 0.47 ns. Corners 0.85 ns apart after the rising edge also passed the edge-step check, but at
-tt and +3 Ohm they moved the first integrator's peak from 95.0 to 116.4 mV and the second's from
-57.5 to 71.7 mV, so the comparator's decision still needs short steps even where no flop can flip.
-The trim_check case at ss_cold (+12 Ohm, code 9) that flipped at trtol 30 has not been rerun with
-the XSPICE logic.
+Fewer held corners were tried and dropped. ngspice cuts the step after a
+breakpoint to a tenth of the gap to the next one and at most doubles it from one point to the next,
+so corners h apart bound every step at about 0.55 h, and sets of two to four corners passed the
+edge-step check. They still moved the integrator swings by 15 to 85 mV at tt (design note on the
+whole-macro run time), so both views keep the five corners 0.4 ns apart. The trim_check case at
+ss_cold (+12 Ohm, code 9) that flipped at trtol 30 has not been rerun with the XSPICE logic.

@@ -303,40 +303,72 @@ tt --samples 0 --at dr=0`, both runs at once, commit 9f0cb89's deck): XSPICE 106
 With the XSPICE logic nearly every time point of a clock follows a breakpoint. ngspice cuts the
 step after a breakpoint to a tenth of the gap to the next one (or of the step before, if that is
 shorter) and lets it at most double from one point to the next, so each breakpoint costs four to
-five points. A clock had about 19 of them: the two ends of the clock's ramp and five held corners
+five points. A clock has about 23 of them: the two ends of the clock's ramp and five held corners
 at each edge, and the two ends of each output bridge's ramp (CMP_CLK and CHOP at both edges, BS
-when it changes). Two breakpoints a few picoseconds apart cost more. The CHOP bridge started its
-ramp 3 ps before the held corner 0.9 ns after the rising edge, and the step after that corner began
-at a tenth of a picosecond, about ten extra points a clock.
+when it changes). Two breakpoints a few picoseconds apart cost more. The CHOP bridge starts its
+ramp 3 ps before the held corner 0.9 ns after the rising edge, and the step after that corner
+begins at a tenth of a picosecond, about ten extra points a clock.
 
 Because the step grows at most twofold, corners h apart bound it at about 0.55 h whatever the
 truncation error allows, so fewer corners can still keep the edge-step check (0.5 ns within 2 ns of
-an edge). We tried several sets at tt and +3 Ohm, each run deck made by hand from the signoff deck
-of commit 5f727ed with only the clock changed, and the transistor logic at -3 Ohm from the deck of
-`make logic-views`. The corners are given in ns after the start of each ramp (the ramp ends at
-0.5 ns). The reference is the tight run of commit 7563b47 (transistor logic): 0.57812, 92.5 and
-56.3 mV at +3 Ohm, and 0.42578, 93.7 and 51.2 mV at -3 Ohm.
+an edge). We tried several sets, each run deck made by hand from a signoff deck with only the clock
+changed. The corners are given in ns after the start of each ramp (the ramp ends at 0.5 ns). The
+references are the tight runs below (XSPICE, tt): 0.42578, 95.2 and 52.9 mV at -3 Ohm, and the
+tight run of commit 7563b47 at +3 Ohm (transistor logic): 0.57812, 92.5 and 56.3 mV.
 
 | logic, case | corners after the rising edge | after the falling edge | iterations | points | density | int1 (mV) | int2 (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| XSPICE, +3 Ohm | 0.9, 1.3, 1.7, 2.1, 2.5 | the same | 106,130 | 29,046 | 0.58203 | 95.0 | 57.5 |
+| XSPICE, +3 Ohm (kept) | 0.9, 1.3, 1.7, 2.1, 2.5 | the same | 106,130 | 29,046 | 0.58203 | 95.0 | 57.5 |
 | XSPICE, +3 Ohm | 1.35, 2.2 | 1.35, 2.2 | 81,623 | 21,308 | 0.57422 | 117.6 | 73.2 |
 | XSPICE, +3 Ohm | 1.35, 2.2 | 0.9 to 2.5 | 92,096 | 24,301 | 0.57422 | 116.4 | 71.7 |
 | XSPICE, +3 Ohm | 0.9 to 2.5 | 1.35, 2.2 | 96,257 | 26,216 | 0.58203 | 95.3 | 56.6 |
 | XSPICE, +3 Ohm | 1.1, 1.7, 2.3 | 1.1, 1.7, 2.3 | 91,147 | 24,430 | 0.57422 | 89.5 | 55.6 |
 | XSPICE, +3 Ohm | 1.1, 1.7, 2.3 | 1.35, 2.2 | 85,583 | 22,682 | 0.57422 | 89.7 | 55.6 |
-| XSPICE, +3 Ohm (kept) | 1.0, 1.4, 1.8, 2.3 | 1.35, 2.2 | 90,838 | 24,341 | 0.57812 | 90.7 | 55.7 |
+| XSPICE, +3 Ohm | 1.0, 1.4, 1.8, 2.3 | 1.35, 2.2 | 90,838 | 24,341 | 0.57812 | 90.7 | 55.7 |
+| XSPICE, -3 Ohm (kept) | 0.9, 1.3, 1.7, 2.1, 2.5 | the same | 106,864 | 29,210 | 0.42969 | 93.5 | 50.5 |
+| XSPICE, -3 Ohm | 1.0, 1.4, 1.8, 2.3 | 1.35, 2.2 | 90,908 | 24,384 | 0.42578 | 111.8 | 56.3 |
 | transistors, -3 Ohm (kept) | 0.9, 1.3, 1.7, 2.1, 2.5 | the same | 93,288 | 23,240 | 0.42578 | 91.2 | 49.6 |
 | transistors, -3 Ohm | 1.1, 1.7, 2.3 | 1.35, 2.2 | 82,937 | 19,295 | 0.42578 | 145.2 | 113.6 |
 | transistors, -3 Ohm | 1.0, 1.4, 1.8, 2.3 | 1.35, 2.2 | 86,265 | 20,087 | 0.42578 | 174.9 | 125.5 |
 
-Every run passed the edge-step check, yet corners 0.85 ns apart after the rising edge moved both
-swings by 15 to 25 mV, so the comparator's decision and the DAC switching need steps of about a
-quarter nanosecond whatever the logic. After the falling edge two corners changed nothing with the
-XSPICE logic, whose CHOP and CMP_CLK bridges put their own breakpoints on the chopper and comparator
-edges, but nearly doubled both swings with the transistor logic, whose edges have none. The density
-bench therefore selects the clock with the logic view (`panbrix/clock.py` writes both sources into
-the deck): the transistor logic keeps five corners 0.4 ns apart at both edges, and the XSPICE logic
-gets corners at 1.0, 1.4, 1.8 and 2.3 ns after the rising edge and 1.35 and 2.2 ns after the falling
-edge. The rising corners also stay clear of the CHOP bridge's breakpoint at 0.897 ns. This takes
-14% of the iterations and 16% of the time points off the XSPICE run.
+Every run passed the edge-step check, and no ones-density moved by more than a bit, yet the
+swings did. Corners 0.85 ns apart after the rising edge moved both swings by 15 to 25 mV. The set
+with corners 0.4 to 0.5 ns apart after the rising edge and two after the falling edge met the bar
+at +3 Ohm, took 14% of the iterations off, and was committed with a clock of its own for the
+XSPICE view, but at -3 Ohm it put the first integrator's peak 16.6 mV above its tight run. With the
+transistor logic, whose chopper and comparator edges carry no bridge breakpoints, the same corners
+nearly doubled both swings. The density bench therefore keeps five corners 0.4 ns apart at both
+edges for both views. A bound on the step is not enough here, because the swing also depends on
+where the steps fall on the chopper and DAC edges, which only a tight run shows.
+
+## Against half of a813482's CPU time
+
+The design review, finding G3, asks for a density run at tt at half the CPU time of commit
+a813482's, measured side by side. Each pair below ran at tt and +3 Ohm, started at the same
+moment, with other simulations on the machine. CPU is the user time of the ngspice process
+(`/usr/bin/time`), and iterations come from `rusage all`. The XSPICE runs are signoff decks of this
+branch rerun by hand, and the baseline is the run deck of commit a813482 rerun by hand. The deck of
+commit 5f727ed simulates what the final deck does (only comments differ).
+
+| pair | a813482 | this branch | ratio |
+| --- | --- | --- | --- |
+| deck of 5f727ed, two at once | 243.0 s, 109,007 iterations | 127.9 s, 106,130 iterations | 0.526 |
+| deck of 5f727ed, three at once with the next row | 196.7 s | 107.1 s | 0.545 |
+| corners 1.1, 1.7, 2.3 and 1.35, 2.2 (rejected), three at once | 196.7 s | 83.1 s, 85,583 iterations | 0.423 |
+| corners 1.0, 1.4, 1.8, 2.3 and 1.35, 2.2 (rejected), two at once | 174.6 s | 99.1 s, 90,838 iterations | 0.568 |
+| the same, with a second XSPICE run after the first so that the baseline never ran alone | 135.7 s | 77.9 s | 0.574 |
+
+The baseline's own time moved from 135.7 to 243.0 s between pairs with the same 109,007
+iterations, so only ratios within a pair mean anything. Within a pair an iteration of the XSPICE
+logic costs 0.54 to 0.69 of the baseline's, and the final deck takes 0.97 of its iterations. The
+final deck costs 0.53 and 0.55 of the baseline's CPU time in the two pairs, so half is not reached.
+
+Two time-step options moved nothing on the deck with the thinned clock (tt, +3 Ohm): chgtol 1e-12
+took 88,824 iterations and an xtrtol of 50 took 89,788, against 90,838. A minimum breakpoint
+spacing of 20 or 50 ps (`minbreak`) gave exactly the same run. The iterations of the XSPICE run
+are set by its breakpoints, and no longer by the truncation error.
+
+What is left to try: an output bridge that puts one breakpoint on each edge instead of two (a fast
+dac_bridge behind the buffer's own output resistance and the pin's load, about 4 of the 23
+breakpoints a clock), and the 33 behavioural res_xhigh_po bodies, whose expression is evaluated at
+every iteration and cannot be bypassed.
