@@ -313,8 +313,8 @@ Because the step grows at most twofold, corners h apart bound it at about 0.55 h
 truncation error allows, so fewer corners can still keep the edge-step check (0.5 ns within 2 ns of
 an edge). We tried several sets, each run deck made by hand from a signoff deck with only the clock
 changed. The corners are given in ns after the start of each ramp (the ramp ends at 0.5 ns). The
-references are the tight runs below (XSPICE, tt): 0.42578, 95.2 and 52.9 mV at -3 Ohm, and the
-tight run of commit 7563b47 at +3 Ohm (transistor logic): 0.57812, 92.5 and 56.3 mV.
+references are the tight runs of the final deck below: 0.42578, 93.4 and 53.6 mV at -3 Ohm, and
+0.57812, 92.0 and 57.4 mV at +3 Ohm.
 
 | logic, case | corners after the rising edge | after the falling edge | iterations | points | density | int1 (mV) | int2 (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -335,7 +335,7 @@ Every run passed the edge-step check, and no ones-density moved by more than a b
 swings did. Corners 0.85 ns apart after the rising edge moved both swings by 15 to 25 mV. The set
 with corners 0.4 to 0.5 ns apart after the rising edge and two after the falling edge met the bar
 at +3 Ohm, took 14% of the iterations off, and was committed with a clock of its own for the
-XSPICE view, but at -3 Ohm it put the first integrator's peak 16.6 mV above its tight run. With the
+XSPICE view, but at -3 Ohm it put the first integrator's peak 18.4 mV above its tight run. With the
 transistor logic, whose chopper and comparator edges carry no bridge breakpoints, the same corners
 nearly doubled both swings. The density bench therefore keeps five corners 0.4 ns apart at both
 edges for both views. A bound on the step is not enough here, because the swing also depends on
@@ -357,11 +357,14 @@ commit 5f727ed simulates what the final deck does (only comments differ).
 | corners 1.1, 1.7, 2.3 and 1.35, 2.2 (rejected), three at once | 196.7 s | 83.1 s, 85,583 iterations | 0.423 |
 | corners 1.0, 1.4, 1.8, 2.3 and 1.35, 2.2 (rejected), two at once | 174.6 s | 99.1 s, 90,838 iterations | 0.568 |
 | the same, with a second XSPICE run after the first so that the baseline never ran alone | 135.7 s | 77.9 s | 0.574 |
+| XSPICE logic at trtol 14 (commit 274ac3a, withdrawn), with a second XSPICE run after the first | 151.7 s | 94.5 s, 108,613 iterations | 0.623 |
+| deck of 6415f73 (what the final deck simulates), with a second XSPICE run after the first | 162.9 s | 107.0 s, 106,130 iterations | 0.657 |
 
 The baseline's own time moved from 135.7 to 243.0 s between pairs with the same 109,007
 iterations, so only ratios within a pair mean anything. Within a pair an iteration of the XSPICE
 logic costs 0.54 to 0.69 of the baseline's, and the final deck takes 0.97 of its iterations. The
-final deck costs 0.53 and 0.55 of the baseline's CPU time in the two pairs, so half is not reached.
+final deck cost 0.526, 0.545 and 0.657 of the baseline's CPU time in its three pairs, so half is
+not reached.
 
 Two time-step options moved nothing on the deck with the thinned clock (tt, +3 Ohm): chgtol 1e-12
 took 88,824 iterations and an xtrtol of 50 took 89,788, against 90,838. A minimum breakpoint
@@ -372,3 +375,68 @@ What is left to try: an output bridge that puts one breakpoint on each edge inst
 dac_bridge behind the buffer's own output resistance and the pin's load, about 4 of the 23
 breakpoints a clock), and the 33 behavioural res_xhigh_po bodies, whose expression is evaluated at
 every iteration and cannot be bypassed.
+
+## Check against the tight runs
+
+`make tight` at commit 6415f73 (`signoff run -j 3 runs/tight.toml`, then `python3 -m
+panbrix.density compare build/signoff/tight/spec/density tight`) ran every case of the density
+bench with the XSPICE logic twice: with the bench's own options (xtrtol 30 at that commit) and with
+the tight ones (`tight = 1`). The tight runs took 241,754 to 259,210 iterations and 258 to 361 s of
+analysis time each, three at once.
+
+| case | ones-density, bench against tight | first integrator (mV) | second integrator (mV) | verdict |
+| --- | --- | --- | --- | --- |
+| tt, -3 Ohm | 0.42969 against 0.42578 | 93.5 against 93.4 | 50.5 against 53.6 | met |
+| tt, 0 Ohm | 0.50391 against 0.50391 | 103.2 against 102.6 | 53.1 against 54.2 | met |
+| tt, +3 Ohm | 0.58203 against 0.57812 | 95.0 against 92.0 | 57.5 against 57.4 | met |
+| ss_cold, -3 Ohm | 0.41797 against 0.41797 | 64.5 against 65.3 | 35.4 against 36.2 | met |
+| ss_cold, 0 Ohm | 0.50000 against 0.50000 | 63.1 against 61.8 | 32.5 against 31.8 | met |
+| ss_cold, +3 Ohm | 0.58984 against 0.58984 | 63.2 against 64.6 | 36.1 against 37.1 | met |
+| ff_hot, -3 Ohm | 0.43750 against 0.43750 | 187.8 against 169.9 | 126.2 against 101.8 | missed, both swings |
+| ff_hot, 0 Ohm | 0.50391 against 0.50000 | 190.6 against 155.9 | 115.5 against 95.3 | missed, both swings |
+| ff_hot, +3 Ohm | 0.56250 against 0.56641 | 179.7 against 165.5 | 118.1 against 104.8 | missed, both swings |
+
+Every ones-density is within one bit of its tight run, and no corner moves the same way in all
+three cases (tt moves +1, 0 and +1 bit, ff_hot 0, +1 and -1). At tt and ss_cold every swing is
+within 3.1 mV, but at ff_hot both swings of every case came out 13 to 35 mV high. The same case at
+ff_hot and 0 Ohm with xtrtol 14 took 109,213 iterations against 106,796 and read 166.7 and
+100.2 mV, so commit 274ac3a ran the XSPICE logic at trtol 14. The tight runs do not depend on that
+option, so only the bench's own runs were repeated against them (`runs/tight.toml` with
+`tight = [0]`, `signoff run -j 2`, commit 274ac3a):
+
+| case | ones-density, bench at trtol 14 against tight | first integrator (mV) | second integrator (mV) | iterations |
+| --- | --- | --- | --- | --- |
+| tt, -3 Ohm | 0.42578 against 0.42578 | 95.8 against 93.4 | 51.8 against 53.6 | 108,745 |
+| tt, 0 Ohm | 0.50000 against 0.50391 | 99.5 against 102.6 | 50.4 against 54.2 | 108,948 |
+| tt, +3 Ohm | 0.57812 against 0.57812 | 90.6 against 92.0 | 56.0 against 57.4 | 108,613 |
+| ss_cold, -3 Ohm | 0.41797 against 0.41797 | 63.0 against 65.3 | 33.6 against 36.2 | 106,910 |
+| ss_cold, 0 Ohm | 0.50000 against 0.50000 | 61.3 against 61.8 | 32.3 against 31.8 | 107,212 |
+| ss_cold, +3 Ohm | 0.59375 against 0.58984 | 64.4 against 64.6 | 35.7 against 37.1 | 106,616 |
+| ff_hot, -3 Ohm | 0.43750 against 0.43750 | 211.6 against 169.9 | 128.1 against 101.8 | 108,357 |
+| ff_hot, 0 Ohm | 0.50391 against 0.50000 | 166.7 against 155.9 | 100.2 against 95.3 | 109,213 |
+| ff_hot, +3 Ohm | 0.56250 against 0.56641 | 186.7 against 165.5 | 132.6 against 104.8 | 108,987 |
+
+trtol 14 left ff_hot as far off (10.8 to 41.7 mV in the first integrator), so the deck went back to
+trtol 30 (commit d775bbb, which simulates what commit 6415f73 does). The density bench therefore
+meets the bar at tt and ss_cold and misses it at ff_hot, in the swings only. The cause at ff_hot
+is not known. Neither trtol moves it, which leaves chgtol, bypass, reltol and the maximum step,
+each of which the tight run sets differently. For comparison, the bench with the transistor logic
+read 172.6 and 108.6 mV at ff_hot and -3 Ohm in the CI run of commit 7563b47, close to the XSPICE
+tight run's 169.9 and 101.8 mV.
+
+## The two logic views
+
+`make logic-views` at commit 6415f73 (`signoff run -j 2 runs/logic_views.toml`, then `python3 -m
+panbrix.density compare build/signoff/logic_views/spec/density transistor_logic`) ran the three tt
+cases with both views. Its verdict was "agree".
+
+| case | ones-density, XSPICE against transistors | first integrator (mV) | second integrator (mV) | idd (uA) | iterations |
+| --- | --- | --- | --- | --- | --- |
+| tt, -3 Ohm | 0.42969 against 0.42578 | 93.5 against 91.2 | 50.5 against 49.6 | 206.95 against 214.15 | 106,864 against 93,288 |
+| tt, 0 Ohm | 0.50391 against 0.50391 | 103.2 against 103.3 | 53.1 against 54.5 | 207.32 against 212.64 | 106,730 against 93,693 |
+| tt, +3 Ohm | 0.58203 against 0.58203 | 95.0 against 90.2 | 57.5 against 56.4 | 208.94 against 214.39 | 106,130 against 93,218 |
+
+Both views meet the bar against each other: one bit at -3 Ohm, none elsewhere, and swings within
+4.8 mV. The XSPICE view draws no current in the logic, so its idd is 5 to 7 uA lower, which is why
+the supply current row keeps the transistor logic. The transistor view has no tight run of its
+own in this round.
