@@ -13,7 +13,7 @@ def test_macro_deck_sets_case_last():
 
 def test_macro_deck_looks_up_fingers_in_its_own_netlist():
     text = runs.macro_deck("/h.spice", "/n.spice", 0.0, 64)
-    assert "fingers.py /n.spice pbx_ota1 g1 d1" in text
+    assert "fingers_netlist = ( /n.spice )" in text
     assert "cells.spice" not in text
     assert "$ROOT" not in text
 
