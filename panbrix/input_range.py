@@ -181,14 +181,4 @@ def table(logs, run):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) == 4 and sys.argv[1] == "table":
-        try:
-            sys.stdout.write(table(sys.argv[2], sys.argv[3]))
-        except (OSError, RangeError) as error:
-            print(f"input_range: {error}", file=sys.stderr)
-            sys.exit(1)
-        sys.exit(0)
-    if len(sys.argv) != 1:
-        print(__doc__, file=sys.stderr)
-        sys.exit(2)
-    sys.exit(main())
+    sys.exit(runs.sweep_command("input_range", __doc__, main, table, (OSError, RangeError)))

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from panbrix import density
@@ -86,3 +87,18 @@ def macro_density(folder, header, netlist, offset, code, **params):
     """Figures of one whole-macro run on transistors, as the density bench measures them."""
     run_ngspice(folder, macro_deck(header, netlist, offset, code, **params))
     return density.measure(read_wrdata(Path(folder) / "density.dat", density.COLUMNS))
+
+
+def sweep_command(name, usage, sweep, table, errors):
+    """A sweep's command line: the sweep itself as a command bench, or `table LOGS RUN` of a recorded run."""
+    if len(sys.argv) == 4 and sys.argv[1] == "table":
+        try:
+            sys.stdout.write(table(sys.argv[2], sys.argv[3]))
+        except errors as error:
+            print(f"{name}: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if len(sys.argv) != 1:
+        print(usage, file=sys.stderr)
+        return 2
+    return sweep()

@@ -59,3 +59,22 @@ def test_ngspice_run_and_its_failure(tmp_path):
     bad = "divider\nv1 a 0 1\nr1 a b 1k\n.control\ntran 1n 10n\nlet x = v(nonode)\n.endc\n.end\n"
     with pytest.raises(runs.RunError):
         runs.run_ngspice(tmp_path / "bad", bad)
+
+
+def test_sweep_command_writes_a_table(monkeypatch, capsys):
+    monkeypatch.setattr("sys.argv", ["sweep", "table", "logs", "run of commit x"])
+    code = runs.sweep_command("sweep", "usage", lambda: 9, lambda logs, run: f"{logs} {run}\n", (OSError,))
+    assert code == 0
+    assert capsys.readouterr().out == "logs run of commit x\n"
+
+
+def test_sweep_command_fails_on_a_table_error_and_on_stray_arguments(monkeypatch):
+    def broken(logs, run):
+        raise OSError("no tt.log")
+
+    monkeypatch.setattr("sys.argv", ["sweep", "table", "logs", "run"])
+    assert runs.sweep_command("sweep", "usage", lambda: 0, broken, (OSError,)) == 1
+    monkeypatch.setattr("sys.argv", ["sweep", "tables"])
+    assert runs.sweep_command("sweep", "usage", lambda: 0, broken, (OSError,)) == 2
+    monkeypatch.setattr("sys.argv", ["sweep"])
+    assert runs.sweep_command("sweep", "usage", lambda: 7, broken, (OSError,)) == 7
