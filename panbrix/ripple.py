@@ -22,7 +22,10 @@ AMPLITUDES_V = (10e-3, 20e-3)
 # fall on DC, which the SNDR leaves out.
 ALIASES_HZ = (200.2e3, 500.2e3, 1000.2e3, 2000.2e3)
 GRID_HZ = (50.2e3, 78.9e3, 124.6e3, 196.7e3, 310.4e3, 490.1e3, 773.6e3, 1221.1e3, 1927.6e3, 2999.8e3)
-FREQUENCIES_HZ = tuple(sorted(ALIASES_HZ + GRID_HZ))
+# Ripple just above the band puts a sideband of the 503 Hz tone inside it, because the DAC's
+# references follow the supply through their pole and the bridge follows it at once.
+BAND_EDGE_HZ = (0.7e3, 1.5e3, 5.1e3)
+FREQUENCIES_HZ = tuple(sorted(BAND_EDGE_HZ + ALIASES_HZ + GRID_HZ))
 
 SNDR_LIMIT_DB = 66.0
 # Runs that differ only numerically scatter by about this much, so a smaller loss is no loss.
