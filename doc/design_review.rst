@@ -335,3 +335,135 @@ hand through ``panbrix.blocks.simulate``). These cases came out of that work.
        at every corner, because the comparator needs only V2's sign.
      - the trim bench's ``offset_before_trim_ohm`` of each case; ``make untrimmed`` on
        transistors
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro (commit a813482) was read again block by block, with its OTA1 extraction, a
+profile of the whole-macro run and small decks of single blocks. These are the cases it found and
+what the design does about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - G1
+     - OTA1's extracted layout adds a chopped residual offset that its schematic lacks. The
+       phase line chb coupled 20.5 fF to g1 and 3.9 fF to g2, and IB, nb and pbf were as
+       lopsided towards INN, o1 and o2, so every CHOP edge left a charge that the input
+       chopper turned into a DC current. At 0 Ohm with the DAC toggling, the residual read
+       +0.106 Ohm extracted against -0.0065 Ohm schematic at tt.
+     - costs margin
+     - The differential pairs of OTA1 (g1/g2, INP/INN, d1/d2, f1/f2, n1/n2, o1/o2) are routed
+       last in every channel and riser bank, each pair between two VSS shields, so every phase
+       and bias line sees both members alike. The worst coupling mismatch is 0.21 of its
+       allowance (pbf on f1/f2, 3.47 against 3.68 fF), and the residual reads -0.0139 Ohm at tt
+       and at most 0.0160 Ohm over the corners. OTA1 grew to 49,736 um^2. The model takes the
+       residual, measured at its own corner, as an unchopped offset.
+     - rows ota1_coupling_symmetry (OTA1's configuration) and ota1_chop_residual at every corner
+       (``ota1_residual`` bench, extracted); the model's ``residual_ohm`` parameter
+   * - G2
+     - The feedback DAC fed back a charge that followed VDD(t), so supply ripple multiplied the
+       bitstream and folded the shaped quantization noise into the band. On the model, 10 mV
+       of ripple at 200.2 kHz took the SNDR to 58.1 dB at tt and 55.6 dB at ff_hot.
+     - blocks a wearable's supply
+     - pbx_fbdac switches between two references, REFH hanging from VDD and REFL from VSS
+       through an xhigh_po R_F each, with 50 pF across them. The DAC loads each reference with
+       a constant current, and the pole near 20 kHz leaves the readout ratiometric in the band.
+       The lowest SNDR with 10 mV of ripple over the sweep is now 72.0 dB (196.7 kHz, ff_hot).
+       The datasheet gives the ripple that keeps 66 dB at each frequency.
+     - row sndr_ripple at every corner (model bench); ``make ripple`` (``doc/ripple.md``);
+       ``make model-checks`` on transistors at tt; design note on supply ripple
+   * - G3
+     - CI cost twice as much on some machines, and a 2-core machine could not finish it. The
+       kit logic cells carried 40% of a whole-macro run's CPU time.
+     - blocks CI on a small machine
+     - The macro runs simulate pbx_ctrl as XSPICE primitives generated from the synthesized
+       netlist, with the kit's Liberty delays, at chgtol 1e-13 and an XSPICE trtol of 30. The
+       supply-current run keeps the transistor logic, and its ones-density is held too. A
+       density run at tt and +3 Ohm costs 0.53 to 0.66 of a813482's, side by side, against
+       the half that was asked.
+     - rows supply_current and ones_density_transistor_logic; ``make logic-views``; the
+       run-time note; ``ci_time`` and ``run_cost`` in the pending list while they miss
+   * - G4
+     - The accuracy bar of the run-time work was finer than a sigma-delta's own one-bit scatter,
+       so the unchanged deck failed it.
+     - cosmetic
+     - The bar is one bit of 256 against a tight run (reltol 1e-4, trtol 7, 100 ns maximum step,
+       no bypass), 10 mV of swing, and no shift of one sign in every dR case of a corner. The
+       density bench meets it at tt and ss_cold. At ff_hot every ones-density is within one bit,
+       but the swings read 13 to 35 mV above the tight runs, so the bar is missed there. No single
+       tight option closes the gap, and the bench's swing rows are pessimistic at that corner.
+     - ``make tight`` at tt, ss_cold and ff_hot, recorded in the run-time note; ``run_accuracy``
+       in the pending list
+   * - G5
+     - The model's six block simulations were Python strings and could not be run as decks.
+     - cosmetic
+     - Plain decks ``benches/model_*.spice`` that run by hand, read by ``panbrix/blocks.py``. The
+       command benches share their environment and runs through ``panbrix/runs.py``.
+     - the decks themselves; the model and trim benches gave byte-identical logs before and
+       after the move at tt
+   * - G6
+     - A clone in a folder with capitals ran the density deck without the 2 mV offset, because
+       ngspice lowercased the path of the finger lookup on a control line.
+     - blocks the specification for such a user
+     - The paths reach the shell through ``setcs`` variables, whose case ngspice keeps, and the
+       deck stops with an error unless every finger of XM1 moved by the 2 mV.
+     - tests of the deck's start from a ``CapTest`` folder (``tests/test_fingers.py``)
+   * - G7
+     - The datasheet gave no gain. The density per Ohm follows the xhigh_po corner of R_DAC
+       against a bridge of fixed resistance.
+     - costs margin
+     - The datasheet gives the gain at every corner (model: 1.000 at tt, 1.15 at the slow
+       corners, 0.85 at ff_hot), and the input range against each corner's own line through
+       -3 and +3 Ohm. At the slow corners the loop reaches full density near +/-17.4 Ohm, so
+       the +/-20 Ohm of full scale holds at tt and ff_hot only, until the planned gain trim.
+     - row range_deviation at every corner (model bench); ``make range`` (``doc/input_range.md``);
+       ``make model-checks`` at +16 Ohm on transistors at ss_cold and ff_hot
+
+Review of the filtered DAC reference
+------------------------------------
+
+The filtered references of the feedback DAC (G2) change the architecture, so they were reviewed
+in the same way, from the requirements, the plan and the changed cell alone, with small decks of
+the DAC at every corner and one whole-macro run at ss_cold and +12 Ohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - D1
+     - Inside the band the DAC follows the supply only through its pole, while the bridge follows
+       it at once. The DAC's current against VDD misses a true ratio by 4.9% at 1 kHz and 7.2%
+       at 1.5 kHz at tt (9.3% at 1.5 kHz at the slow corners, against 0.4% before), so 10 mV of
+       ripple at 1.5 kHz puts a sideband of the 503 Hz tone at 997 Hz, about -71 dBc at ss.
+     - costs margin
+     - None in the circuit. A higher pole would track better in the band and reject less at
+       200 kHz. The ripple sweep now includes 0.7, 1.5 and 5.1 kHz, so the datasheet's ripple
+       limits cover ripple just above the band.
+     - ``make ripple`` (``doc/ripple.md``)
+   * - D2
+     - The design note gave the references' settling to 0.3% as about 50 us after the ramp
+       starts. That holds at tt only: 62.5 us at ss_cold, 62.8 us at ss_hot and 39.2 us at ff_hot.
+     - cosmetic
+     - The note and the datasheet give the time at each corner. The density rows count from
+       21 us, where the low reference costs well under one bit over the 256 clocks.
+     - the density rows at every corner; design note on supply ripple
+
+Checked and found sound in this review: the operating points at every corner (REFH and REFL at
+1.352 and 0.448 V at tt), the drivers' on-resistance (under 1% of the path), the path of
+306.2 kOhm and the DAC current of 5.878 uA at tt, a common-mode current into the virtual grounds
+of at most 2.6 nA, the droop of the references with the DAC's edges, the common mode of the two
+references following VDD/2 at every frequency, the cancellation of R_F and R_DAC mismatch between
+the two states, and a start-up at ss_cold with an untrimmed +12 Ohm die, where the loop does not
+overload and the integrators stay within 83 and 95 mV.

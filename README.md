@@ -4,9 +4,11 @@ Panbrix is a SKY130 hard macro that turns a 3.5 kOhm piezoresistive Wheatstone b
 bitstream. The bridge outputs are the virtual grounds of the first integrator, so the bridge itself
 is the input resistor of a chopped, second-order feedforward continuous-time sigma-delta modulator.
 OTA1 is chopped at exactly the sampling frequency, which moves its offset and flicker noise to the
-loop's noise notch at fs. The bridge, the feedback DAC and the trim DAC all hang off VDD, so the
-readout is ratiometric and the ones-density is 0.5 + dR/40 Ohm for an arm change dR. A 7-bit trim
-DAC cancels sensor offsets of up to about +/-13 Ohm in 0.25 Ohm steps.
+loop's noise notch at fs. The bridge and the trim DAC hang off VDD, and the feedback DAC off two
+references filtered from VDD with a pole near 20 kHz, so the readout is ratiometric in the band,
+supply ripple above the band does not scale the fed-back charge, and the ones-density is
+0.5 + dR/40 Ohm for an arm change dR at typical. A 7-bit trim DAC cancels sensor offsets of up to
+about +/-13 Ohm in 0.25 Ohm steps.
 
 ```
  VDD --R1--+--R2-- VSS                 CHOP_EN  CLK  RST_N
@@ -143,26 +145,33 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | path | contents |
 | --- | --- |
 | `cells/` | one SPICE subcircuit a block, and the wiring-only `pbx_top` |
-| `layout/pbx_ota1.tcl` | OTA1's layout, drawn by Magic's device generators at build time |
+| `layout/pbx_ota1.tcl` | OTA1's layout, drawn by Magic's device generators at build time, with its differential pairs between VSS shields |
 | `rtl/pbx_ctrl.sv` | clock, reset and bitstream logic |
 | `model/` | the real-number SystemVerilog model of the loop and its macro testbench |
 | `flow/` | configuration and constraints of the logic's OpenROAD flow |
-| `benches/` | ngspice testbenches that the sign-off configurations name |
-| `panbrix/` | measurements on simulation output, the block simulations and runner of the model, the sinc3 decimator, the FFT, the trim search, the command benches, the logic netlister, the clock writer and the extracted-netlist tools |
+| `benches/` | ngspice testbenches that the sign-off configurations name, and the model's block decks (`model_*.spice`) |
+| `panbrix/` | measurements on simulation output, the block simulations and runner of the model, the sinc3 decimator, the FFT, the trim search, the command benches and their shared runs (`runs.py`), the ripple and range sweeps, the logic netlister with its Liberty reader, the clock writer and the extracted-netlist tools (merge, fingers, coupling) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `runs/` | configurations of the recorded runs outside CI |
 | `scripts/` | synthesis and the layout picture |
 | `tests/` | tests of the measurements (`tests/cases/` for inputs the project writes, `tests/faults/` for planted faults, `tests/logic/` for the logic's testbenches) |
 | `doc/` | the datasheet, design review, the model's block simulations, the logic's verification, OTA1's layout, the crossing runs, and short notes on each design failure met |
 
-The logic is synthesised to sky130_fd_sc_hd at build time and turned into a subcircuit of kit cells
-by `panbrix/netlist.py`, so every macro bench simulates it as transistors. The netlister also
-writes a copy of each kit cell it uses with junction areas, because the kit's cells have none. The clock
-input and every output of the logic are buffered, because a flop clocked straight from a slow CLK
-edge lets D race through and the outputs drive the analog blocks' switches.
+The logic is synthesised to sky130_fd_sc_hd at build time and turned by `panbrix/netlist.py` into
+two views of the same gate netlist. The transistor view is a subcircuit of kit cells, each copied
+with junction areas because the kit's cells have none. The XSPICE view has one digital primitive a
+kit cell, with the delays and output edges of the kit's Liberty at tt and bridges that switch at
+VDD/2 and drive rail to rail, so it follows each corner's supply. The clock input and every output
+of the logic are buffered in both views, because a flop clocked straight from a slow CLK edge lets
+D race through and the outputs drive the analog blocks' switches. The density bench runs the
+XSPICE view unless `transistor_logic = 1`, which the supply-current run sets, since the XSPICE view
+draws no current. That run's ones-density is held to the typical limit as well, and `make
+logic-views` compares the two views at tt.
 
-OTA1 is drawn, and every bench of `signoff/panbrix.toml` simulates its extracted netlist. Magic
-writes one device a finger (548 devices), which made a whole-macro run several times slower, so
+OTA1 is drawn, and every bench of `signoff/panbrix.toml` simulates its extracted netlist. Its
+differential pairs run between VSS shields, so that every chopper phase and bias line couples alike
+to both members of a pair and chopping leaves no offset of the layout's own (`ota1_residual`
+bench). Magic writes one device a finger (548 devices), which made a whole-macro run several times slower, so
 `panbrix/merge.py` writes the fingers of each transistor back as one multi-finger device, with
 every parasitic capacitor kept. The sign-off tool checks that netlist against the schematic and
 against Magic's capacitance. On the ota1_loop bench at tt the merged netlist gives the same phase
@@ -174,20 +183,25 @@ Records too long for transistors use a real-number SystemVerilog model of the lo
 (`model/pbx_model.sv`), run in Icarus with the synthesisable RTL of pbx_ctrl in front of it. It
 models the bridge current into the virtual grounds, the share of it that reaches C1 through OTA1's
 g_m1, C1 with OTA1's finite gain and clip, the chopped OTA1 offset and noise, OTA2's G_m2, C2 and
-R_Z2, the comparator's offset and delay, the NRZ feedback DAC and all 128 trim currents. It takes
+R_Z2, the comparator's offset and delay, the NRZ feedback DAC with its filtered references and
+all 128 trim currents. It also takes OTA1's chopped residual offset from the `ota1_residual` deck,
+supply ripple in the bridge, DAC and trim currents, and a step of the input for overload recovery. It takes
 every parameter from block simulations that the same bench makes at its own corner
 (`doc/loop_model_blocks.md`), never from a file of figures. It steps on a fixed grid of 2 steps a
 clock, with every clock, comparator and DAC event placed exactly inside its step, and its tests
 show the same counts and swings at 2 and 4 steps (design note on the model's step convergence).
 
-The `model` bench reads the SNDR over 2^17 clocks, with and without the bridge's own noise, and
-compares the model's ones-density at +3 Ohm with a transistor run at the same corner. The `trim`
+The `model` bench reads the SNDR over 2^17 clocks, with and without the bridge's own noise and
+with 10 mV of supply ripple at the ripple sweep's worst frequency, the gain and the deviation from a
+straight line at +/-16 Ohm, and compares the model's ones-density at +3 Ohm with a transistor run at
+the same corner. The `trim`
 bench runs the seven-read search on the model for the five sensor offsets, and `trim_check` runs
 the whole macro on transistors at each code that the same search finds.
 
 The logic has a self-checking Icarus testbench around the model, a power-up reset test and a run
 through the kit's stock OpenROAD flow at its slow and fast corners with a 5% derate
-(`doc/pbx_ctrl.md`). The macro benches simulate the same RTL as kit transistors.
+(`doc/pbx_ctrl.md`). The macro benches simulate the same RTL as XSPICE primitives or as kit
+transistors.
 
 ## Simulation run time
 

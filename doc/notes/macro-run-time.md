@@ -424,6 +424,32 @@ each of which the tight run sets differently. For comparison, the bench with the
 read 172.6 and 108.6 mV at ff_hot and -3 Ohm in the CI run of commit 7563b47, close to the XSPICE
 tight run's 169.9 and 101.8 mV.
 
+## The ff_hot swings against the tight runs
+
+Each option in which the tight run differs from the bench was then tried alone on the bench's run
+at ff_hot and -3 Ohm (the deck of commit d775bbb rerun by hand, one change each, four at once).
+The bench read 187.8 and 126.2 mV there and its tight run 169.9 and 101.8 mV.
+
+| change to the bench's run (ff_hot, -3 Ohm) | iterations | first integrator (mV) | second integrator (mV) | user CPU |
+| --- | --- | --- | --- | --- |
+| bypass off | 107,005 | 178.6 | 115.9 | 162.6 s |
+| chgtol 1e-14 | 112,800 | 181.4 | 111.9 | 149.7 s |
+| reltol 1e-4 | 128,093 | 182.2 | 123.0 | 166.5 s |
+| 100 ns maximum step | 109,433 | 165.0 | 101.6 | 149.1 s |
+
+The 100 ns step matched this case, so all nine cases were rerun with it against the same tight
+runs. It did not hold up: at ff_hot and 0 Ohm the swings read 190.3 and 114.4 mV against 155.9
+and 95.3 mV, at +3 Ohm 188.6 and 135.3 against 165.5 and 104.8 mV, and at ss_cold and 0 Ohm the
+ones-density moved two bits (0.50781 against 0.50000), so the bench kept its 250 ns step. The
+tight run itself is settled: at ff_hot and 0 Ohm a tight run with a 90 ns maximum step read 155.9
+and 95.8 mV against 155.9 and 95.3 mV at 100 ns.
+
+So at ff_hot the bench's swings lie 13 to 35 mV above the tight runs' in every case, with the
+ones-density within one bit. We have not found which combination of the tight options the swings
+at ff_hot need. The bench reads high, so its swing rows are pessimistic there
+(worst 190.6 mV against 400 mV), but the accuracy bar of 10 mV is missed at ff_hot and stays
+listed as missed.
+
 ## The two logic views
 
 `make logic-views` at commit 6415f73 (`signoff run -j 2 runs/logic_views.toml`, then `python3 -m

@@ -72,8 +72,9 @@ bench starts counting (whole-macro run at tt and 0 Ohm). At ss_cold it is 32.5% 
 its final 0.854 V (+3 Ohm). Over the 256 counted clocks that makes full scale about 0.4% small on
 average at tt and 0.7% at ss_cold, or about 0.0003 and 0.0005 of density at 3 Ohm, well under one
 bit.
-The first bits after a power-up carry this gain error, and the
-difference is within 0.3% of its final value about 50 us after the ramp starts.
+The first bits after a power-up carry this gain error. The difference is within 0.3% of its final
+value 49.9 us after the ramp starts at tt, 62.5 us at ss_cold, 62.8 us at ss_hot and 39.2 us at
+ff_hot (a deck of the DAC alone with a 10 us supply ramp at each corner, which the project does not keep).
 
 ### Results of attempt 1
 
