@@ -4,12 +4,15 @@ Panbrix datasheet
 Panbrix is a SKY130 hard macro that turns a 3.5 kOhm piezoresistive Wheatstone bridge into a
 1 MHz bitstream. The two bridge outputs are the virtual grounds of the first integrator, so the
 bridge is the input resistor of a chopped, second-order feedforward continuous-time sigma-delta
-modulator with a 1-bit quantizer. The bridge, the feedback DAC and the trim DAC all run from VDD,
-so the ones-density is ratiometric and needs no reference:
+modulator with a 1-bit quantizer. The bridge and the trim DAC run from VDD, and the feedback DAC
+from two references filtered from VDD with a pole near 20 kHz, so the ones-density is ratiometric
+in the band and needs no reference of its own:
 
-   ones-density = 0.5 + dR / 40 Ohm
+   ones-density = 0.5 + G dR / 40 Ohm
 
-for an arm change dR, with full scale at plus and minus 20 Ohm. A sinc3 decimator off the macro
+for an arm change dR. The gain G is 1 at typical, but it follows the sheet resistance of the
+on-chip resistors against the fixed bridge (see Gain and input range), so full scale is plus and
+minus 20 Ohm at typical. A sinc3 decimator off the macro
 gives the reading (an on-chip decimator and a gain trim will follow later). A 7-bit trim DAC
 cancels sensor offsets of up to 12 Ohm, and the tester finds its code in seven reads.
 
@@ -132,6 +135,11 @@ Operating conditions
      - 215 uA
      - 250 uA
      - at tt, on transistors, bridge excitation (about 510 uA at 1.8 V) excluded
+   * - supply ripple
+     -
+     -
+     - 10 mV
+     - peak, any frequency, for 66 dB of SNDR; see Supply ripple for each frequency
 
 Reset and start-up
 ------------------
@@ -140,6 +148,12 @@ The bias settles within 20 us of the start of a 10 us supply ramp at every corne
 bias_startup below), and RST_N should be held low until then. After RST_N rises, INT_RST holds
 both integrators shorted until the fourth rising CLK edge, and BS is 0 throughout reset. We
 discard the first few bits after release, as a decimator does while it settles.
+
+The feedback DAC's references charge through their filter after power-up. At the release of the
+integrators (16 us from the start of the ramp) the reference difference is 25% low at tt and 33%
+low at ss_cold, and it is within 0.3% of its final value after 50 us at tt, 63 us at the slow
+corners and 39 us at ff_hot. Reads taken earlier carry that gain error, which over the 256 clocks of
+our density benches is well under one bit.
 
 CHOP_EN must be high for every read and for the trim search. With CHOP_EN low the choppers stop in
 phase A and OTA1's own offset, together with the 2 mV that our benches apply at its input, appears
@@ -285,7 +299,9 @@ OTA1 alone
 OTA1's own configuration, in the same run, judges its extracted layout: no DRC error, an LVS
 match, an output common-mode error of 4.31, 0.52 and 7.26 mV (tt, ss_cold, ff_hot, limit 20 mV)
 and a supply current of 163.9, 161.3 and 166.9 uA (limit 180 uA, with the plan's ideal 5 uA bias),
-on 44,768 um^2.
+on 49,736 um^2 (241.73 by 205.75 um). Its routing is checked for symmetry, and every chopper phase
+and bias line couples to the two members of each differential pair within 0.21 of the allowance of
+1 fF or 10% (row ota1_coupling_symmetry).
 
 Curves
 ------
@@ -307,6 +323,11 @@ The curves are drawn by ``scripts/datasheet_plots.py`` from the run named under 
    The trim transfer at each corner, from the block simulation of the trim ladder over all 128
    codes, in Ohm of arm change against the fixed 3.5 kOhm bridge.
 
+.. figure:: datasheet_range.png
+
+   Ones-density against arm change at each corner on the model, code 64, 8192 clocks a point, and
+   the deviation from each corner's own line through -3 and +3 Ohm (``make range``).
+
 .. figure:: pbx_ota1_layout.png
 
    OTA1 with its choppers and CMFB, as drawn.
@@ -316,7 +337,8 @@ Sources of the figures
 
 Transistor figures come from ngspice runs of the whole macro or of single blocks, with OTA1 from
 its extracted layout (capacitance only) and every other block from its schematic, with junction
-areas and estimated wire loads. Model figures come from the real-number SystemVerilog model of the
+areas and estimated wire loads. The macro's logic runs as XSPICE primitives with the kit's Liberty
+delays, except in the supply-current run, which simulates it as kit transistors. Model figures come from the real-number SystemVerilog model of the
 loop in Icarus, whose parameters the same bench takes from block simulations at that corner. The
 noise figure is an estimate from .noise with the choppers held in one phase, because ngspice has no
 periodic noise analysis. Logic figures come from the RTL in Icarus and from the stock OpenROAD flow.

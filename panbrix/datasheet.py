@@ -22,6 +22,8 @@ SOURCES = {
     "noise": ".noise estimate, OTA1 extracted, other blocks schematic",
 }
 TRANSISTORS = "transistors, OTA1 extracted, other blocks schematic"
+GAIN_OHM = 3.0
+IDEAL_SLOPE = 1 / 40
 
 
 class TableError(Exception):
@@ -123,7 +125,8 @@ def figure_table(figures, names, formats):
     return "\n".join(lines)
 
 
-MODEL_FIGURES = ["sndr_db", "sndr_bridge_db", "sndr_review_db", "model_density", "transistor_density", "agreement",
+MODEL_FIGURES = ["sndr_db", "sndr_bridge_db", "sndr_review_db", "sndr_ripple_db", "gain", "range_deviation",
+                 "model_density", "model_density_ripple", "transistor_density", "agreement", "param_residual_ohm",
                  "param_gm1", "param_a1_dc", "param_v1_max", "param_vos1", "param_vn1_white", "param_vn1_corner_hz",
                  "param_c1", "param_gm2", "param_c2", "param_rz2", "param_v2_max", "param_vos_cmp", "param_t_cmp",
                  "param_t_dac", "param_idac_1", "param_idac_0", "param_r_dac", "param_r_trim"]
@@ -133,6 +136,42 @@ TRIM_FIGURES = ["offset_before_trim_ohm_m12", "offset_before_trim_ohm_m7p5", "of
                 "trim_step_ohm"]
 
 
+def post_density(folder):
+    """The ones-density that the density bench's measurement printed in one run folder."""
+    try:
+        text = (Path(folder) / "post.log").read_text(errors="replace")
+    except OSError as error:
+        raise TableError(f"no density run in {folder}") from error
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) == "density":
+            try:
+                return float(match.group(2))
+            except ValueError as error:
+                raise TableError(f"{folder}: {line!r} is not a number") from error
+    raise TableError(f"{folder} printed no density")
+
+
+def transistor_gain(low_density, high_density, offset=GAIN_OHM):
+    """Density per Ohm through the runs at -offset and +offset, over the ideal 1/40 per Ohm."""
+    return (high_density - low_density) / (2 * offset) / IDEAL_SLOPE
+
+
+def gain_table(spec_dir, model_figures):
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - corner", "     - gain, model",
+             "     - gain, transistors", "     - full scale at gain G"]
+    for corner in CORNERS:
+        runs = Path(spec_dir, "density")
+        low = post_density(runs / f"{corner}_dr_-{GAIN_OHM:g}")
+        high = post_density(runs / f"{corner}_dr_{GAIN_OHM:g}")
+        if corner not in model_figures or "gain" not in model_figures[corner]:
+            raise TableError(f"the model bench printed no gain at {corner}")
+        model_gain = model_figures[corner]["gain"]
+        lines += [f"   * - {corner}", f"     - {model_gain:.3f}", f"     - {transistor_gain(low, high):.2f}",
+                  f"     - +/-{min(20.0, 20.0 / model_gain):.1f} Ohm"]
+    return "\n".join(lines)
+
+
 def main(argv):
     if len(argv) != 3:
         print(__doc__, file=sys.stderr)
@@ -140,7 +179,9 @@ def main(argv):
     spec_dir, run = Path(argv[1]), argv[2]
     try:
         values = read_values(spec_dir / "values.csv")
-        model = figure_table(bench_figures(spec_dir, "model"), MODEL_FIGURES, [".4g"] * len(MODEL_FIGURES))
+        model_figures = bench_figures(spec_dir, "model")
+        model = figure_table(model_figures, MODEL_FIGURES, [".4g"] * len(MODEL_FIGURES))
+        gains = gain_table(spec_dir, model_figures)
         trim = figure_table(bench_figures(spec_dir, "trim"), TRIM_FIGURES, [".4g"] * len(TRIM_FIGURES))
     except (OSError, TableError) as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)
@@ -152,6 +193,10 @@ def main(argv):
     print(f"\nModel figures and parameters\n----------------------------\n\nFrom the {run}, bench ``model``. "
           "The parameters are in SI units, and vos1 includes the bench's 2 mV.\n")
     print(model)
+    print(f"\nGain at each corner\n-------------------\n\nFrom the {run}. The model's gain is the bench's "
+          "``gain``, through its densities at -3 and +3 Ohm over 8192 clocks each. The transistors' gain comes "
+          "from the density runs at -3 and +3 Ohm, whose 256 clocks resolve it to about 0.05.\n")
+    print(gains)
     print(f"\nTrim figures\n------------\n\nFrom the {run}, bench ``trim``, on the model.\n")
     print(trim)
     return 0

@@ -50,3 +50,38 @@ def test_bench_figures_and_missing_figure(tmp_path):
     (run / "command.log").write_text("sndr_db = high\n")
     with pytest.raises(datasheet.TableError):
         datasheet.bench_figures(tmp_path, "model")
+
+
+def test_transistor_gain_known_answer_and_sign():
+    assert datasheet.transistor_gain(0.425, 0.575) == pytest.approx(1.0)
+    assert datasheet.transistor_gain(0.4141, 0.5859) == pytest.approx(1.1453, abs=1e-4)
+    assert datasheet.transistor_gain(0.575, 0.425) == pytest.approx(-1.0)
+
+
+def write_density_runs(spec_dir, corner, low, high):
+    for offset, value in (("-3", low), ("3", high)):
+        folder = spec_dir / "density" / f"{corner}_dr_{offset}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"density = {value}\nerror = 0\n")
+
+
+def test_gain_table(tmp_path):
+    for corner in datasheet.CORNERS:
+        write_density_runs(tmp_path, corner, 0.425, 0.575)
+    figures = {corner: {"gain": 1.15 if corner.startswith("ss") else 1.0} for corner in datasheet.CORNERS}
+    text = datasheet.gain_table(tmp_path, figures)
+    assert "     - 1.150" in text and "     - +/-17.4 Ohm" in text
+    assert text.splitlines().count("     - 1.00") == 4
+
+
+def test_gain_table_fails_without_a_run_or_a_model_gain(tmp_path):
+    write_density_runs(tmp_path, "tt", 0.425, 0.575)
+    with pytest.raises(datasheet.TableError):
+        datasheet.gain_table(tmp_path, {corner: {"gain": 1.0} for corner in datasheet.CORNERS})
+    for corner in datasheet.CORNERS[1:]:
+        write_density_runs(tmp_path, corner, 0.425, 0.575)
+    with pytest.raises(datasheet.TableError):
+        datasheet.gain_table(tmp_path, {"tt": {"gain": 1.0}})
+    (tmp_path / "density" / "tt_dr_3" / "post.log").write_text("density = high\n")
+    with pytest.raises(datasheet.TableError):
+        datasheet.gain_table(tmp_path, {corner: {"gain": 1.0} for corner in datasheet.CORNERS})
