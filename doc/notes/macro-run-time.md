@@ -441,8 +441,9 @@ The 100 ns step matched this case, so all nine cases were rerun with it against 
 runs. It did not hold up: at ff_hot and 0 Ohm the swings read 190.3 and 114.4 mV against 155.9
 and 95.3 mV, at +3 Ohm 188.6 and 135.3 against 165.5 and 104.8 mV, and at ss_cold and 0 Ohm the
 ones-density moved two bits (0.50781 against 0.50000), so the bench kept its 250 ns step. The
-tight run itself is settled: at ff_hot and 0 Ohm a tight run with a 90 ns maximum step read 155.9
-and 95.8 mV against 155.9 and 95.3 mV at 100 ns.
+tight run itself moves less: at ff_hot and 0 Ohm a tight run with a 90 ns maximum step read
+0.50000, 155.9 and 95.8 mV, and one with trtol 6 read 0.50391, 152.4 and 87.5 mV, against 0.50000,
+155.9 and 95.3 mV at 100 ns and trtol 7.
 
 So at ff_hot the bench's swings lie 13 to 35 mV above the tight runs' in every case, with the
 ones-density within one bit. We have not found which combination of the tight options the swings
