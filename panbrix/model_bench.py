@@ -17,7 +17,7 @@ AGREEMENT_OHM = 3.0
 
 # 10 mV of supply ripple at the frequency with the lowest SNDR in the ripple sweep
 RIPPLE_V = 10e-3
-RIPPLE_HZ = 196.7e3
+RIPPLE_HZ = 1.5e3
 # first counted clock edge of the density bench, where its ripple has run since t = 0
 TRANSISTOR_COUNT_START = 21e-6
 
