@@ -139,7 +139,7 @@ Operating conditions
      -
      -
      - 10 mV
-     - peak, any frequency, for 66 dB of SNDR; see Supply ripple for each frequency
+     - peak, for 66 dB of SNDR at every frequency swept from 0.7 kHz to 3 MHz (see Supply ripple)
 
 Reset and start-up
 ------------------
@@ -287,6 +287,75 @@ The simulated steps are the trim bench's ``trim_step_ohm`` in the run named unde
 silicon columns divide them by 1 + tc1 (T - 27 C). The narrowest span, res high at 0 C, still
 covers the specification's 12 Ohm of sensor offset, and the widest step, res low at 70 C, leaves at
 most half a step (0.156 Ohm) of rounding.
+
+Gain and input range
+--------------------
+
+The feedback DAC's resistors are res_xhigh_po, while the bridge is an external resistor of fixed
+value, so the ones-density per Ohm follows the sheet resistance of the on-chip resistors. At the
+res-high corners the DAC gives 13% less current and the gain G is about 1.15, at the res-low corner
+about 0.85. The table under Results (Gain at each corner) gives G from the model and from the
+transistor density runs at every corner. A user who needs the ideal 0.5 + dR/40 at every die must
+calibrate the gain, or wait for the planned gain trim.
+
+Full scale is where the loop reaches a ones-density of 0 or 1. It is plus and minus 20 Ohm at tt
+and ff_hot, and about plus and minus 17.4 Ohm at the res-high corners (20/G). Inside full scale the
+model's density stays within 0.0005 of each corner's own line through -3 and +3 Ohm up to plus and
+minus 16 Ohm (row range_deviation, and ``make range`` recorded in the input range table). The whole
+macro on transistors agrees with the model at +16 Ohm within one bit at ss_cold and ff_hot (``make
+model-checks``), but at ss_cold the second integrator then peaks at 813 mV, far beyond the 400 mV
+that the density rows hold at the specification's inputs. An untrimmed die near the edge of the
+trim span therefore reads correctly while the integrators leave their linear range. After the input
+steps from +20 to 0 Ohm both integrators are back inside 400 mV within 16 clocks at every corner on
+the model.
+
+Supply ripple
+-------------
+
+The bridge follows VDD at once and the DAC follows it through its references' pole near 20 kHz,
+so slow supply changes cancel in the ratio. Ripple well above the pole is filtered out of the DAC's
+charge, and ripple just above the band leaves a small sideband of the signal in the band. The
+model's SNDR with the specification's tone and 10 mV or 20 mV of sine ripple on VDD, at every
+corner, is in the ripple table (``make ripple``). The largest peak ripple that keeps 66 dB at every
+corner, from that table:
+
+.. list-table::
+   :header-rows: 1
+
+   * - ripple frequency
+     - largest peak ripple for 66 dB
+     - limiting corner
+   * - 0.7 kHz
+     - 33.5 mV
+     - ss_hot
+   * - 1.5 kHz
+     - 19.0 mV
+     - ss_cold
+   * - 50 kHz
+     - 128 mV
+     - ff_hot
+   * - 79 kHz
+     - 62.5 mV
+     - ff_hot
+   * - 125 kHz
+     - 21.5 mV
+     - ff_hot
+   * - 197 to 200 kHz
+     - 21.5 mV
+     - ff_hot
+   * - 310 kHz
+     - 46.0 mV
+     - ff_hot
+   * - 490 to 500 kHz
+     - 81.0 mV
+     - tt
+   * - 5.1 kHz, and 774 kHz to 3 MHz
+     - over 20 mV, no loss seen
+     -
+
+The limits are scaled from the 20 mV runs with the ripple's noise power growing as the square of
+its peak. The row sndr_ripple holds the SNDR with 10 mV at the sweep's worst frequency, 1.5 kHz, at
+every corner.
 
 Results
 -------
