@@ -100,7 +100,7 @@ caught by LVS.
 
 Other figures of the same run: the mid-band loop gain of OTA1 (g_m1 R_s) is 2.87 at tt, 2.47 at
 ss_cold, 2.45 at ss_hot and 3.39 at ff_hot, and its crossover lies between 18.3 and 27.4 MHz
-(ota1_loop bench). OTA1's area is 44,768 um^2 (236.93 by 188.95 um). The crossing runs are in
+(ota1_loop bench). OTA1's area is 49,736 um^2 (241.73 by 205.75 um), 11% more than before its pairs were shielded. The crossing runs are in
 `doc/crossings.rst`.
 
 The untrimmed reads of the trim search (`make untrimmed`, commit 6c139d9, schematic with OTA1
