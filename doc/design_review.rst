@@ -375,8 +375,10 @@ what the design does about each.
      - pbx_fbdac switches between two references, REFH hanging from VDD and REFL from VSS
        through an xhigh_po R_F each, with 50 pF across them. The DAC loads each reference with
        a constant current, and the pole near 20 kHz leaves the readout ratiometric in the band.
-       The lowest SNDR with 10 mV of ripple over the sweep is now 72.0 dB (196.7 kHz, ff_hot).
-       The datasheet gives the ripple that keeps 66 dB at each frequency.
+       Above the band the lowest SNDR with 10 mV of ripple is now 72.0 dB (196.7 kHz, ff_hot),
+       and over the whole sweep 70.5 dB (1.5 kHz, ss_hot, see D1). The datasheet gives the
+       ripple that keeps 66 dB at each frequency. On transistors at tt and +3 Ohm, 10 mV at
+       1.5 kHz moves the ones-density by one bit (0.5781 to 0.5742) and the model's by none.
      - row sndr_ripple at every corner (model bench); ``make ripple`` (``doc/ripple.md``);
        ``make model-checks`` on transistors at tt; design note on supply ripple
    * - G3
@@ -423,8 +425,11 @@ what the design does about each.
        corners, 0.85 at ff_hot), and the input range against each corner's own line through
        -3 and +3 Ohm. At the slow corners the loop reaches full density near +/-17.4 Ohm, so
        the +/-20 Ohm of full scale holds at tt and ff_hot only, until the planned gain trim.
+       At +16 Ohm the transistors agree with the model within one bit at ss_cold and ff_hot,
+       but at ss_cold the second integrator peaks at 813 mV.
      - row range_deviation at every corner (model bench); ``make range`` (``doc/input_range.md``);
-       ``make model-checks`` at +16 Ohm on transistors at ss_cold and ff_hot
+       ``make model-checks`` at +16 Ohm on transistors at ss_cold and ff_hot;
+       ``range_swing_slow_corners`` in the pending list; design note on the slow-corner swing
 
 Review of the filtered DAC reference
 ------------------------------------
