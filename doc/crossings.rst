@@ -46,8 +46,8 @@ Results
 -------
 
 OTA1 is the merged extracted netlist, and every other block is schematic. The figures come from
-the run of ``runs/crossings.toml`` at commit 6c139d9, which has OTA2's resistors and the VCM
-divider in res_high_po and the two trim ladders with one resistor a leg. The limits are those of
+the run of ``runs/crossings.toml`` at commit a2a7be3, with OTA1's pairs between VSS shields and the
+feedback DAC on its filtered references. The limits are those of
 the specification or of the project's own rows in ``signoff/panbrix.toml``.
 
 .. list-table::
@@ -63,32 +63,32 @@ the specification or of the project's own rows in ``signoff/panbrix.toml``.
      - at most 20
      - 10.98
      - 10.01
-     - 10.22
+     - 10.21
      - 10.77
    * - ota1_phase_margin (deg)
      - at least 55
-     - 87.5
-     - 82.5
-     - 77.6
-     - 90.8
+     - 87.8
+     - 82.7
+     - 77.8
+     - 91.0
    * - ota1_cmfb_phase_margin (deg)
      - at least 45
-     - 94.1
-     - 95.3
+     - 94.2
      - 95.4
-     - 94.1
+     - 95.5
+     - 94.2
    * - OTA1 mid-band loop gain g_m1 R_s
      - at least 2.2
-     - 2.47
-     - 3.21
-     - 3.36
-     - 2.52
+     - 2.45
+     - 3.19
+     - 3.34
+     - 2.51
    * - noise_white (nV/rtHz)
      - at most 14
-     - 7.03
-     - 6.66
-     - 6.73
-     - 6.68
+     - 7.06
+     - 6.70
+     - 6.77
+     - 6.70
    * - ota2_cmfb_phase_margin (deg)
      - at least 45
      - 116.9
@@ -109,10 +109,10 @@ the specification or of the project's own rows in ``signoff/panbrix.toml``.
      - 0.009
    * - trim step against the feedback DAC (LSB)
      - 0.99 to 1.01
-     - 1.000
-     - 1.000
      - 1.001
-     - 0.999
+     - 1.000
+     - 1.003
+     - 0.998
    * - cmp_decisions
      - 0
      - 0
@@ -130,17 +130,24 @@ the specification or of the project's own rows in ``signoff/panbrix.toml``.
      - 639
      - 945
      - 931
-     - 674
+     - 673
    * - ota1_output_chopper_drop (mV)
      - at most 20
      - 9.4
      - 7.3
      - 9.6
      - 5.6
+   * - ota1_chop_residual (Ohm)
+     - at most 0.03
+     - 0.014
+     - 0.020
+     - 0.026
+     - 0.006
 
 Every row holds at every crossing. The comparator's hysteresis reads the bench's step of 50 uV,
 so it is below that. The least margins are at slow_rc_low, where OTA2's common-mode error is
-18.6 mV (1.8 to 4.9 mV at the other crossings) and OTA1's phase margin is 77.6 degrees, and at
+18.6 mV (1.8 to 4.9 mV at the other crossings), OTA1's phase margin is 77.8 degrees and its chopped
+residual 0.026 Ohm against 0.03, and at
 slow_cold, where OTA1's swing is 639 mV against 580. We have not looked into why slow_rc_low
 stands out.
 
