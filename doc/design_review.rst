@@ -366,7 +366,8 @@ what the design does about each.
        and at most 0.0160 Ohm over the corners. OTA1 grew to 49,736 um^2. The model takes the
        residual, measured at its own corner, as an unchopped offset.
      - rows ota1_coupling_symmetry (OTA1's configuration) and ota1_chop_residual at every corner
-       (``ota1_residual`` bench, extracted); the model's ``residual_ohm`` parameter
+       (``ota1_residual`` bench, extracted); the model's ``residual_ohm`` parameter; the crossing
+       runs, where slow_rc_low reads 0.026 Ohm
    * - G2
      - The feedback DAC fed back a charge that followed VDD(t), so supply ripple multiplied the
        bitstream and folded the shaped quantization noise into the band. On the model, 10 mV
