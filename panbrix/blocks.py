@@ -37,8 +37,10 @@ SCALARS = (
     "reference_pole_tau", "reference_zero_tau", "reference_droop",
 )
 
-# the reference's fit must follow the simulated response this closely at every frequency
+# the reference's fit must follow the simulated response this closely at every frequency up to
+# the highest supply ripple that the model is run with (3 MHz in the ripple sweep)
 REFERENCE_FIT_ERROR = 0.1
+REFERENCE_FIT_TOP_HZ = 3.2e6
 REFERENCE_FIT_PASSES = 3
 
 
@@ -197,8 +199,11 @@ def reference_response(frequency, real, imag):
     zero = max(zero, 0.0)
     if omega[0] * pole > 0.1:
         raise BlockError("the reference's pole lies too close to the lowest frequency")
+    # Above a few MHz the response is a floor of about 1%, where a mismatch sample's few tenths of
+    # a percent of DC read as a large relative error that no ripple of the model reaches.
+    judged = frequency <= REFERENCE_FIT_TOP_HZ
     fit = (1 + 1j * omega * zero) / (1 + 1j * omega * pole)
-    error = float(np.max(np.abs(fit - response) / np.abs(response)))
+    error = float(np.max(np.abs(fit - response)[judged] / np.abs(response)[judged]))
     if error > REFERENCE_FIT_ERROR:
         raise BlockError(f"a pole and a zero miss the reference's response by {100 * error:.0f}%")
     return float(pole), float(zero)

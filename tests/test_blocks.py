@@ -552,3 +552,20 @@ def test_reference_fit_of_the_ss_cold_response(monkeypatch):
     monkeypatch.setattr(blocks, "REFERENCE_FIT_PASSES", 1)
     with pytest.raises(blocks.BlockError):
         blocks.reference_response(frequency, real, imag)
+
+
+def test_reference_fit_of_a_mismatch_sample_judged_up_to_the_ripple_band():
+    frequency, real, imag = np.loadtxt(Path(__file__).parent / "cases" / "dac_reference_tt_sample_3.txt").T
+    pole, zero = blocks.reference_response(frequency, real, imag)
+    assert pole == pytest.approx(7.74e-6, rel=0.01)
+    assert zero / pole == pytest.approx(0.0126, rel=0.05)
+
+
+def test_reference_fit_fails_on_a_miss_inside_the_ripple_band():
+    frequency, real, imag = np.loadtxt(Path(__file__).parent / "cases" / "dac_reference_tt_sample_3.txt").T
+    inside = np.flatnonzero((frequency > 2e5) & (frequency < 3.2e6))[0]
+    real, imag = real.copy(), imag.copy()
+    real[inside] *= 1.3
+    imag[inside] *= 1.3
+    with pytest.raises(blocks.BlockError):
+        blocks.reference_response(frequency, real, imag)
