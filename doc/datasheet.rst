@@ -299,7 +299,7 @@ transistor density runs at every corner. A user who needs the ideal 0.5 + dR/40 
 calibrate the gain, or wait for the planned gain trim.
 
 Full scale is where the loop reaches a ones-density of 0 or 1. It is plus and minus 20 Ohm at tt
-and ff_hot, and about plus and minus 17.4 Ohm at the res-high corners (20/G). Inside full scale the
+and ff_hot, and about plus and minus 17.3 Ohm at the res-high corners (20/G). Inside full scale the
 model's density stays within 0.0011 of each corner's own line through -3 and +3 Ohm up to plus and
 minus 16 Ohm (row range_deviation, and ``make range`` recorded in the input range table). The whole
 macro on transistors agrees with the model at +16 Ohm within one bit at ss_cold and ff_hot (``make

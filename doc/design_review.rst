@@ -379,7 +379,8 @@ what the design does about each.
        Above the band the lowest SNDR with 10 mV of ripple is now 72.0 dB (196.7 kHz, ff_hot),
        and over the whole sweep 70.5 dB (1.5 kHz, ss_hot, see D1). The datasheet gives the
        ripple that keeps 66 dB at each frequency. On transistors at tt and +3 Ohm, 10 mV at
-       1.5 kHz moves the ones-density by one bit (0.5781 to 0.5742) and the model's by none.
+       1.5 kHz moves the ones-density by one bit (0.5781 to 0.5742) and the model's by none
+       (``make model-checks`` at commit 0dd3c30).
      - row sndr_ripple at every corner (model bench); ``make ripple`` (``doc/ripple.md``);
        ``make model-checks`` on transistors at tt; design note on supply ripple
    * - G3
@@ -424,7 +425,7 @@ what the design does about each.
      - costs margin
      - The datasheet gives the gain at every corner (model: 1.000 at tt, 1.15 at the slow
        corners, 0.85 at ff_hot), and the input range against each corner's own line through
-       -3 and +3 Ohm. At the slow corners the loop reaches full density near +/-17.4 Ohm, so
+       -3 and +3 Ohm. At the slow corners the loop reaches full density near +/-17.3 Ohm, so
        the +/-20 Ohm of full scale holds at tt and ff_hot only, until the planned gain trim.
        At +16 Ohm the transistors agree with the model within one bit at ss_cold and ff_hot,
        but at ss_cold the second integrator peaks at 813 mV.

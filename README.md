@@ -36,78 +36,91 @@ about +/-13 Ohm in 0.25 Ohm steps.
 | RST_N | input | VDD, asynchronous | active-low reset, released through a two-stage synchroniser |
 | CHOP_EN | input | VDD | high in operation, low holds OTA1's choppers in phase A (a test state) |
 | TRIM6 to TRIM0 | input | VDD, static | offset trim code in binary, code 64 is zero and one code is 0.25 Ohm of arm change |
-| BS | output | VDD, CLK | bitstream registered on the falling edge of CLK, ones-density 0.5 + dR/40 Ohm |
+| BS | output | VDD, CLK | bitstream registered on the falling edge of CLK, ones-density 0.5 + dR/40 Ohm at typical |
 
 ## Results
 
 The figures come from the whole CI run (`.ci/run` in a fresh clone with an empty HOME) of commit
-7563b47 on 2026-12-21, which ended SIGNOFF PASS on both configurations. Transistor figures
+f6beb54 on 2026-12-21, which ended SIGNOFF PASS on both configurations. Transistor figures
 simulate OTA1 from its extracted layout, with its fingers merged, and every other block from its
-schematic, with junction areas and estimated wire loads. Model figures come from the real-number
-model with that corner's block simulations. The worst figure is over the specification's corners
-(tt, ss_cold, ss_hot, ff_hot) and, for the ones-density rows, over -3, 0 and +3 Ohm. The datasheet
-(`doc/datasheet.rst`) gives every row at every corner.
+schematic, with junction areas and estimated wire loads. The logic runs as XSPICE primitives,
+except in the supply-current run, which simulates it as kit transistors. Model figures come from
+the real-number model with that corner's block simulations. The worst figure is over the
+specification's corners (tt, ss_cold, ss_hot, ff_hot) and, for the ones-density rows, over -3, 0
+and +3 Ohm. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 
 | row | source | limit | tt | worst | where | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| noise_white | .noise estimate, choppers held | at most 14 nV/rtHz | 6.62 | 8.01 | ss_hot | met |
-| sndr | model | at least 66 dB | 77.2 | 75.2 | ss_hot | met |
-| sndr_bridge (stretch) | model | at least 66 dB | 73.6 | 72.1 | ss_hot | met |
-| ones_density_tt | transistors | at most 0.03 | 0.0047 | 0.0047 | tt, -3 Ohm | met |
-| ones_density | transistors | at most 0.05 | 0.0047 | 0.0148 | ss_cold and ss_hot, +3 Ohm | met |
-| ones_density_mismatch (4 samples) | transistors | at most 0.03 | 0.0039 | 0.0039 | tt, samples 2 to 4 | met |
-| int1_swing | transistors | at most 400 mV | 105.9 | 172.6 | ff_hot, -3 Ohm | met |
-| int2_swing | transistors | at most 400 mV | 57.3 | 108.6 | ff_hot, -3 Ohm | met |
-| residual_after_trim | model | at most 0.25 Ohm | 0.0024 | 0.1465 | ff_hot | met |
-| residual_after_trim_mismatch (4 samples) | model | at most 0.25 Ohm | 0.0049 | 0.0049 | tt, samples 3 and 4 | met |
-| trim_density | transistors | at most 0.03 | 0.0039 | 0.0078 | ss_hot and ff_hot | met |
-| ota1_phase_margin | transistors | at least 55 deg | 85.2 | 81.6 | ff_hot | met |
-| ota1_cmfb_phase_margin | transistors | at least 45 deg | 94.6 | 94.1 | ss_cold | met |
+| noise_white | .noise estimate, choppers held | at most 14 nV/rtHz | 6.65 | 8.04 | ss_hot | met |
+| sndr | model | at least 66 dB | 76.6 | 74.9 | ss_hot | met |
+| sndr_bridge (stretch) | model | at least 66 dB | 73.4 | 72.0 | ss_hot | met |
+| ones_density_tt | transistors | at most 0.03 | 0.0031 | 0.0031 | tt, -3 and +3 Ohm | met |
+| ones_density | transistors | at most 0.05 | 0.0031 | 0.0164 | ff_hot, +3 Ohm | met |
+| ones_density_mismatch (4 samples) | transistors | at most 0.03 | 0 | 0 | tt, every sample | met |
+| int1_swing | transistors | at most 400 mV | 92.3 | 210.4 | ff_hot, -3 Ohm | met |
+| int2_swing | transistors | at most 400 mV | 53.2 | 127.1 | ff_hot, -3 Ohm | met |
+| residual_after_trim | model | at most 0.25 Ohm | 0.0171 | 0.1408 | ff_hot | met |
+| residual_after_trim_mismatch (4 samples) | model | at most 0.25 Ohm | 0.0219 | 0.0219 | tt, sample 2 | met |
+| trim_density | transistors | at most 0.03 | 0 | 0.0039 | ss_cold, ss_hot and ff_hot | met |
+| ota1_phase_margin | transistors | at least 55 deg | 85.4 | 81.9 | ff_hot | met |
+| ota1_cmfb_phase_margin | transistors | at least 45 deg | 94.7 | 94.2 | ss_cold | met |
 | ota2_cmfb_phase_margin | transistors | at least 45 deg | 110.5 | 108.4 | ff_hot | met |
 | bias_startup | transistors | at most 20 us | 10.6 | 11.0 | ss_cold | met |
-| supply_current | transistors | at most 250 uA | 215.1 | 215.1 | tt, 0 Ohm | met |
-| model_agreement | model and transistors | at most 0.02 | 0.0078 | 0.0078 | tt and ss_hot | met |
+| supply_current | transistors, logic as transistors | at most 250 uA | 213.0 | 213.0 | tt, 0 Ohm | met |
+| model_agreement | model and transistors | at most 0.02 | 0.0039 | 0.0039 | tt, ss_cold and ff_hot | met |
 | logic_bench | RTL in Icarus | 0 failures | 0 of 1151 checks | | | met |
 | logic_reset | RTL in Icarus | 0 unknown outputs | 0 | | | met |
 | flow_violations | routed layout | 0 | 0 | | | met |
 | flow_setup_slack | routed layout, slow and fast | at least 0 ns | 19.82 | | slow | met |
 | flow_hold_slack | routed layout, slow and fast | at least 0 ns | 0.23 | | fast | met |
 
-The project's own rows, in the same run, all on transistors:
+The project's own rows, in the same run:
 
-| row | limit | tt | worst | where | status |
-| --- | --- | --- | --- | --- | --- |
-| trim_ladder_dnl (8 samples) | at most 0.1 LSB | 0.051 | 0.051 | tt, sample 4 | met |
-| trim_ladder_monotonic (8 samples) | 0 falling steps | 0 | 0 | | met |
-| ota1_offset_unchopped (8 samples) | at most 2 mV | 0.60 | 0.60 | tt, sample 6 | met |
-| ota1_phase_margin_mismatch (4 samples) | at least 55 deg | 84.5 | 84.5 | tt, sample 1 | met |
-| ota2_cm_error | at most 30 mV | 3.2 | 5.4 | ff_hot | met |
-| ota2_cm_mismatch (8 samples) | at most 30 mV | 22.5 | 23.9 | ff_hot, sample 7 | met |
-| cmp_decisions | 0 | 0 | 0 | | met |
-| cmp_hysteresis | at most 500 uV | 50 | 50 | every corner, the bench's step | met |
-| ota1_swing | at least 580 mV | 806 | 639 | ss_cold | met |
-| ota1_output_chopper_drop | at most 20 mV | 7.4 | 9.7 | ss_hot | met |
+| row | source | limit | tt | worst | where | status |
+| --- | --- | --- | --- | --- | --- | --- |
+| ota1_chop_residual | transistors | at most 0.03 Ohm | 0.0138 | 0.0158 | ss_hot | met |
+| sndr_ripple | model, 10 mV at 1.5 kHz | at least 66 dB | 73.0 | 70.5 | ss_hot | met |
+| range_deviation | model, at -16 and +16 Ohm | at most 0.02 | 0.0005 | 0.0011 | ss_hot | met |
+| ones_density_transistor_logic | transistors, logic as transistors | at most 0.03 | 0 | 0 | tt, 0 Ohm | met |
+| trim_ladder_dnl (8 samples) | transistors | at most 0.1 LSB | 0.066 | 0.066 | tt, sample 3 | met |
+| trim_ladder_monotonic (8 samples) | transistors | 0 falling steps | 0 | 0 | | met |
+| ota1_offset_unchopped (8 samples) | transistors | at most 2 mV | 0.49 | 0.49 | tt, sample 7 | met |
+| ota1_phase_margin_mismatch (4 samples) | transistors | at least 55 deg | 86.8 | 86.8 | tt, sample 1 | met |
+| ota2_cm_error | transistors | at most 30 mV | 3.2 | 5.4 | ff_hot | met |
+| ota2_cm_mismatch (8 samples) | transistors | at most 30 mV | 22.5 | 23.9 | ff_hot, sample 7 | met |
+| cmp_decisions | transistors | 0 | 0 | 0 | | met |
+| cmp_hysteresis | transistors | at most 500 uV | 50 | 50 | every corner, the bench's step | met |
+| ota1_swing | transistors | at least 580 mV | 806 | 639 | ss_cold | met |
+| ota1_output_chopper_drop | transistors | at most 20 mV | 7.4 | 9.7 | ss_hot | met |
 
 The four planted faults are caught in the same run: the bias start-up device left open
-(bias_startup), the trim ladder's top leg drawn one unit short (residual_after_trim, 15.7 Ohm at
-tt when applied by hand), BS registered on the rising edge (logic_bench), and a missing gate
-contact in OTA1's layout (LVS of OTA1's configuration).
+(bias_startup), the trim ladder's top leg drawn one unit short (residual_after_trim), BS
+registered on the rising edge (logic_bench), and a missing gate contact in OTA1's layout (LVS of
+OTA1's configuration).
 
 OTA1 alone (`signoff/pbx_ota1.toml`, extracted, in the same CI run) ends SIGNOFF PASS. It passes
-DRC and LVS, and its rows read an output common-mode error of at most 7.3 mV (limit 20 mV) and a
-supply current of at most 166.9 uA (limit 180 uA) over tt, ss_cold and ff_hot. Its layout fault is
-caught by LVS.
+DRC and LVS, and its rows read an output common-mode error of at most 7.3 mV (limit 20 mV), a
+supply current of at most 166.9 uA (limit 180 uA) over tt, ss_cold and ff_hot, and a coupling
+asymmetry of 0.21 of its allowance (limit 1), the worst of every chopper phase and bias line
+against both members of each differential pair. Its layout fault is caught by LVS.
 
-Other figures of the same run: the mid-band loop gain of OTA1 (g_m1 R_s) is 2.87 at tt, 2.47 at
-ss_cold, 2.45 at ss_hot and 3.39 at ff_hot, and its crossover lies between 18.3 and 27.4 MHz
-(ota1_loop bench). OTA1's area is 49,736 um^2 (241.73 by 205.75 um), 11% more than before its pairs were shielded. The crossing runs are in
+Other figures of the same run: the mid-band loop gain of OTA1 (g_m1 R_s) is 2.85 at tt, 2.45 at
+ss_cold, 2.43 at ss_hot and 3.37 at ff_hot (ota1_loop bench). OTA1's area is 49,736 um^2 (241.73
+by 205.75 um), 11% more than before its pairs were shielded. The gain (ones-density per Ohm over
+1/40) is 1.00 at tt, 1.15 at ss_cold and ss_hot and 0.85 at ff_hot on the model, because R_DAC
+follows the resistor corner against the fixed bridge. The crossing runs are in
 `doc/crossings.rst`.
 
-The untrimmed reads of the trim search (`make untrimmed`, commit 6c139d9, schematic with OTA1
-extracted) stay stable at both ends. At ss_cold -12 Ohm reads 0.160 and +12 Ohm 0.852, and at ff_hot
-0.246 and 0.758, with both integrators within 170 mV. A read follows R_DAC, which is xhigh_po against
-a bridge of fixed resistance, so its resistor corner moves it by 15%, and the trim_ladder bench's DAC
-swing puts the expected reads at 0.155 and 0.845 at ss_cold.
+Three items stay open in `signoff/pending`, none of them a row of a configuration: the density
+run's cost (0.53 to 0.66 of commit a813482's against half), the swings at ff_hot against the tight
+runs (13 to 35 mV above them against 10 mV), and the second integrator at +16 Ohm at ss_cold (813 mV
+in a recorded run, outside the specification's inputs). The design notes on the whole-macro run time
+and on the slow-corner swing give the figures.
+
+The untrimmed reads of the trim search (`make untrimmed`, commit f6beb54, schematic with OTA1
+extracted) stay stable at both ends. At ss_cold -12 Ohm reads 0.148 and +12 Ohm 0.852, and at ff_hot
+0.242 and 0.754, with both integrators within 252 mV. A read follows R_DAC, which is xhigh_po against
+a bridge of fixed resistance, so its resistor corner moves the gain by 15% (the gain above).
 
 ## Running it
 
@@ -206,20 +219,26 @@ transistors.
 ## Simulation run time
 
 A whole-macro density run is 278 us of simulated time: the 10 us supply ramp, reset released at
-12.5 us, then 4 settling and 256 counted clocks. In the CI run of commit 7563b47 the run at tt and
-0 Ohm took 28,072 time points (1,088 rejected), 109,892 Newton iterations and 377 CPU-seconds, and
-the 40 whole-macro runs (16 density runs, 20 in trim_check and 4 in the model bench) 367 to 790
-CPU-seconds each. The longest ones ran while signoff had twelve ngspice processes on the 8 cores.
-That is over the plan's budget of 4 CPU-minutes a run. The best run so far, alone on the machine
-with the withdrawn current-mode trim ladder (commit abb0553), took 323 CPU-seconds.
+12.5 us, then 4 settling and 256 counted clocks. With the logic as XSPICE primitives, at chgtol
+1e-13 and an XSPICE trtol of 30, the run at tt and +3 Ohm took 107,080 Newton iterations and
+29,368 time points (4 rejected) in the CI run of commit f6beb54, and the same case with the logic
+on transistors (supply current, 0 Ohm) 93,226 iterations in 256 s of analysis time against 177 s
+for the XSPICE run at 0 Ohm. The transistor logic's iterations cost more because its 195
+transistors carry nearly half of the macro's equations.
 
-Beside its transistor run, the model bench spends about 40 CPU-seconds on its block simulations
-and about 70 on the model, within the 2 CPU-minutes it is allowed on top of a macro run. The trim
-bench took 87 CPU-seconds at ff_hot (`signoff sim signoff/panbrix.toml trim --corner ff_hot`),
-within its 2 CPU-minutes.
+Run side by side with the density run of commit a813482 (tt, +3 Ohm, both started at once, user
+CPU time), the XSPICE run cost 0.53, 0.55 and 0.66 of it in three pairs. That misses the half we
+aimed for, and `run_cost` stays in `signoff/pending`. Fewer held clock corners took a further 14%
+of the iterations off but moved the swings by 15 to 25 mV, so they were withdrawn.
 
-The CI run of commit 7563b47 printed 48 minutes 38 seconds and 327.8 CPU-minutes at its end,
-against the 30 minutes on 8 cores and 200 CPU-minutes that it should take, and both budgets stay
-open in `signoff/pending` (item ci_time). The design note on the whole-macro run time gives the profile, the attempts, the
-cost of running more simulations than cores, and the check against runs at reltol 1e-4, and the
-design note on latch flips the time-step control.
+Against tight runs of the same deck (reltol 1e-4, trtol 7, 100 ns maximum step, no bypass, `make
+tight`), every ones-density is within one bit and no corner shifts one way in all three dR cases.
+The swings are within 3.1 mV at tt and ss_cold, but at ff_hot they read 13 to 35 mV above the tight
+runs, which misses the 10 mV bar (`run_accuracy` in `signoff/pending`). The swing rows are
+pessimistic there. The two views of the logic agree on the same bar at tt (`make logic-views`).
+
+The CI run of commit f6beb54 printed 20 minutes 8 seconds and 127.7 CPU-minutes at its end on 8
+cores, within the 30 minutes and 180 CPU-minutes that it must take. The CI run of commit a813482
+took 28 minutes 2 seconds and 178.6 CPU-minutes on the same kind of machine. The design note on the
+whole-macro run time gives the profile, every attempt with its figures, the side-by-side pairs and
+the tight runs, and the design note on latch flips the time-step control.

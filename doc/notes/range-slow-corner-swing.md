@@ -2,7 +2,7 @@
 
 ## What failed
 
-The model check at +16 Ohm and code 64 (`make model-checks`, the whole macro on transistors against
+The model check at +16 Ohm and code 64 (`make model-checks` at commit 0dd3c30, the whole macro on transistors against
 the model at the same corner) agreed on the ones-density at both resistor corners, 0.9688 against
 0.9648 at ss_cold and 0.8398 against 0.8438 at ff_hot. At ss_cold the second integrator peaked at
 813 mV on transistors, against 263 mV in the model and the 400 mV that the integrators are held to
@@ -19,8 +19,8 @@ at the linear range that its block simulation finds, so it follows the count but
 
 None in the circuit yet. A +16 Ohm die reads correctly at every corner, which is what the trim
 search needs, and the range_deviation row holds the count to its line. The swing limit is kept for
-the specification's -3, 0 and +3 Ohm, where it is met. The datasheet says that at the slow corners
-an untrimmed input between 12 Ohm (both integrators within 56 mV at ss_cold, `make untrimmed`) and
-16 Ohm takes the second integrator past 400 mV, and the planned
-gain trim is the way to give the full +/-20 Ohm at every corner. The check's row stays in the
-recorded run as a listed miss.
+the specification's -3, 0 and +3 Ohm, where it is met. At 12 Ohm both integrators stay within
+105 mV at ss_cold (`make untrimmed` at commit f6beb54), so the limit is crossed between 12 and
+16 Ohm there. The datasheet gives the 813 mV under Gain and input range, and the planned gain trim
+is the way to give the full +/-20 Ohm at every corner. The check's row stays in the recorded run
+as a listed miss.
