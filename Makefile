@@ -63,24 +63,22 @@ model-checks: build
 SWEEP_CORNERS := tt ss_cold ss_hot ff_hot
 SWEEP_RUN ?= run of commit $(shell git rev-parse --short HEAD)
 
-ripple: build
-	mkdir -p build/sweeps/ripple
+define sweep
+	mkdir -p build/sweeps/$(1)
 	for corner in $(SWEEP_CORNERS); do \
-		signoff sim runs/model_sweeps.toml ripple --corner $$corner --samples 0; \
-		cp build/signoff/model_sweeps.sim.ripple/spec/ripple/$$corner/command.log build/sweeps/ripple/$$corner.log || exit 1; \
+		signoff sim runs/model_sweeps.toml $(1) --corner $$corner --samples 0; \
+		cp build/signoff/model_sweeps.sim.$(1)/spec/$(1)/$$corner/command.log build/sweeps/$(1)/$$corner.log || exit 1; \
 	done
-	$(PYTHON) -m panbrix.ripple table build/sweeps/ripple "$(SWEEP_RUN)" > build/sweeps/ripple.md
-	mv build/sweeps/ripple.md doc/ripple.md
+	$(PYTHON) -m panbrix.$(1) table build/sweeps/$(1) "$(SWEEP_RUN)" > build/sweeps/$(1).md
+	mv build/sweeps/$(1).md doc/$(1).md
+endef
+
+ripple: build
+	$(call sweep,ripple)
 
 range: build
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	mkdir -p build/sweeps/input_range
-	for corner in $(SWEEP_CORNERS); do \
-		signoff sim runs/model_sweeps.toml input_range --corner $$corner --samples 0; \
-		cp build/signoff/model_sweeps.sim.input_range/spec/input_range/$$corner/command.log build/sweeps/input_range/$$corner.log || exit 1; \
-	done
-	$(PYTHON) -m panbrix.input_range table build/sweeps/input_range "$(SWEEP_RUN)" > build/sweeps/input_range.md
-	mv build/sweeps/input_range.md doc/input_range.md
+	$(call sweep,input_range)
 	$(PYTHON) scripts/range_plot.py build/sweeps/input_range "$(SWEEP_RUN)" doc/datasheet_range.png
 
 # the density bench against its own tight run (reltol 1e-4, trtol 7, 100 ns steps, no bypass),

@@ -128,7 +128,7 @@ Two commands do everything on a fresh machine of this kind, from the project's r
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the logic into kit cells and OTA1's layout, extracts it, and runs `signoff run` on every configuration in `signoff/` |
+| `make` | builds the logic into kit cells and into XSPICE primitives, draws OTA1 and extracts it, and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | installs pytest if needed and runs the measurement tests |
 
 CI runs `bash .ci/run`, which installs the Debian and Python packages it uses, prints the pending
