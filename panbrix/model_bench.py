@@ -35,15 +35,15 @@ def sndr(params, temp, folder, bridge_noise=False, **settings):
     return spectrum.sndr_db(spectrum.bipolar(bits), RATE_HZ, BAND_HZ, TONE_HZ)
 
 
-def model_density(params, temp, folder, **settings):
+def model_density(params, temp, folder, dr_ohm=AGREEMENT_OHM, **settings):
     """The transistor bench's sequence: reset, four clocks, then 256 counted clocks."""
-    return model.run(params, folder, density.COUNT_CLOCKS, dr_ohm=AGREEMENT_OHM, code=64,
+    return model.run(params, folder, density.COUNT_CLOCKS, dr_ohm=dr_ohm, code=64,
                      settle_clocks=density.SETTLE_CLOCKS, seed=3, temp=temp, **settings)
 
 
-def ripple_density(params, temp, folder, count_start):
+def ripple_density(params, temp, folder, count_start, dr_ohm=AGREEMENT_OHM, ripple_v=RIPPLE_V, ripple_hz=RIPPLE_HZ):
     """The same with the ripple in the phase that the density bench gives it at its counted clocks."""
-    return model_density(params, temp, folder, ripple_v=RIPPLE_V, ripple_hz=RIPPLE_HZ,
+    return model_density(params, temp, folder, dr_ohm=dr_ohm, ripple_v=ripple_v, ripple_hz=ripple_hz,
                          ripple_origin=count_start - TRANSISTOR_COUNT_START)
 
 

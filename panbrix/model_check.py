@@ -3,11 +3,8 @@
 import os
 import sys
 
-from panbrix import blocks, density, model, model_bench, runs
+from panbrix import blocks, model, model_bench, runs
 from panbrix.waveform import WaveformError
-
-MODEL_SEED = 3
-
 
 def case_settings(environ):
     """Arm change, ripple peak and ripple frequency that signoff gives this case."""
@@ -26,12 +23,10 @@ def case_settings(environ):
 
 def model_density(params, temp, folder, dr_ohm, ripple_mv, ripple_hz):
     """The density bench's sequence on the model, with the ripple in the deck's phase."""
-    common = dict(dr_ohm=dr_ohm, code=64, settle_clocks=density.SETTLE_CLOCKS, seed=MODEL_SEED, temp=temp)
-    bits = model.run(params, folder / "model", density.COUNT_CLOCKS, **common)
+    bits = model_bench.model_density(params, temp, folder / "model", dr_ohm=dr_ohm)
     if ripple_mv:
-        origin = bits.count_start - model_bench.TRANSISTOR_COUNT_START
-        bits = model.run(params, folder / "model_ripple", density.COUNT_CLOCKS, ripple_v=1e-3 * ripple_mv,
-                         ripple_hz=ripple_hz, ripple_origin=origin, **common)
+        bits = model_bench.ripple_density(params, temp, folder / "model_ripple", bits.count_start, dr_ohm=dr_ohm,
+                                          ripple_v=1e-3 * ripple_mv, ripple_hz=ripple_hz)
     return bits
 
 
