@@ -54,20 +54,20 @@ and +3 Ohm. The datasheet (`doc/datasheet.rst`) gives every row at every corner.
 | noise_white | .noise estimate, choppers held | at most 14 nV/rtHz | 6.65 | 8.04 | ss_hot | met |
 | sndr | model | at least 66 dB | 76.6 | 74.9 | ss_hot | met |
 | sndr_bridge (stretch) | model | at least 66 dB | 73.4 | 72.0 | ss_hot | met |
-| ones_density_tt | transistors | at most 0.03 | 0.0031 | 0.0031 | tt, -3 and +3 Ohm | met |
-| ones_density | transistors | at most 0.05 | 0.0031 | 0.0164 | ff_hot, +3 Ohm | met |
-| ones_density_mismatch (4 samples) | transistors | at most 0.03 | 0 | 0 | tt, every sample | met |
-| int1_swing | transistors | at most 400 mV | 92.3 | 210.4 | ff_hot, -3 Ohm | met |
-| int2_swing | transistors | at most 400 mV | 53.2 | 127.1 | ff_hot, -3 Ohm | met |
+| ones_density_tt | schematic, OTA1 extracted | at most 0.03 | 0.0031 | 0.0031 | tt, -3 and +3 Ohm | met |
+| ones_density | schematic, OTA1 extracted | at most 0.05 | 0.0031 | 0.0164 | ff_hot, +3 Ohm | met |
+| ones_density_mismatch (4 samples) | schematic, OTA1 extracted | at most 0.03 | 0 | 0 | tt, every sample | met |
+| int1_swing | schematic, OTA1 extracted | at most 400 mV | 92.3 | 210.4 | ff_hot, -3 Ohm | met |
+| int2_swing | schematic, OTA1 extracted | at most 400 mV | 53.2 | 127.1 | ff_hot, -3 Ohm | met |
 | residual_after_trim | model | at most 0.25 Ohm | 0.0171 | 0.1408 | ff_hot | met |
 | residual_after_trim_mismatch (4 samples) | model | at most 0.25 Ohm | 0.0219 | 0.0219 | tt, sample 2 | met |
-| trim_density | transistors | at most 0.03 | 0 | 0.0039 | ss_cold, ss_hot and ff_hot | met |
-| ota1_phase_margin | transistors | at least 55 deg | 85.4 | 81.9 | ff_hot | met |
-| ota1_cmfb_phase_margin | transistors | at least 45 deg | 94.7 | 94.2 | ss_cold | met |
-| ota2_cmfb_phase_margin | transistors | at least 45 deg | 110.5 | 108.4 | ff_hot | met |
-| bias_startup | transistors | at most 20 us | 10.6 | 11.0 | ss_cold | met |
-| supply_current | transistors, logic as transistors | at most 250 uA | 213.0 | 213.0 | tt, 0 Ohm | met |
-| model_agreement | model and transistors | at most 0.02 | 0.0039 | 0.0039 | tt, ss_cold and ff_hot | met |
+| trim_density | schematic, OTA1 extracted | at most 0.03 | 0 | 0.0039 | ss_cold, ss_hot and ff_hot | met |
+| ota1_phase_margin | schematic, OTA1 extracted | at least 55 deg | 85.4 | 81.9 | ff_hot | met |
+| ota1_cmfb_phase_margin | schematic, OTA1 extracted | at least 45 deg | 94.7 | 94.2 | ss_cold | met |
+| ota2_cmfb_phase_margin | schematic, OTA1 extracted | at least 45 deg | 110.5 | 108.4 | ff_hot | met |
+| bias_startup | schematic, OTA1 extracted | at most 20 us | 10.6 | 11.0 | ss_cold | met |
+| supply_current | schematic, OTA1 extracted, logic as kit transistors | at most 250 uA | 213.0 | 213.0 | tt, 0 Ohm | met |
+| model_agreement | model against schematic, OTA1 extracted | at most 0.02 | 0.0039 | 0.0039 | tt, ss_cold and ff_hot | met |
 | logic_bench | RTL in Icarus | 0 failures | 0 of 1151 checks | | | met |
 | logic_reset | RTL in Icarus | 0 unknown outputs | 0 | | | met |
 | flow_violations | routed layout | 0 | 0 | | | met |
@@ -78,20 +78,20 @@ The project's own rows, in the same run:
 
 | row | source | limit | tt | worst | where | status |
 | --- | --- | --- | --- | --- | --- | --- |
-| ota1_chop_residual | transistors | at most 0.03 Ohm | 0.0138 | 0.0158 | ss_hot | met |
+| ota1_chop_residual | schematic, OTA1 extracted | at most 0.03 Ohm | 0.0138 | 0.0158 | ss_hot | met |
 | sndr_ripple | model, 10 mV at 1.5 kHz | at least 66 dB | 73.0 | 70.5 | ss_hot | met |
 | range_deviation | model, at -16 and +16 Ohm | at most 0.02 | 0.0005 | 0.0011 | ss_hot | met |
-| ones_density_transistor_logic | transistors, logic as transistors | at most 0.03 | 0 | 0 | tt, 0 Ohm | met |
-| trim_ladder_dnl (8 samples) | transistors | at most 0.1 LSB | 0.066 | 0.066 | tt, sample 3 | met |
-| trim_ladder_monotonic (8 samples) | transistors | 0 falling steps | 0 | 0 | | met |
-| ota1_offset_unchopped (8 samples) | transistors | at most 2 mV | 0.49 | 0.49 | tt, sample 7 | met |
-| ota1_phase_margin_mismatch (4 samples) | transistors | at least 55 deg | 86.8 | 86.8 | tt, sample 1 | met |
-| ota2_cm_error | transistors | at most 30 mV | 3.2 | 5.4 | ff_hot | met |
-| ota2_cm_mismatch (8 samples) | transistors | at most 30 mV | 22.5 | 23.9 | ff_hot, sample 7 | met |
-| cmp_decisions | transistors | 0 | 0 | 0 | | met |
-| cmp_hysteresis | transistors | at most 500 uV | 50 | 50 | every corner, the bench's step | met |
-| ota1_swing | transistors | at least 580 mV | 806 | 639 | ss_cold | met |
-| ota1_output_chopper_drop | transistors | at most 20 mV | 7.4 | 9.7 | ss_hot | met |
+| ones_density_transistor_logic | schematic, OTA1 extracted, logic as kit transistors | at most 0.03 | 0 | 0 | tt, 0 Ohm | met |
+| trim_ladder_dnl (8 samples) | schematic, OTA1 extracted | at most 0.1 LSB | 0.066 | 0.066 | tt, sample 3 | met |
+| trim_ladder_monotonic (8 samples) | schematic, OTA1 extracted | 0 falling steps | 0 | 0 | | met |
+| ota1_offset_unchopped (8 samples) | schematic, OTA1 extracted | at most 2 mV | 0.49 | 0.49 | tt, sample 7 | met |
+| ota1_phase_margin_mismatch (4 samples) | schematic, OTA1 extracted | at least 55 deg | 86.8 | 86.8 | tt, sample 1 | met |
+| ota2_cm_error | schematic, OTA1 extracted | at most 30 mV | 3.2 | 5.4 | ff_hot | met |
+| ota2_cm_mismatch (8 samples) | schematic, OTA1 extracted | at most 30 mV | 22.5 | 23.9 | ff_hot, sample 7 | met |
+| cmp_decisions | schematic, OTA1 extracted | 0 | 0 | 0 | | met |
+| cmp_hysteresis | schematic, OTA1 extracted | at most 500 uV | 50 | 50 | every corner, the bench's step | met |
+| ota1_swing | schematic, OTA1 extracted | at least 580 mV | 806 | 639 | ss_cold | met |
+| ota1_output_chopper_drop | schematic, OTA1 extracted | at most 20 mV | 7.4 | 9.7 | ss_hot | met |
 
 The four planted faults are caught in the same run: the bias start-up device left open
 (bias_startup), the trim ladder's top leg drawn one unit short (residual_after_trim), BS
