@@ -239,6 +239,9 @@ pessimistic there. The two views of the logic agree on the same bar at tt (`make
 
 The CI run of commit f6beb54 printed 20 minutes 8 seconds and 127.7 CPU-minutes at its end on 8
 cores, within the 30 minutes and 180 CPU-minutes that it must take. The CI run of commit a813482
-took 28 minutes 2 seconds and 178.6 CPU-minutes on the same kind of machine. The design note on the
+took 28 minutes 2 seconds and 178.6 CPU-minutes on the same kind of machine. A last clean-clone
+CI run of commit d9007cf, whose only change to what CI simulates is that the model check calls the
+model bench's own sequences, gave every figure of the table above again and printed 15 minutes
+20 seconds and 94.7 CPU-minutes. The design note on the
 whole-macro run time gives the profile, every attempt with its figures, the side-by-side pairs and
 the tight runs, and the design note on latch flips the time-step control.
