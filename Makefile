@@ -14,21 +14,24 @@ CORNER ?= tt
 
 all: signoff
 
-build: build/ctrl/pbx_ctrl.spice build/ctrl/pbx_ctrl_xspice.spice build/ota1/pbx_ota1.spice
+# every analog block with a layout script under layout/ (devices.tcl holds their shared procedures)
+DRAWN := $(sort $(patsubst layout/%.tcl,%,$(filter-out layout/devices.tcl,$(wildcard layout/*.tcl))))
 
-layout: build/layout/pbx_ota1.gds
+build: build/ctrl/pbx_ctrl.spice build/ctrl/pbx_ctrl_xspice.spice $(DRAWN:%=build/merged/%.spice)
 
-build/layout/pbx_ota1.gds: layout/pbx_ota1.tcl
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/magic.log 2>&1
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< < /dev/null > build/layout/$*.log 2>&1
 	test -s $@
 
-# Magic writes one device a finger, and the macro benches simulate OTA1 with its fingers merged
-build/ota1/pbx_ota1.spice: build/layout/pbx_ota1.gds panbrix/merge.py signoff/pbx_ota1.toml
-	mkdir -p build/ota1
-	signoff extract signoff/pbx_ota1.toml pbx_ota1 > build/ota1/extract.log
-	$(PYTHON) -m panbrix.merge build/extracted/pbx_ota1.spice $@
+# Magic writes one device a finger, and the macro benches simulate each block with its fingers merged
+build/merged/%.spice: build/layout/%.gds panbrix/merge.py signoff/%.toml
+	mkdir -p build/merged
+	signoff extract signoff/$*.toml $* > build/merged/$*.extract.log
+	$(PYTHON) -m panbrix.merge build/extracted/$*.spice $@
 
 build/ctrl/pbx_ctrl.v: rtl/pbx_ctrl.sv scripts/ctrl_synth.tcl
 	mkdir -p build/ctrl

@@ -65,12 +65,15 @@ XMNR RMID RDRAIN RTRI VSS sky130_fd_pr__nfet_01v8 w=5 l=8 nf=1 ad=1.45 as=1.45 p
 XMTR RTRI VCM VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=3.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * integrating load
+* C2 is 5 pF across CP and CN, which the differential signal sees as 10 pF a side. Across the
+* two sides it carries no common-mode charge, so the CMFB holds the outputs at VCM through the
+* supply ramp and the reset instead of charging 10 pF a side after the bias starts.
 Xrzp OUTP CP VSS pbx_ota2_r160k
 Xrzn OUTN CN VSS pbx_ota2_r160k
-XC2P1 CP VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF each, two a side
-XC2P2 CP VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2N1 CN VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-XC2N2 CN VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XC2A1 CP CN sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.25 pF plates, two with the top plate on each side so that both see the bottom plate's load
+XC2A2 CP CN sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2B1 CN CP sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XC2B2 CN CP sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * reset
 XMRO OUTP RST OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT, the body effect at VDD/2 nearly turns off a standard device at ss_cold

@@ -21,6 +21,10 @@ EDGE_STEP_LIMIT = 0.5e-9
 
 COLUMNS = ["time", "clk", "bs", "int_rst", "v1p", "v1n", "v2p", "v2n", "dr"]
 
+# V2's common mode is judged clock by clock, so that the comparator's kickback at each edge
+# averages out, against its mean over the last clocks of the run.
+CM_FINAL_CLOCKS = 32
+
 
 def ideal_density(dr_ohm):
     return 0.5 + dr_ohm / (2 * FULL_SCALE_OHM)
@@ -80,6 +84,36 @@ def count_window(columns, settle=SETTLE_CLOCKS, count=COUNT_CLOCKS):
     return window, bits
 
 
+def clock_means(time, value, edges):
+    """Time-weighted mean of value over each interval between consecutive edges."""
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+    at_edges = np.interp(edges, time, charge)
+    return np.diff(at_edges) / np.diff(edges)
+
+
+def cm_settle(columns, final_clocks=CM_FINAL_CLOCKS):
+    """Largest |one-clock mean of V2's common mode - its final mean| from the release on.
+
+    The first clock is the one in which INT_RST falls, and the final mean is that of the last
+    final_clocks whole clocks of the run.
+    """
+    time, clock = columns["time"], columns["clk"]
+    level = 0.5 * (clock.max() + clock.min())
+    release = crossings(time, columns["int_rst"], level, rising=False)
+    if release.size != 1:
+        raise WaveformError(f"the integrators leave reset {release.size} times, once expected")
+    edges = crossings(time, clock, level, rising=True)
+    before = edges[edges <= release[0]]
+    if before.size == 0:
+        raise WaveformError("no rising clock edge before the release of the integrators")
+    edges = edges[edges >= before[-1]]
+    if edges.size < final_clocks + 2:
+        raise WaveformError(f"{edges.size - 1} clocks after the release, {final_clocks + 1} needed")
+    means = clock_means(time, 0.5 * (columns["v2p"] + columns["v2n"]), edges)
+    final = means[-final_clocks:].mean()
+    return float(np.abs(means - final).max())
+
+
 def measure(columns):
     window, bits = count_window(columns)
     time = columns["time"]
@@ -93,6 +127,7 @@ def measure(columns):
         "error": abs(density - ideal_density(dr_ohm)),
         "int1_mv": 1e3 * int1,
         "int2_mv": 1e3 * int2,
+        "v2_cm_settle_mv": 1e3 * cm_settle(columns),
     }
 
 

@@ -77,6 +77,46 @@ def test_swings_pick_largest_magnitude_in_both_orders():
     assert second["int2_mv"] == pytest.approx(300, rel=0.01)
 
 
+def cm_step(columns, start, size, tau, release=5.5e-6):
+    """V2's common mode start + size before the release, relaxing to start after it."""
+    time = columns["time"]
+    cm = start + size * np.where(time < release, 1.0, np.exp(-(time - release) / tau))
+    v2d = columns["v2p"] - columns["v2n"]
+    columns["v2p"], columns["v2n"] = cm + v2d / 2, cm - v2d / 2
+    return columns
+
+
+def test_cm_settle_known_step_in_both_signs():
+    # The clock from 5 to 6 us holds the release at 5.5 us: half a clock 200 mV off, then
+    # 200 mV decaying with 0.2 us, a mean of 100 + 200 * 0.2 * (1 - exp(-2.5)) = 136.7 mV.
+    expected = 100 + 200 * 0.2 * (1 - np.exp(-2.5))
+    for size in (-0.2, 0.2):
+        columns = cm_step(synthetic([1, 0] * 136), 0.9, size, 0.2e-6)
+        assert density.measure(columns)["v2_cm_settle_mv"] == pytest.approx(expected, rel=0.01)
+
+
+def test_cm_settle_of_a_settled_run_is_zero():
+    assert density.measure(synthetic([1, 0] * 136))["v2_cm_settle_mv"] == pytest.approx(0, abs=1e-6)
+
+
+def test_cm_settle_picks_the_larger_deviation_in_both_orders():
+    # a 30 mV bump in one clock and a -50 mV one in another, in both orders
+    for first, second in ((0.03, -0.05), (-0.05, 0.03)):
+        columns = synthetic([1, 0] * 136)
+        time = columns["time"]
+        bump = first * ((time > 40e-6) & (time < 41e-6)) + second * ((time > 80e-6) & (time < 81e-6))
+        columns["v2p"] = columns["v2p"] + bump
+        columns["v2n"] = columns["v2n"] + bump
+        assert density.measure(columns)["v2_cm_settle_mv"] == pytest.approx(50, rel=0.02)
+
+
+def test_cm_settle_needs_a_clock_before_the_release():
+    columns = synthetic([1, 0] * 136)
+    columns["clk"] = np.where(columns["time"] < 6e-6, 0.0, columns["clk"])
+    with pytest.raises(WaveformError, match="before the release"):
+        density.cm_settle(columns)
+
+
 def test_peak_abs_sees_negative_peak():
     time = np.linspace(0, 1, 101)
     value = np.where(time < 0.5, 0.2, -0.4)

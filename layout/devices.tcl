@@ -1,0 +1,436 @@
+# Procedures shared by the layout scripts of the analog blocks: one kit device with its
+# contacts and banks, rows of them, routing channels above the rows, risers, tap rings,
+# painting, port labels and the GDS. A block's script sets its cell, its rows and its pairs.
+
+set out_dir [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+drc off
+snap internal
+
+# grid and painting
+proc g {v} {expr {round($v * 200.0) / 200.0}}
+
+set shapes {}
+proc rect {layer x1 y1 x2 y2} {
+    global shapes
+    lappend shapes [list $layer [g $x1] [g $y1] [g $x2] [g $y2]]
+}
+
+# stack pitch and pad
+set pitch 0.8
+set pad 0.4
+
+# rows: every element, its stacks and its nets
+set stacks {}
+proc stack {x yc net} {
+    global stacks pad
+    rect m1 $x [expr {$yc - $pad / 2}] [expr {$x + $pad}] [expr {$yc + $pad / 2}]
+    lappend stacks [list [g $x] [g $yc] $net]
+}
+
+# strip nets of a device
+proc sd {source drain nf} {
+    set nets {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend nets [expr {$k % 2 ? $drain : $source}]
+    }
+    return $nets
+}
+
+# interleaved drains of two devices that share gate and source
+proc interleave {source a b nf} {
+    set nets {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2 == 0} {
+            lappend nets $source
+        } elseif {($k / 2) % 2 == 0} {
+            lappend nets $a
+        } else {
+            lappend nets $b
+        }
+    }
+    return $nets
+}
+
+proc place_gencell {name device x y params} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::$device $name {*}$params
+}
+
+# MOS device with its banks, returns its slot width
+proc mos {name device w l nf strips gate bulk x y} {
+    global pitch pad
+    set p [expr {$l + 0.29}]
+    set width [expr {$nf * $p + 1.14}]
+    set pmos [string match pfet* $device]
+    set gpad [expr {$pmos ? 0.205 : 0.16}]
+
+    # banks: source net on the left, the rest on the right
+    set left_net [lindex $strips 0]
+    set right_nets {}
+    foreach net $strips {
+        if {$net ne $left_net && [lsearch $right_nets $net] < 0} {lappend right_nets $net}
+    }
+    set left_width [expr {$pad + 0.5 + 0.4}]
+    set x0 [expr {$x + $left_width}]
+    place_gencell $name sky130_fd_pr__$device $x0 $y \
+        [list w $w l $l nf $nf botc 0 topc 1 viagb 100 guard 1]
+    set right_x [expr {$x0 + $width + 0.5}]
+
+    # strip levels
+    set nets [concat [list $left_net] $right_nets]
+    set level {}
+    if {$nf == 1} {
+        foreach net $nets {dict set level $net [expr {$y + 0.475 + $w / 2.0}]}
+    } else {
+        set j 0
+        foreach net $nets {
+            set yc [expr {$y + 0.475 + 0.4 + $j * 0.7}]
+            if {$yc + 0.16 > $y + 0.475 + $w} {error "$name: no room for strip level $j"}
+            dict set level $net $yc
+            incr j
+        }
+    }
+
+    # strips to their levels
+    set first {}
+    set last {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [lindex $strips $k]
+        set sx [expr {$x0 + 0.57 + $k * $p}]
+        set yc [dict get $level $net]
+        rect via1 [expr {$sx - 0.13}] [expr {$yc - 0.16}] [expr {$sx + 0.13}] [expr {$yc + 0.16}]
+        if {![dict exists $first $net]} {dict set first $net $sx}
+        dict set last $net $sx
+    }
+
+    # source level goes left
+    set yc [dict get $level $left_net]
+    set sx [expr {$x + 0.4}]
+    rect m2 $sx [expr {$yc - 0.16}] [expr {[dict get $last $left_net] + 0.13}] [expr {$yc + 0.16}]
+    stack $sx $yc $left_net
+
+    # gate bar along the top pads
+    set yp [expr {$y + 0.475 + $w + $gpad}]
+    set half [expr {max($l / 2.0 - 0.02, 0.145)}]
+    set gx1 [expr {$x0 + 0.715 + $l / 2.0 - $half}]
+    set gx2 [expr {$x0 + 0.715 + ($nf - 1) * $p + $l / 2.0 + $half}]
+    if {$gx2 - $gx1 < 0.32} {set gx2 [expr {$gx1 + 0.32}]}
+    rect m1 $gx1 $yp $gx2 [expr {$yp + 0.4}]
+    rect via1 [expr {$gx2 - 0.32}] [expr {$yp + 0.04}] $gx2 [expr {$yp + 0.36}]
+
+    # right bank: gate, bulk, then the drains
+    set i 0
+    set bx [expr {$right_x + $i * $pitch}]
+    rect m2 [expr {$gx2 - 0.32}] [expr {$yp + 0.04}] $bx [expr {$yp + 0.36}]
+    stack $bx [expr {$yp + 0.2}] $gate
+    incr i
+    set bx [expr {$right_x + $i * $pitch}]
+    rect m1 [expr {$x0 + 0.025}] [expr {$y - 0.115}] $bx [expr {$y + 0.115}]
+    stack $bx $y $bulk
+    incr i
+    foreach net $right_nets {
+        set bx [expr {$right_x + $i * $pitch}]
+        set yc [dict get $level $net]
+        rect m2 [expr {[dict get $first $net] - 0.13}] [expr {$yc - 0.16}] $bx [expr {$yc + 0.16}]
+        stack $bx $yc $net
+        incr i
+    }
+    set height [expr {$w + ($pmos ? 1.31 : 1.26)}]
+    return [list [expr {$right_x + $i * $pitch - $x + 0.1}] $height $pmos]
+}
+
+# serpentine xhigh_po resistor, ends at the lower left and upper right
+proc res {name device segments length a b bulk x y} {
+    global pitch pad
+    set rw [expr {[string match *0p35 $device] ? 0.35 : 0.69}]
+    set x0 [expr {$x + $pad + 0.9}]
+    place_gencell $name sky130_fd_pr__$device $x0 $y \
+        [list l $length nx $segments snake 1 viagb 100 guard 1]
+    # generator's outline for the two sizes used here
+    if {$rw < 0.5} {
+        set width 6.46
+        set height 31.49
+    } else {
+        set width 6.5
+        set height 16.89
+    }
+
+    # terminal heads to metal2
+    set ya [expr {$y + 1.645}]
+    set yb [expr {$y + $height - 1.645}]
+    set xa [expr {$x0 + 0.565}]
+    set xb [expr {$x0 + $width - 0.565 - $rw}]
+    foreach {hx yc} [list $xa $ya $xb $yb] {
+        rect m1 [expr {$hx - 0.05}] [expr {$yc - 0.35}] [expr {$hx + $rw + 0.05}] [expr {$yc + 0.35}]
+        rect mcon [expr {$hx + 0.04}] [expr {$yc - 0.25}] [expr {$hx + $rw - 0.04}] [expr {$yc + 0.25}]
+        rect via1 [expr {$hx + $rw / 2 - 0.16}] [expr {$yc - 0.16}] [expr {$hx + $rw / 2 + 0.16}] [expr {$yc + 0.16}]
+    }
+    set sx [expr {$x + 0.4}]
+    rect m2 $sx [expr {$ya - 0.16}] [expr {$xa + $rw / 2 + 0.16}] [expr {$ya + 0.16}]
+    stack $sx $ya $a
+    set right_x [expr {$x0 + $width + 0.5}]
+    rect m1 [expr {$x0 + 0.025}] [expr {$y - 0.115}] $right_x [expr {$y + 0.115}]
+    stack $right_x $y $bulk
+    set bx [expr {$right_x + $pitch}]
+    rect m2 [expr {$xb + $rw / 2 - 0.16}] [expr {$yb - 0.16}] $bx [expr {$yb + 0.16}]
+    stack $bx $yb $b
+    return [list [expr {$bx + $pitch - $x + 0.1}] $height 0]
+}
+
+# ring of tap: diffusion with contacts and metal1
+# The contacts run narrower than the diffusion, local interconnect and metal1 so
+# that every enclosure holds at the corners too.
+proc tap_ring {kind x1 y1 x2 y2 width} {
+    set diffusion [expr {$kind eq "psc" ? "psd" : "nsd"}]
+    foreach {inset layer} [list 0.0 $diffusion 0.1 li 0.1 m1 0.25 $kind 0.3 mcon] {
+        set w [expr {$width - 2 * $inset}]
+        set a [expr {$x1 + $inset}]
+        set b [expr {$y1 + $inset}]
+        set c [expr {$x2 - $inset}]
+        set d [expr {$y2 - $inset}]
+        rect $layer $a $b $c [expr {$b + $w}]
+        rect $layer $a [expr {$d - $w}] $c $d
+        rect $layer $a $b [expr {$a + $w}] $d
+        rect $layer [expr {$c - $w}] $b $c $d
+    }
+}
+
+# deep n-well with its n-well ring, tied to VDD by a stack on the top side
+proc iso_ring {x1 y1 x2 y2} {
+    rect dnwell [expr {$x1 + 0.5}] [expr {$y1 + 0.5}] [expr {$x2 - 0.5}] [expr {$y2 - 0.5}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 2.0}] \
+                          $x1 [expr {$y2 - 2.0}] $x2 $y2 \
+                          $x1 $y1 [expr {$x1 + 2.0}] $y2 \
+                          [expr {$x2 - 2.0}] $y1 $x2 $y2] {
+        rect nwell $a $b $c $d
+    }
+    tap_ring nsc [expr {$x1 + 0.55}] [expr {$y1 + 0.55}] [expr {$x2 - 0.55}] [expr {$y2 - 0.55}] 0.9
+    stack [expr {$x1 + 0.8}] [expr {$y2 - 1.0}] VDD
+}
+
+# one element: a device, a resistor or a device in its own isolated p-well
+proc element {spec x y} {
+    set kind [lindex $spec 0]
+    switch $kind {
+        mos {return [mos {*}[lrange $spec 1 end] $x $y]}
+        res {return [res {*}[lrange $spec 1 end] $x $y]}
+        iso {
+            set inner [lindex $spec 1]
+            set size [element $inner [expr {$x + 3.2}] $y]
+            set width [expr {[lindex $size 0] + 6.4}]
+            iso_ring $x [expr {$y - 3.4}] [expr {$x + $width}] [expr {$y + [lindex $size 1] + 3.2}]
+            return [list $width [expr {[lindex $size 1] + 3.2}] 0]
+        }
+    }
+}
+
+# a row of elements, returns its top
+set row_stacks {}
+proc row {elements x y {gap 0.0}} {
+    global stacks
+    set top $y
+    set runs {}
+    set run {}
+    foreach spec $elements {
+        if {$spec eq "gap"} {
+            set x [expr {$x + 6.0}]
+            continue
+        }
+        set size [element $spec $x $y]
+        set x_end [expr {$x + [lindex $size 0]}]
+        set y_end [expr {$y + [lindex $size 1]}]
+        set top [expr {max($top, $y_end)}]
+
+        # PMOS slots side by side share one n-well
+        if {[lindex $size 2]} {
+            if {$run eq ""} {
+                set run [list $x $x_end $y_end]
+            } else {
+                set run [list [lindex $run 0] $x_end [expr {max([lindex $run 2], $y_end)}]]
+            }
+        } elseif {$run ne ""} {
+            lappend runs $run
+            set run {}
+        }
+        set x [expr {$x_end + $gap}]
+    }
+    if {$run ne ""} {lappend runs $run}
+    foreach run $runs {
+        lassign $run x1 x2 y2
+        rect nwell [expr {$x1 - 0.2}] [expr {$y - 0.6}] [expr {$x2 + 0.2}] [expr {$y2 + 0.5}]
+        set top [expr {max($top, $y2 + 0.5)}]
+    }
+    return [list $top $x]
+}
+
+# order of tracks or risers, with VSS shields around the differential pairs of the block
+# A switching line that runs beside one side of a pair for a hundred microns couples some
+# 20 fF to it and nothing to the other side. So the pairs that a block lists in $pairs go
+# last, each pair between two shields, and every other net stays outside them.
+if {![info exists pairs]} {set pairs {}}
+proc arrange {nets} {
+    global pairs
+    set paired [concat {*}$pairs]
+    set order [lsort [lmap net $nets {if {$net in $paired} continue; set net}]]
+    set shielded 0
+    foreach pair $pairs {
+        set present [lmap net $pair {if {$net ni $nets} continue; set net}]
+        if {$present eq ""} continue
+        lappend order shield {*}$present
+        set shielded 1
+    }
+    if {$shielded} {lappend order shield}
+    return $order
+}
+
+# channel above a row: stubs from the row's stacks, one track a net
+# Every stub has its own x, so metal3 never crosses metal3 and the tracks can run
+# under all of them.
+set channels {}
+set shield_tracks {}
+proc channel {first y} {
+    global stacks channels shield_tracks pitch pad
+    set nets {}
+    foreach s [lrange $stacks $first end] {
+        set net [lindex $s 2]
+        if {[lsearch $nets $net] < 0} {lappend nets $net}
+    }
+    set tracks {}
+    set shields {}
+    set t 0
+    foreach net [arrange $nets] {
+        set ty [expr {$y + 0.2 + $t * $pitch}]
+        if {$net eq "shield"} {
+            lappend shields $ty
+        } else {
+            dict set tracks $net [list $ty 1e9 -1e9]
+        }
+        incr t
+    }
+    foreach s [lrange $stacks $first end] {
+        lassign $s sx sy net
+        lassign [dict get $tracks $net] ty lo hi
+        rect m3 $sx [expr {$sy + $pad / 2}] [expr {$sx + $pad}] [expr {$ty - $pad / 2}]
+        rect via2 $sx [expr {$ty - $pad / 2}] [expr {$sx + $pad}] [expr {$ty + $pad / 2}]
+        dict set tracks $net [list $ty [expr {min($lo, $sx)}] [expr {max($hi, $sx + $pad)}]]
+    }
+    set left [tcl::mathfunc::min {*}[lmap {net track} $tracks {lindex $track 1}]]
+    foreach ty $shields {lappend shield_tracks [list $ty [expr {$left - 2 * $pitch}]]}
+    lappend channels $tracks
+    return [expr {$y + $t * $pitch + 0.4}]
+}
+
+# risers, guard ring, painting, port labels on their first track, and the GDS
+proc finish {cell ports y_top} {
+    global shapes stacks channels shield_tracks pitch pad out_dir
+    # right edge of everything placed so far
+    set x_right 0
+    foreach s $shapes {set x_right [expr {max($x_right, [lindex $s 3])}]}
+
+    # risers for nets that span channels, and for VSS down to the guard ring
+    set riser_nets {}
+    foreach net [lsort -unique [concat {*}[lmap c $channels {dict keys $c}]]] {
+        set n 0
+        foreach c $channels {if {[dict exists $c $net]} {incr n}}
+        if {$n > 1 || $net eq "VSS"} {lappend riser_nets $net}
+    }
+    set ring_y1 2.0
+    set riser_x [expr {$x_right + 1.5}]
+    set riser_at {}
+    set shield_risers {}
+    foreach net [arrange $riser_nets] {
+        if {$net eq "shield"} {
+            lappend shield_risers $riser_x
+        } else {
+            dict set riser_at $net $riser_x
+        }
+        set riser_x [expr {$riser_x + $pitch}]
+    }
+    set ring_x2 [expr {$riser_x + 1.0}]
+    set ring_y2 [expr {$y_top + 1.5}]
+
+    # tracks, extended to their risers
+    set labelled {}
+    foreach c $channels {
+        dict for {net track} $c {
+            lassign $track ty lo hi
+            if {[dict exists $riser_at $net]} {
+                set rx [dict get $riser_at $net]
+                set hi [expr {$rx + $pad}]
+                rect via2 $rx [expr {$ty - $pad / 2}] $hi [expr {$ty + $pad / 2}]
+            }
+            if {[lsearch $labelled $net] < 0} {set lo [expr {$lo - 2 * $pitch}]}
+            rect m2 $lo [expr {$ty - $pad / 2}] $hi [expr {$ty + $pad / 2}]
+            if {[lsearch $labelled $net] < 0} {
+                lappend labelled $net
+                lappend labels [list $net $lo $ty]
+            }
+        }
+    }
+
+    # shield tracks run from the left end of their channel to the VSS riser
+    set vss_x [dict get $riser_at VSS]
+    foreach shield $shield_tracks {
+        lassign $shield ty lo
+        rect m2 $lo [expr {$ty - $pad / 2}] [expr {$vss_x + $pad}] [expr {$ty + $pad / 2}]
+        rect via2 $vss_x [expr {$ty - $pad / 2}] [expr {$vss_x + $pad}] [expr {$ty + $pad / 2}]
+    }
+
+    foreach net $riser_nets {
+        set rx [dict get $riser_at $net]
+        set ys {}
+        foreach c $channels {if {[dict exists $c $net]} {lappend ys [lindex [dict get $c $net] 0]}}
+        if {$net eq "VSS"} {
+            lappend ys {*}[lmap shield $shield_tracks {lindex $shield 0}]
+            lappend ys [expr {$ring_y1 + 0.3}]
+            rect m1 $rx [expr {$ring_y1 + 0.1}] [expr {$rx + $pad}] [expr {$ring_y1 + 0.5}]
+            lappend stacks [list $rx [expr {$ring_y1 + 0.3}] VSS]
+        }
+        rect m3 $rx [expr {[tcl::mathfunc::min {*}$ys] - $pad / 2}] [expr {$rx + $pad}] [expr {[tcl::mathfunc::max {*}$ys] + $pad / 2}]
+    }
+
+    # shield risers from the guard ring to the top channel
+    foreach rx $shield_risers {
+        rect m1 $rx [expr {$ring_y1 + 0.1}] [expr {$rx + $pad}] [expr {$ring_y1 + 0.5}]
+        lappend stacks [list $rx [expr {$ring_y1 + 0.3}] VSS]
+        rect m3 $rx [expr {$ring_y1 + 0.1}] [expr {$rx + $pad}] [expr {$y_top - 0.8}]
+    }
+
+    # guard ring around the core, on VSS
+    tap_ring psc 2.0 $ring_y1 $ring_x2 $ring_y2 0.9
+
+    # paint by layer, contacts last so that no metal covers them
+    foreach s $stacks {
+        lassign $s sx sy net
+        rect via1 $sx [expr {$sy - $pad / 2}] [expr {$sx + $pad}] [expr {$sy + $pad / 2}]
+        rect via2 $sx [expr {$sy - $pad / 2}] [expr {$sx + $pad}] [expr {$sy + $pad / 2}]
+    }
+    foreach layer {dnwell nwell psd nsd li m1 m2 m3 psc nsc mcon via1 via2} {
+        foreach s $shapes {
+            lassign $s l x1 y1 x2 y2
+            if {$l ne $layer} continue
+            box ${x1}um ${y1}um ${x2}um ${y2}um
+            paint $layer
+        }
+    }
+
+    # port labels on their first track
+    set index 1
+    foreach port $ports {
+        foreach l $labels {
+            lassign $l net lx ly
+            if {$net ne $port} continue
+            box ${lx}um [g [expr {$ly - 0.2}]]um [g [expr {$lx + 0.4}]]um [g [expr {$ly + 0.2}]]um
+            label $net c metal2
+            port make $index
+            incr index
+            break
+        }
+    }
+
+    select top cell
+    puts "$cell size [box width] x [box height]"
+    file mkdir $out_dir
+    gds write $out_dir/$cell.gds
+    quit -noprompt
+}

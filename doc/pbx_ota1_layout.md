@@ -172,7 +172,7 @@ Magic's extraction order, so they can change whenever the layout changes. A whol
 548 transistors in OTA1 alone was several times slower than with the schematic, so the build
 merges the fingers again. `make build` runs `signoff extract` and then `panbrix/merge.py`, which
 writes every group of fingers with the same model, size, gate, bulk and channel nets as one device
-with nf fingers, and keeps every parasitic capacitor. That netlist, `build/ota1/pbx_ota1.spice`, is
+with nf fingers, and keeps every parasitic capacitor. That netlist, `build/merged/pbx_ota1.spice`, is
 what the macro's configuration simulates. On the ota1_loop bench at tt, with the first layout, it
 gave 83.6 degrees of phase margin and 4.26 pF of input capacitance, against 83.5 degrees and
 4.24 pF with Magic's own netlist (both extracted).
