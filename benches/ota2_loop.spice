@@ -19,13 +19,14 @@ Rinp inp1s inp1 10k
 Rinn inn1s inn1 10k
 Vrst1 rst1 0 0
 
-* The loop is broken at the triode-pair gates. The series sources are 0 V at
-* DC, so the operating point is that of pbx_ota2, and the gates they drive are
-* a far higher impedance than the outputs at every frequency of interest.
+* The loop is broken at the triode-pair gates. pbx_ota2_open is pbx_ota2 with those gates on
+* ports of their own (panbrix/ota2_loop.py writes it from the run's netlist). The series sources
+* are 0 V at DC, so the operating point is that of pbx_ota2, and the gates they drive are a far
+* higher impedance than the outputs at every frequency of interest.
 Vbrkp sensep outp dc 0 ac 1
 Vbrkn sensen outn dc 0 ac 1
 Vib ib1 ib1o 0
-Xloop vddo 0 inp1 inn1 outp outn sensep sensen rst1 ib1o vcm1 pbx_ota2_core
+Xloop vddo 0 inp1 inn1 outp outn sensep sensen rst1 ib1o vcm1 pbx_ota2_open
 
 * comparator load, held in precharge
 Vclk clk0 0 0

@@ -432,6 +432,20 @@ what the design does about each.
      - row range_deviation at every corner (model bench); ``make range`` (``doc/input_range.md``);
        ``make model-checks`` at +16 Ohm on transistors at ss_cold and ff_hot;
        ``range_swing_slow_corners`` in the pending list; design note on the slow-corner swing
+   * - G8
+     - OTA2 let its output common mode go while the integrators were in reset, because the
+       CMFB alone had to charge 10 pF a side from 0 V after the bias started. At the release of
+       INT_RST, V2's common mode stood 0.632 V against a final 0.853 V at ss_cold (0.736 against
+       0.902 at tt) and came within 20 mV only 9 to 15 us later, inside the counted clocks.
+     - costs margin
+     - C2 is 5 pF across CP and CN, as four plates with two top plates on each side, so it
+       carries no common-mode charge and the CMFB holds V2 at VCM through the supply ramp and
+       the reset. The differential load is unchanged (10 pF a side), and the CMFB loop keeps 75
+       degrees of phase margin. At ss_cold and 0 Ohm the worst one-clock mean of V2's common
+       mode after the release moved from 215.7 mV to 1.39 mV off its final value (density
+       bench, schematic).
+     - row v2_cm_release at every corner and dR (``density`` bench); design note on OTA2's
+       common mode in reset
 
 Review of the filtered DAC reference
 ------------------------------------
