@@ -36,8 +36,4 @@ XRV3 X LEG VSS sky130_fd_pr__res_high_po w=0.35 l=1090
 XRV4 LEG VSS VSS sky130_fd_pr__res_high_po w=0.35 l=1090
 XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF against kickback from the CMFB gates
 
-* wire load estimates
-CW1 VGP VSS 20f
-CW2 VGN VSS 20f
-CW3 VCM VSS 10f
 .ends pbx_bias

@@ -214,6 +214,8 @@ proc element {spec x y} {
     switch $kind {
         mos {return [mos {*}[lrange $spec 1 end] $x $y]}
         res {return [res {*}[lrange $spec 1 end] $x $y]}
+        bars {return [bars {*}[lrange $spec 1 end] $x $y]}
+        mim {return [mim_array {*}[lrange $spec 1 end] $x $y]}
         iso {
             set inner [lindex $spec 1]
             set size [element $inner [expr {$x + 3.2}] $y]
@@ -405,7 +407,7 @@ proc finish {cell ports y_top} {
         rect via1 $sx [expr {$sy - $pad / 2}] [expr {$sx + $pad}] [expr {$sy + $pad / 2}]
         rect via2 $sx [expr {$sy - $pad / 2}] [expr {$sx + $pad}] [expr {$sy + $pad / 2}]
     }
-    foreach layer {dnwell nwell psd nsd li m1 m2 m3 psc nsc mcon via1 via2} {
+    foreach layer {dnwell nwell psd nsd li m1 m2 m3 m4 psc nsc mcon via1 via2 via3} {
         foreach s $shapes {
             lassign $s l x1 y1 x2 y2
             if {$l ne $layer} continue
@@ -433,4 +435,160 @@ proc finish {cell ports y_top} {
     file mkdir $out_dir
     gds write $out_dir/$cell.gds
     quit -noprompt
+}
+
+# straight poly resistor bars in one generator array, joined in series by metal
+# Each bar in $order belongs to the resistor of that key, and a bar marked D is a dummy with
+# both heads on the bulk. $ends gives each resistor's two nets, the first bar's bottom head
+# first. Heads climb on metal2 to metal1 lines below and above the array, and a net that
+# leaves the array ends in a stack on the right.
+proc bars {name device length order ends bulk x y} {
+    global pitch pad
+    regexp {_(\d)p(\d+)$} $device -> whole fraction
+    set rw [expr {double("$whole.$fraction")}]
+    set step [expr {$rw + 0.48}]
+    set height [expr {$length + 5.29}]
+    set count [llength $order]
+    set x0 [expr {$x + 0.6}]
+
+    # heads to join: end (0 bottom, 1 top), net, columns, and whether the net leaves
+    set groups {}
+    foreach key [lsort -unique $order] {
+        set columns [lsearch -all -exact $order $key]
+        if {$key eq "D"} {
+            foreach end {0 1} {lappend groups [list $end $bulk $columns 1]}
+            continue
+        }
+        lassign [dict get $ends $key] a b
+        lappend groups [list 0 $a [lindex $columns 0] 1]
+        set end 0
+        for {set j 0} {$j < [llength $columns] - 1} {incr j} {
+            set end [expr {1 - $end}]
+            lappend groups [list $end ${name}_${key}_$j [lrange $columns $j [expr {$j + 1}]] 0]
+        }
+        lappend groups [list [expr {1 - $end}] $b [lindex $columns end] 1]
+    }
+
+    # one line a net and end for the nets that leave
+    set lines {}
+    foreach group $groups {
+        lassign $group end net columns leaves
+        set key "$end $net"
+        if {[dict exists $lines $key]} {
+            dict set lines $key [list $end $net [concat [lindex [dict get $lines $key] 2] $columns] $leaves]
+        } else {
+            dict set lines $key [list $end $net $columns $leaves]
+        }
+    }
+
+    # levels: links packed inwards, then one level for each net that leaves
+    set array_width [expr {($count - 1) * $step + $rw + 1.13}]
+    set right_x [expr {$x0 + $array_width + 0.5}]
+    set levels {0 {} 1 {}}
+    set placed {}
+    set stack_index 1
+    foreach end {0 1} {
+        set used {}
+        set links [lmap line [dict values $lines] {
+            if {[lindex $line 0] != $end || [lindex $line 3]} continue
+            set line
+        }]
+        foreach line [lsort -command {apply {{p q} {
+            expr {[tcl::mathfunc::min {*}[lindex $p 2]] - [tcl::mathfunc::min {*}[lindex $q 2]]}
+        }}} $links] {
+            set lo [tcl::mathfunc::min {*}[lindex $line 2]]
+            set hi [tcl::mathfunc::max {*}[lindex $line 2]]
+            set level 0
+            while {$level < [llength $used] && [lindex $used $level] >= $lo} {incr level}
+            if {$level == [llength $used]} {lappend used $hi} else {lset used $level $hi}
+            lappend placed [list $line $level {}]
+        }
+        set level [llength $used]
+        foreach line [dict values $lines] {
+            if {[lindex $line 0] != $end || ![lindex $line 3]} continue
+            lappend placed [list $line $level [expr {$right_x + $stack_index * $pitch}]]
+            incr level
+            incr stack_index
+        }
+        dict set levels $end $level
+    }
+
+    # heights of the levels and of the array
+    set below [dict get $levels 0]
+    set above [dict get $levels 1]
+    set y0 [expr {$below > 0 ? $y + 0.66 + ($below - 1) * 0.7 + 0.91 : $y + 0.5}]
+    set top [expr {$above > 0 ? $y0 + $height + 0.91 + ($above - 1) * 0.7 + 0.46 : $y0 + $height + 0.3}]
+
+    place_gencell $name sky130_fd_pr__$device $x0 $y0 [list l $length nx $count snake 0 viagb 100 guard 1]
+    rect m1 [expr {$x0 + 0.025}] [expr {$y0 - 0.115}] $right_x [expr {$y0 + 0.115}]
+    stack $right_x $y0 $bulk
+
+    # risers from the heads and the lines
+    foreach item $placed {
+        lassign $item line level sx
+        lassign $line end net columns leaves
+        if {$end == 0} {
+            set yl [expr {$y + 0.66 + ($below - 1 - $level) * 0.7}]
+            set yh [expr {$y0 + 1.6475}]
+        } else {
+            set yl [expr {$y0 + $height + 0.91 + $level * 0.7}]
+            set yh [expr {$y0 + $height - 1.6475}]
+        }
+        set xs {}
+        foreach column $columns {
+            set cx [expr {$x0 + 0.565 + $column * $step + $rw / 2}]
+            lappend xs $cx
+            rect m2 [expr {$cx - 0.16}] [expr {min($yh, $yl) - 0.16}] [expr {$cx + 0.16}] [expr {max($yh, $yl) + 0.16}]
+            rect via1 [expr {$cx - 0.16}] [expr {$yh - 0.16}] [expr {$cx + 0.16}] [expr {$yh + 0.16}]
+            rect via1 [expr {$cx - 0.16}] [expr {$yl - 0.16}] [expr {$cx + 0.16}] [expr {$yl + 0.16}]
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
+        set x2 [expr {$leaves ? $sx + 0.2 : [tcl::mathfunc::max {*}$xs] + 0.16}]
+        rect m1 $x1 [expr {$yl - 0.16}] $x2 [expr {$yl + 0.16}]
+        if {$leaves} {stack $sx $yl $net}
+    }
+    return [list [expr {$right_x + $stack_index * $pitch - $x + 0.1}] [expr {$top - $y}] 0]
+}
+
+# array of MIM plates from the generator, top plates on metal4 and bottom plates on metal3
+# The plates abut side by side, and metal3 painted over the whole array joins the bottom
+# plates across the gaps between the rows. A metal4 strip down each column joins the top
+# plates to a bus above the array, and both nets leave by stacks above the bus. Other metal3
+# keeps 1.2 um from the bottom plates and 1.34 um from the top plates.
+proc mim_array {name w rows columns top bottom x y} {
+    global pitch pad
+    set x0 [expr {$x + 1.5}]
+    set y0 [expr {$y + 1.5}]
+    set cell_w [expr {$w + 1.86}]
+    set cell_h [expr {$w + 0.4}]
+    set row_pitch [expr {$cell_h + 0.5}]
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            place_gencell ${name}_${r}_$c sky130_fd_pr__cap_mim_m3_1 \
+                [expr {$x0 + $c * $cell_w}] [expr {$y0 + $r * $row_pitch}] [list w $w l $w]
+        }
+    }
+    set sheet_top [expr {$y0 + ($rows - 1) * $row_pitch + $cell_h}]
+    rect m3 $x0 $y0 [expr {$x0 + $columns * $cell_w}] $sheet_top
+
+    # top plates to the bus
+    set bus_y1 [expr {$sheet_top + 1.5}]
+    set bus_y2 [expr {$bus_y1 + 1.2}]
+    for {set c 0} {$c < $columns} {incr c} {
+        set cx [expr {$x0 + $c * $cell_w + 0.2 + $w / 2.0}]
+        rect m4 [expr {$cx - 2.0}] [expr {$y0 + 0.4}] [expr {$cx + 2.0}] $bus_y2
+    }
+    rect m4 [expr {$x0 + 0.4}] $bus_y1 [expr {$cx + 2.0}] $bus_y2
+
+    # stacks above the bus
+    set sy [expr {$bus_y2 + 0.6}]
+    set tx [expr {$x0 + 1.0}]
+    set bx [expr {$tx + 2 * $pitch}]
+    set bus_c [expr {($bus_y1 + $bus_y2) / 2.0}]
+    rect via3 $tx [expr {$bus_c - 0.2}] [expr {$tx + $pad}] [expr {$bus_c + 0.2}]
+    rect m3 $tx [expr {$bus_c - 0.2}] [expr {$tx + $pad}] $sy
+    stack $tx $sy $top
+    rect m3 $bx [expr {$sheet_top - 0.2}] [expr {$bx + $pad}] $sy
+    stack $bx $sy $bottom
+    return [list [expr {$columns * $cell_w + 3.0}] [expr {$sy + 0.5 - $y}] 0]
 }
