@@ -22,9 +22,4 @@ XMNN DN QB REFL VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XRP DP OUTP VSS sky130_fd_pr__res_xhigh_po_1p41 w=1.41 l=103.21
 XRN DN OUTN VSS sky130_fd_pr__res_xhigh_po_1p41 w=1.41 l=103.21
 
-* wire load estimates
-CWP DP VSS 5f
-CWN DN VSS 5f
-CWH REFH VSS 5f
-CWL REFL VSS 5f
 .ends pbx_fbdac

@@ -3,7 +3,7 @@
 source [file join [file dirname [info script]] devices.tcl]
 load pbx_bias -force
 
-# Matching: XMN1, XMN2's four units and the sinks XMO1 (six units) and XMO2 (two) share one centroid in one row with dummy ends, XMP1 and XMP2 flank their common source between dummy fingers, XRB lies between two dummy bars, and XRV1 to XRV4 are interdigitated bar by bar (1234 4321, five times) with a dummy bar at each end.
+# Matching: XMN1, XMN2's four units and the sinks XMO1 (six units) and XMO2 (two) share one centroid in a row of single units with a dummy at each end, XMP1 and XMP2 are one two-finger device on a common source, XRB lies between two dummy bars, and XRV1 to XRV4 are interdigitated bar by bar (1234 4321 1234 4321 1234) with a dummy bar at each end.
 
 # NMOS units of XMN1's size, common centroid on XMN1
 proc unit {name key} {
@@ -28,9 +28,7 @@ lassign [row $elements $x_left $y] top right
 set y [expr {[channel $first [expr {$top + 0.6}]] + 1.0}]
 
 # start-up, VCM divider, XRB, the VCM capacitor and the PMOS mirror with its reservoir
-set divider D
-for {set k 0} {$k < 5} {incr k} {lappend divider 1 2 3 4 4 3 2 1}
-set divider [lreplace $divider end-3 end D]
+set divider [list D {*}[lrepeat 4 1 2 3 4 4 3 2 1] 1 2 3 4 D]
 set first [llength $stacks]
 lassign [row [list \
     [list mos xmd nfet_01v8 10 0.15 1 [sd VSS X 1] VGN VSS] \
