@@ -41,6 +41,8 @@ if ib1_end lt 1u or ib2_end lt 0.3u
 end
 
 let settle_us = settle * 1e6
+let ib_settle_us = max(late_ib1, late_ib2) * 1e6
+let vcm_settle_us = late_vcm * 1e6
 let ib_ota1_ua = ib1_end * 1e6
 let ib_ota2_ua = ib2_end * 1e6
 let ib_ratio = ib1_end / ib2_end
@@ -49,6 +51,8 @@ let vcm_mv = vcm_end * 1e3
 let vcm_error_mv = abs(vcm_end - v(vdd)[n] / 2) * 1e3
 let supply_ua = i(vamb)[n] * 1e6
 echo "settle_us = $&settle_us"
+echo "ib_settle_us = $&ib_settle_us"
+echo "vcm_settle_us = $&vcm_settle_us"
 echo "ib_ota1_ua = $&ib_ota1_ua"
 echo "ib_ota2_ua = $&ib_ota2_ua"
 echo "ib_ratio = $&ib_ratio"
