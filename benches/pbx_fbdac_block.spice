@@ -64,8 +64,8 @@ echo "offset_ohm = $&offset_ohm"
 * Q toggling 1010 for ten periods after 10 us
 * The differential current averages to zero unless Q and QB couple their edges unequally into
 * the two sides. The references carry a constant current in both states, so they need no settling.
-* The mean is a few nA out of a 6 uA square wave, so the steps are held to 2 ns and reltol to
-* 1e-4: with 10 ns steps and the default reltol it read 3 nA higher at every corner.
+* The mean is under 1 nA in a 6 uA square wave, so the steps are held to 2 ns and reltol to
+* 1e-4. With 10 ns steps and the default reltol it moved by up to 0.8 nA (0.003 Ohm).
 option reltol=1e-4
 tran 0.2n 30u 0 2n
 let toggled = -i(vamp) + i(vamn)
