@@ -82,7 +82,7 @@ over the three corners, so the sinks are held 1.3 V and 0.8 V below VDD. VCM car
 CMFB gates. The start-up row takes the last time at which either sink current or VCM is more than
 1% from its final value, and a bias that never started reads the run length.
 
-The extracted figures come from `signoff run -j 2 signoff/pbx_bias.toml` at commit d2a5de1, which
+The extracted figures come from `signoff run -j 2 signoff/pbx_bias.toml` at commit 97e1d43, which
 ends SIGNOFF PASS with DRC, LVS and every row met. The schematic ones come from
 `signoff sim signoff/pbx_bias.toml pbx_bias_block --corner tt,ss_cold,ff_hot --schematic` at the
 same commit.
@@ -116,7 +116,7 @@ The limits follow from the blocks that the currents feed:
   In the macro's benches), so g_m1 has about 10% in hand, and 4.3 uA is 8% below the 4.69 uA
   that the bias gives at ss_cold.
 - In the startup bench at tt, OTA1 and OTA2 draw 191.9 uA and 12.0 uA with 5.91 uA in IB_OTA1
-  (`signoff sim signoff/panbrix.toml startup --corner tt --samples 0` at commit d2a5de1), about
+  (`signoff sim signoff/panbrix.toml startup --corner tt --samples 0` at commit 97e1d43), about
   34 uA of supply for each uA of IB_OTA1. The macro draws 213 uA at tt, so 6.9 uA keeps it within
   the specification's 250 uA. The specification gives supply current at typical only, and this
   row is held there alone.

@@ -91,7 +91,7 @@ virtual grounds. Full scale is half the step of the differential current between
 offset is the mean differential current while Q toggles, which stays near zero unless the Q and QB
 edges reach the two sides unequally.
 
-The extracted figures come from `signoff run -j 2 signoff/pbx_fbdac.toml` at commit d2a5de1, which
+The extracted figures come from `signoff run -j 2 signoff/pbx_fbdac.toml` at commit 97e1d43, which
 ends SIGNOFF PASS with DRC, LVS and every row met. The schematic ones come from
 `signoff sim signoff/pbx_fbdac.toml pbx_fbdac_block --corner tt,ss_cold,ff_hot --schematic` at the
 same commit.
