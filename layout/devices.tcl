@@ -446,6 +446,8 @@ proc bars {name device length order ends bulk x y} {
     global pitch pad
     regexp {_(\d)p(\d+)$} $device -> whole fraction
     set rw [expr {double("$whole.$fraction")}]
+
+    # generator's outline: bars 0.48 um apart, the first 0.565 um in, heads 2.645 um long
     set step [expr {$rw + 0.48}]
     set height [expr {$length + 5.29}]
     set count [llength $order]
