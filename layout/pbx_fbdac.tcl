@@ -5,7 +5,7 @@ load pbx_fbdac -force
 
 # Matching: XRP and XRN interdigitated as five bars each (P N N P P N N P P N) with a dummy bar at each end, XRFH and XRFL alike (H L L H H L L H H L), XMNP beside XMNN and XMPP beside XMPN with their drains facing, and C_F as one array of 28 plates.
 
-# Q and QB switch DP and DN, which leave the resistor bars beside OUTP and OUTN, so both pairs run shielded.
+# DP and DN swing between the references whenever Q changes, and OUTP and OUTN are the virtual grounds, so both pairs run shielded.
 set pairs {{DP DN} {OUTP OUTN}}
 
 set x_left 6.0
