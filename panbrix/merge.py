@@ -3,6 +3,10 @@
 Magic writes one device a finger. Fingers of one model and size that share their gate, bulk and
 channel nets are exactly one transistor with nf fingers, so they are written as one, with their
 widths and junction areas summed. Every other line, the parasitic capacitors among them, is kept.
+
+A unit drawn as a device of its own has both its diffusions whole, and stays a device of its own.
+The kit's model gives nf fingers about 2% more current than as many separate units, and each unit
+keeps its own mismatch draw.
 """
 
 import re
@@ -10,6 +14,8 @@ import sys
 from pathlib import Path
 
 JUNCTION = ("ad", "as", "pd", "ps")
+# A contacted diffusion is 0.29 um long, and one shared by two fingers gives each half of it.
+SHARED_AREA_PER_WIDTH = 0.22
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -52,6 +58,10 @@ def merge_lines(lines):
         if "w" not in values or "l" not in values:
             raise MergeError(f"{words[0]} has no w or l")
         fingers = values.get("nf", 1.0)
+        per_width = min(values.get("ad", 0.0), values.get("as", 0.0)) / (values["w"] / fingers)
+        if fingers == 1 and per_width >= SHARED_AREA_PER_WIDTH:
+            order.append(("line", words))
+            continue
         key = (model, values["l"], values["w"] / fingers, gate, bulk, frozenset((drain, source)))
         if key not in groups:
             groups[key] = {"name": words[0], "drain": drain, "source": source, "w": 0.0, "nf": 0.0,

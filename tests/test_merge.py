@@ -42,6 +42,18 @@ def test_resistors_and_capacitors_are_kept():
     assert merged["Cw0"] == ["Cw0", "d1", "g1", "5.5e-14"]
 
 
+def test_units_with_whole_diffusions_stay_apart():
+    merged = devices(merge_netlist(CASE))
+    assert sizes(merged["X7"]) == {"ad": 0.58, "pd": 4.58, "as": 0.58, "ps": 4.58, "w": 2.0, "l": 2.0}
+    assert sizes(merged["X8"])["w"] == 2.0
+
+
+def test_fingers_on_a_shared_diffusion_merge():
+    merged = devices(merge_netlist(CASE))
+    assert "X10" not in merged
+    assert sizes(merged["X9"]) == {"ad": 0.58, "as": 1.16, "pd": 4.58, "ps": 9.16, "w": 4.0, "l": 1.0, "nf": 2.0}
+
+
 def test_numbers():
     assert number("3.33412k") == pytest.approx(3334.12)
     assert number("2meg") == pytest.approx(2e6)
