@@ -405,7 +405,7 @@ proc finish {cell ports y_top} {
         rect via1 $sx [expr {$sy - $pad / 2}] [expr {$sx + $pad}] [expr {$sy + $pad / 2}]
         rect via2 $sx [expr {$sy - $pad / 2}] [expr {$sx + $pad}] [expr {$sy + $pad / 2}]
     }
-    foreach layer {dnwell nwell psd nsd li m1 m2 m3 psc nsc mcon via1 via2} {
+    foreach layer {dnwell nwell psd nsd li m1 m2 m3 m4 psc nsc mcon via1 via2 via3} {
         foreach s $shapes {
             lassign $s l x1 y1 x2 y2
             if {$l ne $layer} continue
@@ -433,4 +433,150 @@ proc finish {cell ports y_top} {
     file mkdir $out_dir
     gds write $out_dir/$cell.gds
     quit -noprompt
+}
+
+# MIM plates
+# The kit's generator draws one plate, and its cell is placed as often as needed. The cell's
+# lower left corner is its origin, metal3 (the bottom plate) covers all of it with 0.2 um
+# around the top plate, and the bottom plate comes up to metal4 along the right edge.
+# Magic's extraction does not see the top plate between metal4 and metal3, so it adds the
+# overlap of the top plate's metal4 with the bottom plate to the capacitor, 88 fF on a 30 um
+# plate. The contact and its metal4 are therefore drawn as one narrow strip down the middle
+# (ccov 1), which leaves about 5 fF. Returns the cell, its size and the middle of the strip.
+proc plate_cell {w l} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 plate_proto w $w l $l ccov 1
+    set cell [instance list celldef plate_proto]
+    select cell plate_proto
+    set size [list [expr {[box width] / 200.0}] [expr {[box height] / 200.0}]]
+    delete
+    return [list $cell {*}$size [expr {0.2 + $w / 2.0}]]
+}
+
+# a row of plates, each with a top plate and a bottom plate net
+# Both plates reach the channel above on metal3: the bottom plate directly, the top plate
+# through a metal4 tab from its strip. Any other metal3 must keep 1.2 um from a bottom plate
+# and 1.34 um from a top plate, so the tab lands 1.25 um above the row, and plates sit at
+# least 1.2 um apart.
+set plate_stubs {}
+proc plate_row {plate nets x y gap} {
+    global plate_stubs pad
+    lassign $plate cell width height middle
+    set top_y [expr {$y + $height}]
+    foreach pair $nets {
+        lassign $pair top bottom
+        box ${x}um ${y}um ${x}um ${y}um
+        getcell $cell child ll
+        # outline for the extent that finish takes, never painted
+        rect outline $x $y [expr {$x + $width}] $top_y
+
+        set tx [expr {$x + $middle - $pad / 2}]
+        rect m4 $tx [expr {$top_y - 0.6}] [expr {$tx + $pad}] [expr {$top_y + 1.65}]
+        rect via3 $tx [expr {$top_y + 1.25}] [expr {$tx + $pad}] [expr {$top_y + 1.65}]
+        lappend plate_stubs [list $tx [expr {$top_y + 1.65}] $top]
+        set bx [expr {$x + round(0.75 * $width)}]
+        lappend plate_stubs [list $bx [expr {$top_y - 0.1}] $bottom]
+        set x [expr {$x + $width + $gap}]
+    }
+    return $top_y
+}
+
+# channel above a row of plates, every track across the whole row in the given order
+# "shield" is a VSS track without stubs. Returns the top of the channel.
+proc plate_channel {order y} {
+    global plate_stubs channels shield_tracks pitch pad
+    set lo [tcl::mathfunc::min {*}[lmap s $plate_stubs {lindex $s 0}]]
+    set hi [expr {[tcl::mathfunc::max {*}[lmap s $plate_stubs {lindex $s 0}]] + $pad}]
+    set tracks {}
+    set t 0
+    foreach net $order {
+        set ty [expr {$y + 0.2 + $t * $pitch}]
+        if {$net eq "shield"} {
+            lappend shield_tracks [list $ty [expr {$lo - 2 * $pitch}]]
+        } else {
+            dict set tracks $net [list $ty $lo $hi]
+        }
+        incr t
+    }
+    foreach s $plate_stubs {
+        lassign $s sx sy net
+        set ty [lindex [dict get $tracks $net] 0]
+        rect m3 $sx $sy [expr {$sx + $pad}] [expr {$ty - $pad / 2}]
+        rect via2 $sx [expr {$ty - $pad / 2}] [expr {$sx + $pad}] [expr {$ty + $pad / 2}]
+    }
+    set plate_stubs {}
+    lappend channels $tracks
+    return [expr {$y + $t * $pitch}]
+}
+
+# serpentine xhigh_po units for resistor arrays
+# The kit's generator draws one unit of nx segments, and its cell is placed as often as needed.
+# The poly's lower left corner is the cell's origin, and with an even nx both heads sit at the
+# bottom, 2.16 um tall and as wide as a segment. Segments are 0.48 um apart, and so are the
+# units of a row. Returns the cell, the segment width, the unit's width and its height.
+proc unit_cell {device segment nx} {
+    regexp {_(\d+)p(\d+)$} $device -> whole fraction
+    set rw [expr {double("$whole.$fraction")}]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device unit_proto l $segment nx $nx snake 1 guard 0
+    set cell [instance list celldef unit_proto]
+    select cell unit_proto
+    set height [expr {[box height] / 200.0}]
+    delete
+    return [list $cell $rw [expr {$nx * $rw + ($nx - 1) * 0.48}] $height]
+}
+
+# a row of units, each given as the nets of its left and right head
+# Every head gets metal1 over its contacts and a stack for the channel below the row.
+# Returns the row's top.
+proc unit_row {unit nets x y} {
+    lassign $unit cell rw width height
+    set yc [expr {$y + 1.08}]
+    foreach pair $nets {
+        box ${x}um ${y}um ${x}um ${y}um
+        getcell $cell child ll
+        rect outline $x $y [expr {$x + $width}] [expr {$y + 2.16}]
+        foreach hx [list $x [expr {$x + $width - $rw}]] net $pair {
+            rect m1 [expr {$hx - 0.05}] [expr {$yc - 0.35}] [expr {$hx + $rw + 0.05}] [expr {$yc + 0.35}]
+            rect mcon [expr {$hx + 0.04}] [expr {$yc - 0.25}] [expr {$hx + $rw - 0.04}] [expr {$yc + 0.25}]
+            stack [expr {$hx + $rw / 2 - 0.2}] $yc $net
+        }
+        set x [expr {$x + $width + 0.48}]
+    }
+    return [expr {$y + $height}]
+}
+
+# channel below a row: stubs down from the row's stacks, one track a net
+# The same as channel, mirrored, for rows whose terminals sit at the bottom. Returns the
+# channel's bottom.
+proc channel_below {first y} {
+    global stacks channels shield_tracks pitch pad
+    set nets {}
+    foreach s [lrange $stacks $first end] {
+        set net [lindex $s 2]
+        if {[lsearch $nets $net] < 0} {lappend nets $net}
+    }
+    set tracks {}
+    set shields {}
+    set t 0
+    foreach net [arrange $nets] {
+        set ty [expr {$y - 0.2 - $t * $pitch}]
+        if {$net eq "shield"} {
+            lappend shields $ty
+        } else {
+            dict set tracks $net [list $ty 1e9 -1e9]
+        }
+        incr t
+    }
+    foreach s [lrange $stacks $first end] {
+        lassign $s sx sy net
+        lassign [dict get $tracks $net] ty lo hi
+        rect m3 $sx [expr {$ty + $pad / 2}] [expr {$sx + $pad}] [expr {$sy - $pad / 2}]
+        rect via2 $sx [expr {$ty - $pad / 2}] [expr {$sx + $pad}] [expr {$ty + $pad / 2}]
+        dict set tracks $net [list $ty [expr {min($lo, $sx)}] [expr {max($hi, $sx + $pad)}]]
+    }
+    set left [tcl::mathfunc::min {*}[lmap {net track} $tracks {lindex $track 1}]]
+    foreach ty $shields {lappend shield_tracks [list $ty [expr {$left - 2 * $pitch}]]}
+    lappend channels $tracks
+    return [expr {$y - $t * $pitch - 0.4}]
 }
