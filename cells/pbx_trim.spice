@@ -21,10 +21,6 @@ XLADP VSS DP6 DP5 DP4 DP3 DP2 DP1 DP0 DPT OUTP pbx_trim_ladder
 
 * n ladder, inverted code
 XLADN VSS DN6 DN5 DN4 DN3 DN2 DN1 DN0 DNT OUTN pbx_trim_ladder
-
-* wire load estimates
-CWP OUTP VSS 20f
-CWN OUTN VSS 20f
 .ends pbx_trim
 
 * one bit, complement and rail drivers
@@ -61,12 +57,4 @@ XRS4 N4 N5 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=1086.39
 XR5 D5 N5 VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=2172.86
 XRS5 N5 OUT VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=1086.39
 XR6 D6 OUT VSS sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=2172.86
-
-* wire load estimates
-CWN0 N0 VSS 10f
-CWN1 N1 VSS 10f
-CWN2 N2 VSS 10f
-CWN3 N3 VSS 10f
-CWN4 N4 VSS 10f
-CWN5 N5 VSS 10f
 .ends pbx_trim_ladder
