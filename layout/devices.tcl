@@ -482,7 +482,8 @@ proc plate_row {plate nets x y gap} {
 }
 
 # channel above a row of plates, every track across the whole row in the given order
-# "shield" is a VSS track without stubs. Returns the top of the channel.
+# "shield" is a VSS track without stubs and "gap" an empty slot. Returns the top of the
+# channel, 1.2 um above the last track, where the next row of plates may start.
 proc plate_channel {order y} {
     global plate_stubs channels shield_tracks pitch pad
     set lo [tcl::mathfunc::min {*}[lmap s $plate_stubs {lindex $s 0}]]
@@ -491,6 +492,10 @@ proc plate_channel {order y} {
     set t 0
     foreach net $order {
         set ty [expr {$y + 0.2 + $t * $pitch}]
+        if {$net eq "gap"} {
+            incr t
+            continue
+        }
         if {$net eq "shield"} {
             lappend shield_tracks [list $ty [expr {$lo - 2 * $pitch}]]
         } else {
@@ -506,7 +511,7 @@ proc plate_channel {order y} {
     }
     set plate_stubs {}
     lappend channels $tracks
-    return [expr {$y + $t * $pitch}]
+    return [expr {$y + $t * $pitch + 0.8}]
 }
 
 # serpentine xhigh_po units for resistor arrays
