@@ -4,7 +4,9 @@ Magic writes one device a finger. Fingers of one model and size that share their
 channel nets are exactly one transistor with nf fingers, so they are written as one, with their
 widths and junction areas summed. Every other line, the parasitic capacitors among them, is kept.
 
-A unit drawn as a device of its own has both its diffusions whole, and stays a device of its own.
+A device with every terminal on one net, such as a dummy unit of a resistor array, is left out,
+since it carries no current and no charge. A unit drawn as a device of its own has both its
+diffusions whole, and stays a device of its own.
 The kit's model gives nf fingers about 2% more current than as many separate units, and each unit
 keeps its own mismatch draw.
 """
@@ -45,11 +47,21 @@ def is_mos(words):
     return words[0][0] in "xX" and len(words) > 5 and re.search(r"_[np]fet_", words[5]) is not None
 
 
+def shorted(words):
+    """A subcircuit device whose terminals are all one net."""
+    if words[0][0] not in "xX":
+        return False
+    plain = [word for word in words[1:] if "=" not in word]
+    return len(plain) > 2 and len(set(plain[:-1])) == 1
+
+
 def merge_lines(lines):
-    """Device lines of one subcircuit, with parallel MOS fingers merged."""
+    """Device lines of one subcircuit, with parallel MOS fingers merged and shorted devices left out."""
     groups = {}
     order = []
     for words in lines:
+        if shorted(words):
+            continue
         if not is_mos(words):
             order.append(("line", words))
             continue

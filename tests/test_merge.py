@@ -54,6 +54,15 @@ def test_fingers_on_a_shared_diffusion_merge():
     assert sizes(merged["X9"]) == {"ad": 0.58, "as": 1.16, "pd": 4.58, "ps": 9.16, "w": 4.0, "l": 1.0, "nf": 2.0}
 
 
+def test_devices_on_one_net_are_left_out():
+    merged = devices(merge_netlist(CASE))
+    assert "X11" not in merged
+    assert "X12" not in merged
+    # its bulk is another net, so its junctions still conduct
+    assert merged["X13"][1:5] == ["VDD", "VDD", "VDD", "VSS"]
+    assert merged["X6"][1:4] == ["pbf", "IB", "VSS"]
+
+
 def test_numbers():
     assert number("3.33412k") == pytest.approx(3334.12)
     assert number("2meg") == pytest.approx(2e6)
