@@ -37,10 +37,4 @@ XMBP1 QB RN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 XMBP2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBN1 QB RN BS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBN2 BS Q VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads
-Cwa A VSS 2f
-Cwb B VSS 2f
-Cwq Q VSS 5f
-Cwqb QB VSS 5f
 .ends pbx_cmp

@@ -51,9 +51,12 @@ proc interleave {source a b nf} {
     return $nets
 }
 
+set placed {}
 proc place_gencell {name device x y params} {
+    global placed
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::$device $name {*}$params
+    lappend placed [list $name $device $x $y $params]
 }
 
 # MOS device with its banks, returns its slot width
@@ -433,4 +436,79 @@ proc finish {cell ports y_top} {
     file mkdir $out_dir
     gds write $out_dir/$cell.gds
     quit -noprompt
+}
+
+# counts of shapes, stacks and generator cells placed so far, for mirror
+proc marks {} {
+    global shapes stacks placed
+    return [list [llength $shapes] [llength $stacks] [llength $placed]]
+}
+
+# mirror image about x = sum / 2 of what was placed between two marks, with the nets of
+# each pair exchanged; the generators' cells are placed again and flipped
+proc mirror {from to sum swaps} {
+    global shapes stacks placed pad
+    set renames {}
+    foreach pair $swaps {
+        lassign $pair a b
+        dict set renames $a $b
+        dict set renames $b $a
+    }
+    lassign $from first_shape first_stack first_cell
+    lassign $to last_shape last_stack last_cell
+
+    foreach s [lrange $shapes $first_shape [expr {$last_shape - 1}]] {
+        lassign $s layer x1 y1 x2 y2
+        lappend shapes [list $layer [g [expr {$sum - $x2}]] $y1 [g [expr {$sum - $x1}]] $y2]
+    }
+    foreach s [lrange $stacks $first_stack [expr {$last_stack - 1}]] {
+        lassign $s sx sy net
+        if {[dict exists $renames $net]} {set net [dict get $renames $net]}
+        lappend stacks [list [g [expr {$sum - $sx - $pad}]] $sy $net]
+    }
+
+    # Magic flips a selection in place, so the copy goes where the flipped cell must end up.
+    box 0um 0um 1um 1um
+    set scale [expr {double([lindex [box values] 2])}]
+    foreach cell [lrange $placed $first_cell [expr {$last_cell - 1}]] {
+        lassign $cell name device x y params
+        select cell $name
+        lassign [box values] bx1 by1 bx2 by2
+        set left [expr {$bx1 / $scale}]
+        set right [expr {$bx2 / $scale}]
+        place_gencell ${name}_mirror $device [g [expr {$sum - $right - ($left - $x)}]] $y $params
+        select cell ${name}_mirror
+        sideways
+    }
+    select clear
+}
+
+# For a block drawn as its own mirror image about x = sum / 2: the track of the second net of
+# each pair in the last channel made the mirror image of the first net's track (finish
+# lengthens the first track of every net to the left), and the stubs of the lower net carried
+# up to the height of the upper one, so that both nets of a pair have the same wire.
+proc match_pairs {first sum} {
+    global channels pairs stacks pitch pad
+    set tracks [lindex $channels end]
+    set earlier [concat {*}[lmap c [lrange $channels 0 end-1] {dict keys $c}]]
+    foreach pair $pairs {
+        lassign $pair a b
+        if {![dict exists $tracks $a] || ![dict exists $tracks $b]} continue
+        lassign [dict get $tracks $a] ya lo_a hi_a
+        lassign [dict get $tracks $b] yb lo_b hi_b
+        if {abs($lo_b - ($sum - $hi_a)) > 0.01 || abs($hi_b - ($sum - $lo_a)) > 0.01} {
+            error "$a and $b are not mirror images"
+        }
+        set shift [expr {[lsearch $earlier $a] < 0 ? 2 * $pitch : 0.0}]
+        dict set tracks $b [list $yb [expr {$sum - $hi_a + $shift}] [expr {$sum - $lo_a + $shift}]]
+
+        set lower [expr {$ya < $yb ? $a : $b}]
+        set y1 [expr {min($ya, $yb)}]
+        set y2 [expr {max($ya, $yb) + $pad / 2}]
+        foreach s [lrange $stacks $first end] {
+            lassign $s sx sy net
+            if {$net eq $lower} {rect m3 $sx $y1 [expr {$sx + $pad}] $y2}
+        }
+    }
+    lset channels end $tracks
 }
