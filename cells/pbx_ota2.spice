@@ -78,14 +78,6 @@ XC2B2 CN CP sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * reset
 XMRO OUTP RST OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ LVT, the body effect at VDD/2 nearly turns off a standard device at ss_cold
 XMRC CP RST CN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* estimated wire loads
-Cwop OUTP VSS 20f
-Cwon OUTN VSS 20f
-Cwfp FP VSS 10f
-Cwfn FN VSS 10f
-Cwsa SA VSS 10f
-Cwsb SB VSS 10f
 .ends pbx_ota2_core
 
 * 40 kOhm unit, shared by R_Z2 and the degeneration so that G_m2 tracks 1/R_Z2

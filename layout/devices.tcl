@@ -217,6 +217,8 @@ proc element {spec x y} {
     switch $kind {
         mos {return [mos {*}[lrange $spec 1 end] $x $y]}
         res {return [res {*}[lrange $spec 1 end] $x $y]}
+        serpentine {return [serpentine {*}[lrange $spec 1 end] $x $y]}
+        mim {return [mim {*}[lrange $spec 1 end] $x $y]}
         iso {
             set inner [lindex $spec 1]
             set size [element $inner [expr {$x + 3.2}] $y]
@@ -408,7 +410,7 @@ proc finish {cell ports y_top} {
         rect via1 $sx [expr {$sy - $pad / 2}] [expr {$sx + $pad}] [expr {$sy + $pad / 2}]
         rect via2 $sx [expr {$sy - $pad / 2}] [expr {$sx + $pad}] [expr {$sy + $pad / 2}]
     }
-    foreach layer {dnwell nwell psd nsd li m1 m2 m3 psc nsc mcon via1 via2} {
+    foreach layer {dnwell nwell psd nsd li m1 m2 m3 m4 psc nsc mcon via1 via2 via3} {
         foreach s $shapes {
             lassign $s l x1 y1 x2 y2
             if {$l ne $layer} continue
@@ -511,4 +513,74 @@ proc match_pairs {first sum} {
         }
     }
     lset channels end $tracks
+}
+
+# bounding box of a placed generator cell, in um
+proc cell_box {name} {
+    box 0um 0um 1um 1um
+    set scale [expr {double([lindex [box values] 2])}]
+    select cell $name
+    set values [lmap v [box values] {expr {$v / $scale}}]
+    select clear
+    return $values
+}
+
+# serpentine poly resistor of an odd number of segments, ends at the lower left and upper
+# right; the heads are found from the generator's own outline, so any size will do
+proc serpentine {name device segments length a b bulk x y} {
+    global pitch pad
+    if {$segments % 2 == 0} {error "$name: an even serpentine has both ends on one side"}
+    set rw [expr {[string match *0p35 $device] ? 0.35 : 0.69}]
+    set x0 [expr {$x + $pad + 0.9}]
+    place_gencell $name sky130_fd_pr__$device $x0 $y \
+        [list l $length nx $segments snake 1 viagb 100 guard 1]
+    lassign [cell_box $name] bx1 by1 bx2 by2
+
+    # terminal heads to metal2
+    set xa [expr {$bx1 + 0.83}]
+    set ya [expr {$by1 + 1.91}]
+    set xb [expr {$bx2 - 0.83 - $rw}]
+    set yb [expr {$by2 - 1.91}]
+    foreach {hx yc} [list $xa $ya $xb $yb] {
+        rect m1 [expr {$hx - 0.05}] [expr {$yc - 0.35}] [expr {$hx + $rw + 0.05}] [expr {$yc + 0.35}]
+        rect mcon [expr {$hx + 0.04}] [expr {$yc - 0.25}] [expr {$hx + $rw - 0.04}] [expr {$yc + 0.25}]
+        rect via1 [expr {$hx + $rw / 2 - 0.16}] [expr {$yc - 0.16}] [expr {$hx + $rw / 2 + 0.16}] [expr {$yc + 0.16}]
+    }
+    set sx [expr {$x + 0.4}]
+    rect m2 $sx [expr {$ya - 0.16}] [expr {$xa + $rw / 2 + 0.16}] [expr {$ya + 0.16}]
+    stack $sx $ya $a
+
+    # guard ring to its bulk stack, then the upper end
+    set right_x [expr {$bx2 + 0.235}]
+    set yg [expr {$by1 + 0.265}]
+    rect m1 [expr {$x0 + 0.025}] [expr {$yg - 0.115}] $right_x [expr {$yg + 0.115}]
+    stack $right_x $yg $bulk
+    set bx [expr {$right_x + $pitch}]
+    rect m2 [expr {$xb + $rw / 2 - 0.16}] [expr {$yb - 0.16}] $bx [expr {$yb + 0.16}]
+    stack $bx $yb $b
+    return [list [expr {$bx + $pitch - $x + 0.1}] [expr {$by2 - $by1 - 0.53}] 0]
+}
+
+# one MIM plate, its top plate (metal4) to a stack on the left and its bottom plate (metal3)
+# to a stack on the right, both near the top edge
+# The bottom plate keeps 1.2 um from any other metal3 and the top plate 1.34 um, hence the
+# wider left bank.
+proc mim {name size top bottom x y} {
+    global pitch pad
+    set xc [expr {$x + 2 * $pad + 1.6}]
+    place_gencell $name sky130_fd_pr__cap_mim_m3_1 $xc $y [list w $size l $size]
+    lassign [cell_box $name] bx1 by1 bx2 by2
+    set yc [expr {$by2 - 1.5}]
+
+    # The strap to the top plate crosses the bottom plate's rim on metal4, the only layer
+    # that reaches the top plate.
+    set sx [expr {$x + 0.4}]
+    rect m4 $sx [expr {$yc - 0.2}] [expr {$bx1 + 1.0}] [expr {$yc + 0.2}]
+    rect via3 $sx [expr {$yc - $pad / 2}] [expr {$sx + $pad}] [expr {$yc + $pad / 2}]
+    stack $sx $yc $top
+
+    set rx [expr {$bx2 + 0.5}]
+    rect m3 [expr {$bx2 - 0.2}] [expr {$yc - 0.2}] [expr {$rx + $pad}] [expr {$yc + 0.2}]
+    stack $rx $yc $bottom
+    return [list [expr {$rx + $pitch - $x + 0.1}] [expr {$by2 - $by1}] 0]
 }

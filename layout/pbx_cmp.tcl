@@ -3,9 +3,7 @@
 source [file join [file dirname [info script]] devices.tcl]
 load pbx_cmp -force
 
-# Matching: XM1 and XM2 as two 0.5 um units each, crossed over two rows (A B over B A) with
-# dummies, and every device of the B side drawn as the mirror image of its A side twin, so
-# that XP/XN, A/B and the inputs see the same wiring, kickback and load.
+# Matching: XM1 and XM2 as a cross-coupled quad of units with dummies, the B side the mirror image of the A side
 set pairs {{XP XN} {A B} {INP INN} {AI BI} {SN RN} {Q QB} {QS BS} {XP.u XN.u} {INP.u INN.u} {XP.c XN.c} {AI.c BI.c}}
 
 # A tenth of a femtofarad more between INP and XP than between INN and XN moves the

@@ -62,7 +62,7 @@ after the decision.
 
 | width | height | area |
 | --- | --- | --- |
-| 128.34 um | 52.38 um | 6,768 um^2 |
+| 128.59 um | 52.63 um | 6,768 um^2 |
 
 ## Checks
 
