@@ -9,9 +9,8 @@ procedures that every block's script shares (`layout/devices.tcl`). `make layout
 
 ![Comparator layout](pbx_cmp_layout.png)
 
-The StrongARM decides on a millivolt, so the layout is built around one rule: every net of the
-B side (XN, B, BI, RN, QB, BS, INN) is the mirror image of its A side twin (XP, A, AI, SN, Q, QS,
-INP). The script draws the A side of each row and the procedure `mirror` places the same
+The StrongARM decides on a millivolt, so every net of the B side (XN, B, BI, RN, QB, BS, INN) is
+drawn as the mirror image of its A side twin (XP, A, AI, SN, Q, QS, INP). The script draws the A side of each row and the procedure `mirror` places the same
 generator cells flipped about the middle, with the same wiring mirrored and the nets of each
 pair exchanged.
 
@@ -32,11 +31,11 @@ devices, and the schematic keeps every size.
 
 ## Wiring
 
-Each row has its own channel of metal2 tracks, as in OTA1, and every pair of the list below sits
-between two VSS shields. The nets that join two rows (XP, XN, AI, BI, INP, INN, TAIL) do not use
-the risers at the right edge, which would lengthen one side only. They climb instead in the gap in
-the middle of the rows, on risers placed symmetrically about the centre line, with a VSS shield
-riser between the inputs and everything else:
+Each row has its own channel of metal2 tracks, as in OTA1, and every pair (XP/XN, A/B, INP/INN,
+AI/BI, SN/RN, Q/QB, QS/BS) sits between two VSS shields. The nets that join two rows (XP, XN, AI,
+BI, INP, INN, TAIL) do not use the risers at the right edge, which would lengthen one side only.
+They climb instead in the gap in the middle of the rows, on risers placed symmetrically about the
+centre line with a VSS shield riser between every two of them, in this order:
 
     AI  VSS  XP  VSS  INP  VSS  TAIL  VSS  INN  VSS  XN  VSS  BI
 
@@ -52,10 +51,17 @@ them as separate nets, and the risers join them. Two details keep the two tracks
 The supply and clock tracks run on to the right edge, so each row also has stacks for CLK, VDD and
 VSS at its left end, which make them pass under both sides alike.
 
-In the extracted netlist the two nets of every pair on the decision path differ by less than
-0.02 fF in total capacitance: XP and XN 22.67 and 22.65 fF, A and B 21.54 and 21.53 fF, INP and
-INN 14.40 and 14.40 fF. On the latch side the totals differ by up to 0.03 fF (Q and QB 33.79 and
-33.82 fF), while single couplings differ by up to 0.2 fF (CLK to Q and to QB), which acts only
+In the extracted netlist the two nets of each pair on the decision path differ by less than
+0.02 fF in total capacitance:
+
+| pair | A side | B side |
+| --- | --- | --- |
+| XP, XN | 22.67 fF | 22.65 fF |
+| A, B | 21.54 fF | 21.53 fF |
+| INP, INN | 14.40 fF | 14.40 fF |
+| Q, QB | 33.79 fF | 33.82 fF |
+
+Single couplings on the latch side differ by up to 0.2 fF (CLK to Q and to QB), which acts only
 after the decision.
 
 ## Size
@@ -73,7 +79,7 @@ current. The delay limit is the 10 ns that the excess loop delay budget gives th
 latch, and the current limit the 3 uA of the block budget. `signoff run -j 2
 signoff/pbx_cmp.toml` ends SIGNOFF PASS with DRC (Magic and KLayout), LVS and the four rows. The
 extracted figures come from that run, the schematic ones from `signoff sim signoff/pbx_cmp.toml
-cmp --corner tt,ss_cold,ff_hot --schematic`, both on this layout's commit.
+cmp --corner tt,ss_cold,ff_hot --schematic`, both at commit f280bef.
 
 | row | corner | extracted | schematic | limit |
 | --- | --- | --- | --- | --- |
@@ -92,10 +98,10 @@ cmp --corner tt,ss_cold,ff_hot --schematic`, both on this layout's commit.
 
 A hysteresis of 50 uV is one ramp step, so none that the ramps resolve. The threshold (the mean of
 the two ramps) reads 200, 150 and 250 uV at tt, ss_cold and ff_hot on the extraction, against 0 on
-the schematic. That is what is left of the layout's asymmetry, mostly on the latch side.
+the schematic, which is what is left of the layout's asymmetry.
 
 The delay is five to six times the schematic's, because every node of the decision path now
-carries 14 to 27 fF of wiring against the 2 fF that the schematic estimated. The schematic's
+carries 14 to 27 fF of wiring against the 2 fF that the schematic estimated for A and B. The schematic's
 sizes are kept, and the ss_cold corner keeps 1.3 ns of the budget. The extra supply current is
 the same wiring charged and discharged once a clock.
 

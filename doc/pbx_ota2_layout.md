@@ -82,8 +82,8 @@ each output. It has two rows:
 
 `signoff run -j 2 signoff/pbx_ota2.toml` ends SIGNOFF PASS with DRC (Magic and KLayout), LVS and
 both rows. The extracted figures come from that run, the schematic ones from `signoff sim
-signoff/pbx_ota2.toml ota2_block --corner tt,ss_cold,ff_hot --schematic`, both on this layout's
-commit.
+signoff/pbx_ota2.toml ota2_block --corner tt,ss_cold,ff_hot --schematic`, both at commit
+f280bef.
 
 | row | corner | extracted | schematic | limit |
 | --- | --- | --- | --- | --- |
@@ -128,7 +128,7 @@ which the extraction does not have. For a check of the layout, the bench was run
 extraction in place of `pbx_ota2` and a copy of it in place of `pbx_ota2_core`, in which the gates
 of XMTP and XMTN were moved by hand from OUTP and OUTN to two new ports, SENSEP and SENSEN.
 `signoff sim signoff/panbrix.toml ota2_loop --corner C --samples 0` gave the schematic column, and
-the same run's deck with those netlists the extracted one, at this layout's commit.
+the same run's deck with those netlists the extracted one, at commit f280bef.
 
 | corner | phase margin, extracted | crossover, extracted | phase margin, schematic | crossover, schematic | limit |
 | --- | --- | --- | --- | --- | --- |
