@@ -447,7 +447,7 @@ proc marks {} {
 }
 
 # mirror image about x = sum / 2 of what was placed between two marks, with the nets of
-# each pair exchanged; the generators' cells are placed again and flipped
+# each pair exchanged and the generators' cells placed again and flipped
 proc mirror {from to sum swaps} {
     global shapes stacks placed pad
     set renames {}
@@ -470,14 +470,9 @@ proc mirror {from to sum swaps} {
     }
 
     # Magic flips a selection in place, so the copy goes where the flipped cell must end up.
-    box 0um 0um 1um 1um
-    set scale [expr {double([lindex [box values] 2])}]
     foreach cell [lrange $placed $first_cell [expr {$last_cell - 1}]] {
         lassign $cell name device x y params
-        select cell $name
-        lassign [box values] bx1 by1 bx2 by2
-        set left [expr {$bx1 / $scale}]
-        set right [expr {$bx2 / $scale}]
+        lassign [cell_box $name] left bottom right top
         place_gencell ${name}_mirror $device [g [expr {$sum - $right - ($left - $x)}]] $y $params
         select cell ${name}_mirror
         sideways
@@ -485,10 +480,10 @@ proc mirror {from to sum swaps} {
     select clear
 }
 
-# For a block drawn as its own mirror image about x = sum / 2: the track of the second net of
-# each pair in the last channel made the mirror image of the first net's track (finish
-# lengthens the first track of every net to the left), and the stubs of the lower net carried
-# up to the height of the upper one, so that both nets of a pair have the same wire.
+# pairs of the last channel of a block drawn as its own mirror image about x = sum / 2
+# The second net's track is made the mirror image of the first net's, including the length
+# that finish adds to the left of every net's first track, and the stubs of the lower net are
+# carried up to the height of the upper one, so that both nets of a pair have the same wire.
 proc match_pairs {first sum} {
     global channels pairs stacks pitch pad
     set tracks [lindex $channels end]
@@ -526,7 +521,7 @@ proc cell_box {name} {
 }
 
 # serpentine poly resistor of an odd number of segments, ends at the lower left and upper
-# right; the heads are found from the generator's own outline, so any size will do
+# right, with the heads found from the generator's own outline, so any size will do
 proc serpentine {name device segments length a b bulk x y} {
     global pitch pad
     if {$segments % 2 == 0} {error "$name: an even serpentine has both ends on one side"}
