@@ -51,9 +51,12 @@ proc interleave {source a b nf} {
     return $nets
 }
 
+set placed {}
 proc place_gencell {name device x y params} {
+    global placed
     box ${x}um ${y}um ${x}um ${y}um
     magic::gencell sky130::$device $name {*}$params
+    lappend placed [list $name $device $x $y $params]
 }
 
 # MOS device with its banks, returns its slot width
@@ -216,6 +219,8 @@ proc element {spec x y} {
         res {return [res {*}[lrange $spec 1 end] $x $y]}
         bars {return [bars {*}[lrange $spec 1 end] $x $y]}
         mim {return [mim_array {*}[lrange $spec 1 end] $x $y]}
+        serpentine {return [serpentine {*}[lrange $spec 1 end] $x $y]}
+        plate {return [mim_plate {*}[lrange $spec 1 end] $x $y]}
         iso {
             set inner [lindex $spec 1]
             set size [element $inner [expr {$x + 3.2}] $y]
@@ -553,6 +558,8 @@ proc bars {name device length order ends bulk x y} {
 }
 
 # array of MIM plates from the generator, top plates on metal4 and bottom plates on metal3
+# The contacts are narrow strips down the plates' middles (ccov 1) under 1 um columns of metal4,
+# because Magic counts metal4 over a bottom plate as capacitance beside the plate's own.
 # The plates abut side by side, and metal3 painted over the whole array joins the bottom
 # plates across the gaps between the rows. A metal4 strip down each column joins the top
 # plates to a bus above the array, and both nets leave by stacks above the bus. Other metal3
@@ -567,7 +574,7 @@ proc mim_array {name w rows columns top bottom x y} {
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
             place_gencell ${name}_${r}_$c sky130_fd_pr__cap_mim_m3_1 \
-                [expr {$x0 + $c * $cell_w}] [expr {$y0 + $r * $row_pitch}] [list w $w l $w]
+                [expr {$x0 + $c * $cell_w}] [expr {$y0 + $r * $row_pitch}] [list w $w l $w ccov 1]
         }
     }
     set sheet_top [expr {$y0 + ($rows - 1) * $row_pitch + $cell_h}]
@@ -578,9 +585,9 @@ proc mim_array {name w rows columns top bottom x y} {
     set bus_y2 [expr {$bus_y1 + 1.2}]
     for {set c 0} {$c < $columns} {incr c} {
         set cx [expr {$x0 + $c * $cell_w + 0.2 + $w / 2.0}]
-        rect m4 [expr {$cx - 2.0}] [expr {$y0 + 0.4}] [expr {$cx + 2.0}] $bus_y2
+        rect m4 [expr {$cx - 0.5}] [expr {$y0 + 0.4}] [expr {$cx + 0.5}] $bus_y2
     }
-    rect m4 [expr {$x0 + 0.4}] $bus_y1 [expr {$cx + 2.0}] $bus_y2
+    rect m4 [expr {$x0 + 0.4}] $bus_y1 [expr {$cx + 0.5}] $bus_y2
 
     # stacks above the bus
     set sy [expr {$bus_y2 + 0.6}]
@@ -744,4 +751,146 @@ proc channel_below {first y} {
     foreach ty $shields {lappend shield_tracks [list $ty [expr {$left - 2 * $pitch}]]}
     lappend channels $tracks
     return [expr {$y - $t * $pitch - 0.4}]
+}
+
+# counts of shapes, stacks and generator cells placed so far, for mirror
+proc marks {} {
+    global shapes stacks placed
+    return [list [llength $shapes] [llength $stacks] [llength $placed]]
+}
+
+# mirror image about x = sum / 2 of what was placed between two marks, with the nets of
+# each pair exchanged and the generators' cells placed again and flipped
+proc mirror {from to sum swaps} {
+    global shapes stacks placed pad
+    set renames {}
+    foreach pair $swaps {
+        lassign $pair a b
+        dict set renames $a $b
+        dict set renames $b $a
+    }
+    lassign $from first_shape first_stack first_cell
+    lassign $to last_shape last_stack last_cell
+
+    foreach s [lrange $shapes $first_shape [expr {$last_shape - 1}]] {
+        lassign $s layer x1 y1 x2 y2
+        lappend shapes [list $layer [g [expr {$sum - $x2}]] $y1 [g [expr {$sum - $x1}]] $y2]
+    }
+    foreach s [lrange $stacks $first_stack [expr {$last_stack - 1}]] {
+        lassign $s sx sy net
+        if {[dict exists $renames $net]} {set net [dict get $renames $net]}
+        lappend stacks [list [g [expr {$sum - $sx - $pad}]] $sy $net]
+    }
+
+    # Magic flips a selection in place, so the copy goes where the flipped cell must end up.
+    foreach cell [lrange $placed $first_cell [expr {$last_cell - 1}]] {
+        lassign $cell name device x y params
+        lassign [cell_box $name] left bottom right top
+        place_gencell ${name}_mirror $device [g [expr {$sum - $right - ($left - $x)}]] $y $params
+        select cell ${name}_mirror
+        sideways
+    }
+    select clear
+}
+
+# pairs of the last channel of a block drawn as its own mirror image about x = sum / 2
+# The second net's track is made the mirror image of the first net's, including the length
+# that finish adds to the left of every net's first track, and the stubs of the lower net are
+# carried up to the height of the upper one, so that both nets of a pair have the same wire.
+proc match_pairs {first sum} {
+    global channels pairs stacks pitch pad
+    set tracks [lindex $channels end]
+    set earlier [concat {*}[lmap c [lrange $channels 0 end-1] {dict keys $c}]]
+    foreach pair $pairs {
+        lassign $pair a b
+        if {![dict exists $tracks $a] || ![dict exists $tracks $b]} continue
+        lassign [dict get $tracks $a] ya lo_a hi_a
+        lassign [dict get $tracks $b] yb lo_b hi_b
+        if {abs($lo_b - ($sum - $hi_a)) > 0.01 || abs($hi_b - ($sum - $lo_a)) > 0.01} {
+            error "$a and $b are not mirror images"
+        }
+        set shift [expr {[lsearch $earlier $a] < 0 ? 2 * $pitch : 0.0}]
+        dict set tracks $b [list $yb [expr {$sum - $hi_a + $shift}] [expr {$sum - $lo_a + $shift}]]
+
+        set lower [expr {$ya < $yb ? $a : $b}]
+        set y1 [expr {min($ya, $yb)}]
+        set y2 [expr {max($ya, $yb) + $pad / 2}]
+        foreach s [lrange $stacks $first end] {
+            lassign $s sx sy net
+            if {$net eq $lower} {rect m3 $sx $y1 [expr {$sx + $pad}] $y2}
+        }
+    }
+    lset channels end $tracks
+}
+
+# bounding box of a placed generator cell, in um
+proc cell_box {name} {
+    box 0um 0um 1um 1um
+    set scale [expr {double([lindex [box values] 2])}]
+    select cell $name
+    set values [lmap v [box values] {expr {$v / $scale}}]
+    select clear
+    return $values
+}
+
+# serpentine poly resistor of an odd number of segments, ends at the lower left and upper
+# right, with the heads found from the generator's own outline, so any size will do
+proc serpentine {name device segments length a b bulk x y} {
+    global pitch pad
+    if {$segments % 2 == 0} {error "$name: an even serpentine has both ends on one side"}
+    set rw [expr {[string match *0p35 $device] ? 0.35 : 0.69}]
+    set x0 [expr {$x + $pad + 0.9}]
+    place_gencell $name sky130_fd_pr__$device $x0 $y \
+        [list l $length nx $segments snake 1 viagb 100 guard 1]
+    lassign [cell_box $name] bx1 by1 bx2 by2
+
+    # terminal heads to metal2
+    set xa [expr {$bx1 + 0.83}]
+    set ya [expr {$by1 + 1.91}]
+    set xb [expr {$bx2 - 0.83 - $rw}]
+    set yb [expr {$by2 - 1.91}]
+    foreach {hx yc} [list $xa $ya $xb $yb] {
+        rect m1 [expr {$hx - 0.05}] [expr {$yc - 0.35}] [expr {$hx + $rw + 0.05}] [expr {$yc + 0.35}]
+        rect mcon [expr {$hx + 0.04}] [expr {$yc - 0.25}] [expr {$hx + $rw - 0.04}] [expr {$yc + 0.25}]
+        rect via1 [expr {$hx + $rw / 2 - 0.16}] [expr {$yc - 0.16}] [expr {$hx + $rw / 2 + 0.16}] [expr {$yc + 0.16}]
+    }
+    set sx [expr {$x + 0.4}]
+    rect m2 $sx [expr {$ya - 0.16}] [expr {$xa + $rw / 2 + 0.16}] [expr {$ya + 0.16}]
+    stack $sx $ya $a
+
+    # guard ring to its bulk stack, then the upper end
+    set right_x [expr {$bx2 + 0.235}]
+    set yg [expr {$by1 + 0.265}]
+    rect m1 [expr {$x0 + 0.025}] [expr {$yg - 0.115}] $right_x [expr {$yg + 0.115}]
+    stack $right_x $yg $bulk
+    set bx [expr {$right_x + $pitch}]
+    rect m2 [expr {$xb + $rw / 2 - 0.16}] [expr {$yb - 0.16}] $bx [expr {$yb + 0.16}]
+    stack $bx $yb $b
+    return [list [expr {$bx + $pitch - $x + 0.1}] [expr {$by2 - $by1 - 0.53}] 0]
+}
+
+# one MIM plate, its top plate (metal4) to a stack on the left and its bottom plate (metal3)
+# to a stack on the right, both near the top edge
+# The bottom plate keeps 1.2 um from any other metal3 and the top plate 1.34 um, hence the
+# wider left bank.
+proc mim_plate {name size top bottom x y} {
+    global pitch pad
+    set xc [expr {$x + 2 * $pad + 1.6}]
+    place_gencell $name sky130_fd_pr__cap_mim_m3_1 $xc $y [list w $size l $size ccov 1]
+    lassign [cell_box $name] bx1 by1 bx2 by2
+    set yc [expr {$by2 - 1.5}]
+
+    # The strap to the top plate crosses the bottom plate's rim on metal4, the only layer
+    # that reaches the top plate, and ends on the contact strip down the plate's middle.
+    # Magic counts metal4 over the bottom plate as capacitance beside the plate's own, so
+    # the contact is that narrow strip (ccov 1) and not the generator's full cover.
+    set sx [expr {$x + 0.4}]
+    rect m4 $sx [expr {$yc - 0.2}] [expr {$bx1 + 0.5 + $size / 2.0}] [expr {$yc + 0.2}]
+    rect via3 $sx [expr {$yc - $pad / 2}] [expr {$sx + $pad}] [expr {$yc + $pad / 2}]
+    stack $sx $yc $top
+
+    set rx [expr {$bx2 + 0.5}]
+    rect m3 [expr {$bx2 - 0.2}] [expr {$yc - 0.2}] [expr {$rx + $pad}] [expr {$yc + 0.2}]
+    stack $rx $yc $bottom
+    return [list [expr {$rx + $pitch - $x + 0.1}] [expr {$by2 - $by1}] 0]
 }

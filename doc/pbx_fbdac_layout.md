@@ -40,7 +40,10 @@ are placed the same way about REFH.
 
 C_F is one array of 28 plates of 29.85 um. The plates abut side by side, so their bottom plates
 (REFL, on metal3) form one sheet, and metal3 painted across the gaps between the rows joins the
-rows. A 4 um metal4 strip down each column joins the top plates (REFH) to a bus above the array.
+rows. Each plate's contact is a narrow strip down its middle (ccov 1), and a 1 um metal4 strip down each
+column joins the top plates (REFH) to a bus above the array. Magic counts metal4 over a bottom
+plate as capacitance beside the plate's own, and with the generator's full contact that added
+2.35 pF (4.7%) to C_F.
 
 ## Wiring
 
@@ -64,8 +67,8 @@ extracted netlist:
 | DN | 0.022 fF | 0.040 fF |
 
 The first layout had four bars a resistor, and DP coupled 4.77 fF to OUTN while DN coupled only
-0.08 fF to OUTP. The extraction also puts 2.35 pF between REFH and REFL beside the plates' own
-50 pF, which adds 4.7% to C_F, and 0.41 pF from REFL to VSS under the bottom plates.
+0.08 fF to OUTP. The extraction puts 0.24 pF between REFH and REFL beside the plates' own 50 pF, and 0.41 pF from
+REFL to VSS under the bottom plates.
 
 ## Size
 
@@ -91,8 +94,9 @@ virtual grounds. Full scale is half the step of the differential current between
 offset is the mean differential current while Q toggles, which stays near zero unless the Q and QB
 edges reach the two sides unequally.
 
-The extracted figures come from `signoff run -j 2 signoff/pbx_fbdac.toml` at commit 97e1d43, which
-ends SIGNOFF PASS with DRC, LVS and every row met. The schematic ones come from
+The extracted figures come from `signoff run -j 2 signoff/pbx_fbdac.toml` at commit 97e1d43, rerun
+with the narrow plate contacts (ff_hot's toggle offset moved from 0.0007 to 0.0029 Ohm and the
+other figures by less than their last digit), which ends SIGNOFF PASS with DRC, LVS and every row met. The schematic ones come from
 `signoff sim signoff/pbx_fbdac.toml pbx_fbdac_block --corner tt,ss_cold,ff_hot --schematic` at the
 same commit.
 
@@ -106,7 +110,7 @@ same commit.
 | fbdac_block_side_difference | ff_hot | side difference | 5e-11 % | 5e-11 % | at most 0.25% |
 | fbdac_block_toggle_offset | tt | toggle offset | 0.0011 Ohm | 0.0005 Ohm | at most 0.05 Ohm |
 | fbdac_block_toggle_offset | ss_cold | toggle offset | 0.0015 Ohm | 0.0006 Ohm | at most 0.05 Ohm |
-| fbdac_block_toggle_offset | ff_hot | toggle offset | 0.0007 Ohm | 0.0018 Ohm | at most 0.05 Ohm |
+| fbdac_block_toggle_offset | ff_hot | toggle offset | 0.0029 Ohm | 0.0018 Ohm | at most 0.05 Ohm |
 
 At tt the extracted DAC delivers 2.936 uA into OUTP with Q low and 2.935 uA out of it with Q high,
 and OUTN the reverse, with REFH at 1352 mV and REFL at 448 mV. The two sides agree to numerical precision at DC in both
