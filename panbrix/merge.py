@@ -4,6 +4,12 @@ Magic writes one device a finger. Fingers of one model and size that share their
 channel nets are exactly one transistor with nf fingers, so they are written as one, with their
 widths and junction areas summed. Every other line, the parasitic capacitors among them, is kept.
 
+Bars of one xhigh_po resistor, joined in series by metal, are written as that one resistor. The
+kit's xhigh_po is behavioural, each instance costs about 1% of a whole-macro run, and a chain of
+them let Newton land its inner nodes at hundreds of volts. The merged resistor has the bars'
+summed length, so it leaves out the heads of the joints (about 0.1% of R_DAC), and the wiring
+capacitance of each inner joint goes to the chain's two ends in proportion to where it sits.
+
 A device with every terminal on one net, such as a dummy unit of a resistor array, is left out,
 since it carries no current and no charge. A unit drawn as a device of its own has both its
 diffusions whole, and stays a device of its own.
@@ -101,6 +107,89 @@ def merge_lines(lines):
     return merged
 
 
+SERIES_MODEL = re.compile(r"sky130_fd_pr__res_xhigh_po(_\w+)?$")
+
+
+def is_series_resistor(words):
+    plain = [word for word in words[1:] if "=" not in word]
+    return words[0][0] in "xX" and len(plain) == 4 and SERIES_MODEL.match(plain[3]) is not None
+
+
+def merge_series(lines, ports):
+    """Chains of xhigh_po bars of one model and substrate net, joined only by wires, as one resistor each."""
+    resistors = {}
+    use = {}
+    for index, words in enumerate(lines):
+        if words[0][0] in "cC":
+            continue
+        plain = [word for word in words[1:] if "=" not in word]
+        nets = plain[:-1] if words[0][0] in "xX" else plain
+        if is_series_resistor(words):
+            resistors[index] = (plain[0], plain[1], plain[2], plain[3], parameters(words[5:])["l"])
+            nets = plain[:2]
+            use.setdefault(plain[2], []).append((index, "sub"))
+        for net in nets:
+            use.setdefault(net, []).append((index, "end"))
+
+    def inner(net):
+        if net in ports or len(use.get(net, [])) != 2:
+            return False
+        (first, kind_a), (second, kind_b) = use[net]
+        if kind_a != "end" or kind_b != "end" or first == second or first not in resistors or second not in resistors:
+            return False
+        return resistors[first][2:4] == resistors[second][2:4]
+
+    # walk each chain from an end that is not inner
+    weights = {}
+    merged = {}
+    done = set()
+    for start in resistors:
+        if start in done:
+            continue
+        a, b = resistors[start][:2]
+        if inner(a) and inner(b):
+            continue
+        end_a, net = (b, a) if inner(a) else (a, b)
+        chain = [start]
+        nodes = []
+        while inner(net):
+            following = next(index for index, _ in use[net] if index != chain[-1])
+            nodes.append((net, sum(resistors[index][4] for index in chain)))
+            chain.append(following)
+            ra, rb = resistors[following][:2]
+            net = rb if ra == net else ra
+        done.update(chain)
+        if len(chain) == 1 or net == end_a:
+            continue
+        length = sum(resistors[index][4] for index in chain)
+        for node, position in nodes:
+            weights[node] = ((end_a, 1 - position / length), (net, position / length))
+        first = lines[chain[0]]
+        merged[chain[0]] = [first[0], end_a, net, resistors[start][2], resistors[start][3], f"l={length:.6g}"]
+        for index in chain[1:]:
+            merged[index] = None
+
+    out = []
+    capacitors = {}
+    for index, words in enumerate(lines):
+        if index in merged:
+            if merged[index] is not None:
+                out.append(merged[index])
+            continue
+        if words[0][0] in "cC" and (words[1] in weights or words[2] in weights):
+            value = number(words[3])
+            for net_a, weight_a in weights.get(words[1], ((words[1], 1.0),)):
+                for net_b, weight_b in weights.get(words[2], ((words[2], 1.0),)):
+                    if net_a != net_b and weight_a * weight_b > 0:
+                        pair = tuple(sorted((net_a, net_b)))
+                        capacitors[pair] = capacitors.get(pair, 0.0) + value * weight_a * weight_b
+            continue
+        out.append(words)
+    for number_, ((net_a, net_b), value) in enumerate(sorted(capacitors.items())):
+        out.append([f"Cseries{number_}", net_a, net_b, f"{value:.6g}"])
+    return out
+
+
 def merge_netlist(text):
     joined = re.sub(r"\n\+", " ", text)
     out = []
@@ -112,11 +201,12 @@ def merge_netlist(text):
             if body is not None:
                 raise MergeError("nested .subckt")
             body = []
+            ports = set(words[2:])
             out.append(line)
         elif keyword == ".ends":
             if body is None:
                 raise MergeError(".ends without .subckt")
-            out.extend(merge_lines(body))
+            out.extend(merge_lines(merge_series(body, ports)))
             out.append(line)
             body = None
         elif body is not None and words and not line.lstrip().startswith("*"):

@@ -63,6 +63,49 @@ def test_devices_on_one_net_are_left_out():
     assert merged["X6"][1:4] == ["pbf", "IB", "VSS"]
 
 
+SERIES = (ROOT / "tests" / "cases" / "merge_series.spice").read_text()
+
+
+def capacitances(text):
+    return {tuple(sorted(words[1:3])): number(words[3]) for words in devices(text).values() if words[0][0] == "C"}
+
+
+def test_series_bars_become_one_resistor():
+    merged = devices(merge_netlist(SERIES))
+    assert merged["X1"][1:5] == ["A", "B", "VSS", "sky130_fd_pr__res_xhigh_po_1p41"]
+    assert sizes(merged["X1"])["l"] == 30.0
+    assert merged["X4"][1:3] == ["C", "D"] and sizes(merged["X4"])["l"] == 25.0
+    assert not {"X2", "X3", "X5"} & set(merged)
+
+
+def test_joint_capacitance_goes_to_the_ends_by_position():
+    # n1 sits a third of the way from A, n2 two thirds, and m1 four fifths of the way from C
+    found = capacitances(merge_netlist(SERIES))
+    expected = {("A", "VSS"): 2e-15, ("B", "VSS"): 1e-15, ("A", "C"): 8e-15 / 3 * 0.2, ("A", "D"): 8e-15 / 3 * 0.8,
+                ("B", "C"): 16e-15 / 3 * 0.2, ("B", "D"): 16e-15 / 3 * 0.8}
+    assert found.keys() == expected.keys()
+    for pair, value in expected.items():
+        assert found[pair] == pytest.approx(value, rel=1e-5)
+    assert sum(found.values()) == pytest.approx(11e-15)
+
+
+def test_series_merge_does_not_depend_on_the_order_of_the_bars():
+    lines = SERIES.splitlines()
+    bars = [line for line in lines if line.split()[:1] in (["X1"], ["X2"], ["X3"])]
+    reordered = "\n".join([line for line in lines if line not in bars][:2] + bars[::-1] +
+                          [line for line in lines if line not in bars][2:]) + "\n"
+    assert capacitances(merge_netlist(reordered)) == pytest.approx(capacitances(merge_netlist(SERIES)))
+    merged = devices(merge_netlist(reordered))
+    assert {merged_name for merged_name in merged if merged_name in ("X1", "X2", "X3")} and \
+        sum(sizes(words)["l"] for name, words in merged.items() if name in ("X1", "X2", "X3")) == 30.0
+
+
+def test_ports_other_devices_and_other_models_stop_a_chain():
+    merged = devices(merge_netlist(SERIES))
+    for name in ("X6", "X7", "X8", "X9", "X11", "X12", "X13", "X14"):
+        assert name in merged
+
+
 def test_numbers():
     assert number("3.33412k") == pytest.approx(3334.12)
     assert number("2meg") == pytest.approx(2e6)
