@@ -488,3 +488,84 @@ of at most 2.6 nA, the droop of the references with the DAC's edges, the common 
 references following VDD/2 at every frequency, the cancellation of R_F and R_DAC mismatch between
 the two states, and a start-up at ss_cold with an untrimmed +12 Ohm die, where the loop does not
 overload and the integrators stay within 83 and 95 mV.
+
+Layout decisions of the drawn blocks
+------------------------------------
+
+Every analog block is now drawn by its own script, and every macro bench simulates the merged
+extractions. The table gives each matching or wiring decision that a review could question, why we
+took it, and the row or run that shows it holds. The block rows are those of each block's own
+configuration, simulated from its extraction at tt, ss_cold and ff_hot, and the macro rows those of
+``signoff/panbrix.toml`` on every extracted block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 28 26
+
+   * - block
+     - decision
+     - reason
+     - covered by
+   * - pbx_ota2
+     - C2 as four 25 um plates across CP and CN (A B B A), two top plates on each side (G8).
+     - Each side sees the same plates and bottom-plate load, and no common-mode charge is
+       stored.
+     - row v2_cm_release (macro); row ota2_a1 (block, 1.649 at tt against 1.612 on the
+       schematic)
+   * - pbx_ota2
+     - Input pair and replica as A B R R B A units, each in its own p-well on its source, over a
+       centred degeneration; the triode pair either side of the replica's triode device; SA and
+       SB between VSS shields on risers in the middle.
+     - The CMFB settles where the pair's conductance equals the replica's, so their matching
+       sets the common mode. SA and SB side by side at the edge had raised a1 to 2.197 at
+       ss_cold, 0.1% inside the loop's limit.
+     - rows ota2_cm_error (block and macro) and ota2_cm_mismatch (macro, 8 samples); design note
+       on a1 and the degeneration's wiring
+   * - all MIM arrays
+     - Plate contacts drawn as a narrow strip (ccov 1), not the generator's full cover.
+     - Magic counts metal4 over a bottom plate as capacitance beside the plate's own, which
+       made C1 4.9% and C_F 4.7% too large and raised OTA2's a1 by 4%.
+     - row cint1_c1 (block); the layout documents of C1, OTA2 and the DAC
+   * - pbx_cint1
+     - The 39 plates of each side in one 9 by 9 common-centroid array with equal first and second
+       moments, the centre and two corners dummies, inside a ring of dummy plates on VSS.
+     - 39 plates a side cannot share a centroid in a full array, and the outer plates see other
+       edges than the inner ones.
+     - rows cint1_c1, cint1_c1_mismatch and cint1_bottom_plate (block)
+   * - pbx_cmp
+     - Both halves drawn as mirror images, XM1 and XM2 as a cross-coupled quad of units with
+       dummies.
+     - About 0.1 fF of asymmetry on a decision node moves the threshold by millivolts; the first
+       layout in OTA1's row style got 10 of 20 decisions wrong.
+     - rows cmp_decisions and cmp_hysteresis (block and macro), cmp_delay (block); design notes
+       on the comparator's wiring offset and delay
+   * - pbx_bias
+     - XMP1 and XMP2 as one two-finger device on a common source, without dummy fingers; XRB as
+       one bar between two dummy bars; XRV1 to XRV4 interdigitated bar by bar.
+     - A dummy finger beside VGN would be a real transistor for LVS. Splitting XRB adds 0.9% of
+       head resistance, and the bias current goes as 1/R^2.
+     - rows bias_block_ib_ota1, bias_block_ratio and bias_block_vcm_error (block); bias_startup
+       (macro)
+   * - pbx_fbdac
+     - R_DAC and R_F as five interdigitated bars each with dummy ends, not common-centroid.
+     - The first common-centroid layout of four bars coupled DP to OUTN by 4.77 fF against
+       0.08 fF for DN to OUTP. With an odd count the driven ends leave below the array and the
+       virtual grounds above it.
+     - rows fbdac_block_toggle_offset and fbdac_block_full_scale (block); design note on the
+       DAC's bar ends
+   * - pbx_trim
+     - Each n-ladder unit one unit to the right of its p twin, every 2R leg as two units about
+       its section's centre, dummy units at every row end, the n drivers mirroring the p side.
+     - The two ladders see the same gradient, shifted by one unit, so a linear gradient moves
+       both alike.
+     - rows trim_block_dnl and trim_block_monotonic with 8 mismatch samples (block);
+       trim_ladder_dnl and trim_ladder_monotonic (macro, 8 samples)
+   * - merged extractions
+     - Fingers on a shared diffusion merge into one device, units with whole diffusions stay
+       apart, shorted dummies are left out, and the bars of one xhigh_po resistor become that
+       resistor.
+     - The kit's model gives nf fingers 2% more current than as many units, which moved the bias
+       current by 6%. Twenty DAC bars as behavioural xhigh_po instances let Newton land a false
+       solution at a late comparator decision.
+     - ``tests/test_merge.py``; the startup bench at ss_cold; design notes on unit devices and
+       on the DAC's resistor bars
