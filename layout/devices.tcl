@@ -894,3 +894,77 @@ proc mim_plate {name size top bottom x y} {
     stack $rx $yc $bottom
     return [list [expr {$rx + $pitch - $x + 0.1}] [expr {$by2 - $by1}] 0]
 }
+
+# Compact cells
+# The procedures below paint the kit's own layers (diffusion, poly, contacts) so that a block
+# can share diffusion between devices and keep its wires a few microns long. Coordinates are
+# the centres of contacts and the edges of everything else.
+
+# contact to diffusion or tap, centred on x from y1 to y2, with local interconnect over it
+proc contact {layer x y1 y2} {
+    rect $layer [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
+}
+
+# poly contact with its poly and local interconnect pads, each 0.08 um longer along x or y
+proc poly_contact {x y {li_along y} {poly_along y}} {
+    rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    lassign [if {$poly_along eq "y"} {list 0.135 0.165} {list 0.165 0.135}] px py
+    rect poly [expr {$x - $px}] [expr {$y - $py}] [expr {$x + $px}] [expr {$y + $py}]
+    lassign [if {$li_along eq "y"} {list 0.085 0.165} {list 0.165 0.085}] lx ly
+    rect li [expr {$x - $lx}] [expr {$y - $ly}] [expr {$x + $lx}] [expr {$y + $ly}]
+}
+
+# local interconnect to metal1
+proc li_m1 {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+
+# metal1 to metal2
+proc m1_m2 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    foreach layer {m1 m2} {
+        rect $layer [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    }
+}
+
+# straight wire of width w centred on the line between two points, with square ends
+proc wire {layer x1 y1 x2 y2 w} {
+    set h [expr {$w / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# paint, label and write a compact cell, its lower left corner moved to the origin
+# Each label is a net, a layer and the box of the label. Contacts go last, so that the
+# layers painted before them do not cover them, and nfetlvt after poly turns the gates that
+# it covers into low-threshold ones.
+proc finish_compact {cell ports labels} {
+    global shapes out_dir
+    set dx [tcl::mathfunc::min {*}[lmap s $shapes {lindex $s 1}]]
+    set dy [tcl::mathfunc::min {*}[lmap s $shapes {lindex $s 2}]]
+    foreach layer {nwell ndiff pdiff psd nsd poly nfetlvt li m1 m2 ndc pdc pc psc nsc mcon via1} {
+        foreach s $shapes {
+            lassign $s l x1 y1 x2 y2
+            if {$l ne $layer} continue
+            box [g [expr {$x1 - $dx}]]um [g [expr {$y1 - $dy}]]um [g [expr {$x2 - $dx}]]um [g [expr {$y2 - $dy}]]um
+            paint $layer
+        }
+    }
+    set index 1
+    foreach port $ports {
+        foreach l $labels {
+            lassign $l net layer x1 y1 x2 y2
+            if {$net ne $port} continue
+            box [g [expr {$x1 - $dx}]]um [g [expr {$y1 - $dy}]]um [g [expr {$x2 - $dx}]]um [g [expr {$y2 - $dy}]]um
+            label $net c $layer
+            port make $index
+            incr index
+        }
+    }
+    select top cell
+    puts "$cell size [box width] x [box height]"
+    file mkdir $out_dir
+    gds write $out_dir/$cell.gds
+    quit -noprompt
+}
