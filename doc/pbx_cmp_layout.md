@@ -1,85 +1,120 @@
 # Comparator layout
 
-The comparator is drawn by `layout/pbx_cmp.tcl` from the PDK's Magic device generators, with the
-procedures that every block's script shares (`layout/devices.tcl`). `make layout` writes
-`build/layout/pbx_cmp.gds`, which is built and never committed. The picture comes from
-`scripts/layout_png.py`:
+The comparator is drawn by `layout/pbx_cmp.tcl` directly in the kit's layers (diffusion, poly,
+contacts, local interconnect and two metals), with the small drawing procedures at the end of
+`layout/devices.tcl`. Devices share diffusion wherever they share a node, so every wire of the
+decision path is a few microns long. `make layout` writes `build/layout/pbx_cmp.gds`, which is
+built and never committed. The picture comes from `scripts/layout_png.py`:
 
     klayout -zz -r scripts/layout_png.py -rd gds=build/layout/pbx_cmp.gds -rd png=doc/pbx_cmp_layout.png
 
 ![Comparator layout](pbx_cmp_layout.png)
 
-The StrongARM decides on a millivolt, so every net of the B side (XN, B, BI, RN, QB, BS, INN) is
-drawn as the mirror image of its A side twin (XP, A, AI, SN, Q, QS, INP). The script draws the A side of each row and the procedure `mirror` places the same
-generator cells flipped about the middle, with the same wiring mirrored and the nets of each
-pair exchanged.
+The StrongARM decides on a millivolt, so the cell is drawn as its own mirror image about the
+middle, with the nets of each pair exchanged. The left half is the A side (XP, A, AI, SN, Q, INP)
+and the right half the B side (XN, B, BI, RN, QB, INN). The script draws one half from the middle
+outwards and calls the same procedure for the other half with x negated.
 
 ## Floorplan
 
-| row, from the bottom | A side, from the outside in | middle |
-| --- | --- | --- |
-| lower | XMQN2, XMQN1, XMQP2, XMQP1 (latch), XMSA2, XMSA1 (second buffer), half of XMT, a dummy, the lower A unit of XM1 | riser gap |
-| middle | a dummy and the upper B unit of XM2 | riser gap |
-| upper | XMIA2, XMIA1 (first buffer), XMPA, XMPXP (precharge), XM5, XM3 | riser gap |
+| row, from the bottom | A side, from the middle outwards (the B side is its mirror image) |
+| --- | --- |
+| input channel | the INP and INN tracks between VSS shields, with a TAIL bar above and below |
+| lower quad row | XN drain, the lower unit of XM2 (INN), TAIL, half of XMT, VSS, an lvt dummy, VSS |
+| drain channel | the XP and XN tracks between VSS shields |
+| upper quad row | TAIL (shared in the middle), the upper unit of XM1 (INP), XP, XM3, A, a poly dummy |
+| hop channel | the gate contacts of the upper units, the A and B hops between VDD shields |
+| precharge row | XMPXP, VDD, XM5, A, XMPA, VDD, then the CLK poly and the VDD rail with the n-well tap |
+| latch PMOS row | XMQP2 and XMQP1 (VDD shared in the middle), XMSA1 and XMIA1 |
+| latch NMOS row | XMQN2 and XMQN1 (VSS shared in the middle), XMSA2 and XMIA2 |
 
-The B side of each row is the mirror image. XM1 and XM2 (1/0.5 each) are drawn as two 0.5/0.5
-units each. The lower row holds an XM1 unit left of the gap and an XM2 unit right of it, and the
-middle row the reverse, directly above, so the four units form a cross-coupled quad and both
-devices share one centroid. Each row of the quad ends in a dummy on VSS. XMT (1/0.15) is drawn as
-two 0.5/0.15 halves, one on each side. LVS merges the parallel units into the schematic's single
-devices, and the schematic keeps every size.
+A p-tap guard ring on VSS surrounds the cell. In the upper quad row XM3 shares its XP diffusion
+with the upper unit of XM1, and in the precharge row XM5 shares its A diffusion with XMPA and its
+VDD diffusion with XMPXP. The precharge devices are 0.42 um wide and XM5 is 1 um wide, so the
+diffusion steps down at least 0.25 um away from XM5's gate. XM3 and XM5 share one straight gate
+line (B), and the A spine runs straight up from XM3 through XM5 and turns once to the gate of the
+first buffer. The buffers and the SR latch sit above the StrongARM in the n-well of the precharge
+row.
+
+Every size of the schematic is kept. XM1 and XM2 (1/0.5 each) are drawn as two 0.5/0.5 units each
+and XMT (1/0.15) as two 0.5/0.15 halves. LVS merges the parallel units into the schematic's
+single devices.
+
+## Matching
+
+The four input units form a common-centroid quad over two rows. XM1 has its upper unit on the A
+side and its lower unit on the B side, and XM2 the reverse, so both devices share one centroid in
+the middle of the quad. Each row is its own mirror image with the nets exchanged, so the units of
+XM1 and XM2 in one row are exact mirror images. The lower row ends in lvt dummies (0.5/0.5, every
+terminal on VSS), and their gates run on past the ends of the upper row as its dummies.
+
+Exact mirror symmetry cannot hold for a net that must cross the middle, because its mirror image
+would occupy the same place. Four pairs cross it: the drains of the quad (XP, XN), its gates (INP,
+INN), the cross-coupled gates (A, B) and the latch outputs (Q, QB). Each crossing runs on two
+tracks at different heights. The decision path's three crossings lie between shields (VSS for the
+quad, VDD for the hops), and whatever crosses the tracks reaches past both of them, so the two
+nets of a pair differ only in the order of their tracks.
+
+The input nets need the most care, because a coupling from a line that moves at the clock edge
+reaches the comparator through the 160 kOhm source. CLK rises by the supply and TAIL falls by
+about half a volt at the edge, so both are kept symmetric about the middle of the input tracks.
+A second TAIL bar lies below the tracks as the mirror image of the first, and the gate contacts of
+XMT sit level with the middle of the tracks. CLK reaches the precharge row on two metal2 risers
+at the edges of the cell, so it never crosses a pair.
 
 ## Wiring
 
-Each row has its own channel of metal2 tracks, as in OTA1, and every pair (XP/XN, A/B, INP/INN,
-AI/BI, SN/RN, Q/QB, QS/BS) sits between two VSS shields. The nets that join two rows (XP, XN, AI,
-BI, INP, INN, TAIL) do not use the risers at the right edge, which would lengthen one side only.
-They climb instead in the gap in the middle of the rows, on risers placed symmetrically about the
-centre line with a VSS shield riser between every two of them, in this order:
+Contacts and short runs are on local interconnect, the crossing tracks, hops, shields and the VDD
+rail on metal1, and three kinds of riser on metal2: INP and INN from the lower to the upper quad
+row, XP and XN from the upper quad row to their precharge devices, and CLK at the edges. No
+routing channel, riser column or shield procedure of the shared procedures is used.
 
-    AI  VSS  XP  VSS  INP  VSS  TAIL  VSS  INN  VSS  XN  VSS  BI
-
-Within a channel each row's nets carry a suffix (XP.u, XP.c) so that the shared procedures treat
-them as separate nets, and the risers join them. Two details keep the two tracks of a pair alike
-(procedure `match_pairs`):
-
-- The second net's track is the mirror image of the first, including the 1.6 um by which the first
-  track of every net is lengthened for its label.
-- The stubs of the lower track are carried up to the height of the upper track, so both nets have
-  stubs of the same length beside the same neighbours.
-
-The supply and clock tracks run on to the right edge, so each row also has stacks for CLK, VDD and
-VSS at its left end, which make them pass under both sides alike.
-
-In the extracted netlist the two nets of each pair on the decision path differ by less than
-0.02 fF in total capacitance:
+In the extraction of commit 263ee4e the two nets of each pair differ as follows:
 
 | pair | A side | B side |
 | --- | --- | --- |
-| XP, XN | 22.67 fF | 22.65 fF |
-| A, B | 21.54 fF | 21.53 fF |
-| INP, INN | 14.40 fF | 14.40 fF |
-| Q, QB | 33.79 fF | 33.82 fF |
+| XP, XN | 1.515 fF | 1.513 fF |
+| A, B | 2.574 fF | 2.573 fF |
+| INP, INN | 1.856 fF | 1.848 fF |
+| AI, BI | 0.673 fF | 0.674 fF |
+| SN, RN | 0.991 fF | 0.990 fF |
+| Q, QB | 0.926 fF | 0.924 fF |
+| CLK to INP, INN | 0.1579 fF | 0.1583 fF |
+| TAIL to INP, INN | 0.1689 fF | 0.1688 fF |
+| XP to INP, XN to INN | 0.1513 fF | 0.1511 fF |
 
-Single couplings on the latch side differ by up to 0.2 fF (CLK to Q and to QB), which acts only
-after the decision.
+INP has 0.009 fF more to VSS than INN, which moves nothing at the edge. The latch crossing has no
+shields, so Q couples 0.035 fF more to VSS and QB 0.035 fF more to VDD. That acts only after the
+decision, on nodes that carry 22 fF of load each.
+
+The wiring capacitance of the decision nodes, summed over every extracted coupling of the net:
+
+| net | commit 954da3d (rows and channels) | commit 263ee4e (compact) |
+| --- | --- | --- |
+| XP | 22.67 fF | 1.52 fF |
+| XN | 22.65 fF | 1.51 fF |
+| A | 21.54 fF | 2.57 fF |
+| B | 21.53 fF | 2.57 fF |
 
 ## Size
 
 | width | height | area |
 | --- | --- | --- |
-| 128.59 um | 52.63 um | 6,768 um^2 |
+| 8.05 um | 14.52 um | 117 um^2 |
+
+The layout it replaces was 128.59 um by 52.63 um (6,768 um^2).
 
 ## Checks
 
-The comparator's own configuration (`signoff/pbx_cmp.toml`, kind analog) runs the cmp bench of the
-macro on the comparator alone: 20 alternating decisions at plus and minus 1 mV fed through
-160 kOhm, two 50 uV ramps for the hysteresis, the CLK to Q delay on a 1 mV input and the supply
-current. The delay limit is the 10 ns that the excess loop delay budget gives the comparator and
-latch, and the current limit the 3 uA of the block budget. `signoff run -j 2
-signoff/pbx_cmp.toml` ends SIGNOFF PASS with DRC (Magic and KLayout), LVS and the four rows. The
-extracted figures come from that run, the schematic ones from `signoff sim signoff/pbx_cmp.toml
-cmp --corner tt,ss_cold,ff_hot --schematic`, both at commit f280bef.
+The comparator's own configuration (`signoff/pbx_cmp.toml`, kind analog) runs the cmp bench on
+the comparator alone: 20 alternating decisions at plus and minus 1 mV fed through 160 kOhm, two
+50 uV ramps for the hysteresis, the CLK to Q delay on a 1 mV input and the supply current. The
+delay limit is 2.5 ns, inside the 10 ns that the excess loop delay budget gives the comparator and
+latch, because the macro's benches need a decision within about a nanosecond of the edge. The
+current limit is the 3 uA of the block budget. `signoff run -j 2 signoff/pbx_cmp.toml` at commit
+263ee4e ends SIGNOFF PASS with DRC (Magic and KLayout), LVS and the four rows. The extracted
+figures come from that run, the schematic ones from `signoff sim signoff/pbx_cmp.toml cmp --corner
+tt,ss_cold,ff_hot --schematic` at the same commit.
 
 | row | corner | extracted | schematic | limit |
 | --- | --- | --- | --- | --- |
@@ -89,28 +124,23 @@ cmp --corner tt,ss_cold,ff_hot --schematic`, both at commit f280bef.
 | hysteresis | tt | 50 uV | 50 uV | at most 500 uV |
 | hysteresis | ss_cold | 50 uV | 50 uV | at most 500 uV |
 | hysteresis | ff_hot | 50 uV | 50 uV | at most 500 uV |
-| delay | tt | 5.32 ns | 0.93 ns | at most 10 ns |
-| delay | ss_cold | 8.73 ns | 1.46 ns | at most 10 ns |
-| delay | ff_hot | 3.80 ns | 0.71 ns | at most 10 ns |
-| supply current | tt | 0.41 uA | 0.09 uA | at most 3 uA |
-| supply current | ss_cold | 0.37 uA | 0.08 uA | at most 3 uA |
-| supply current | ff_hot | 0.57 uA | 0.20 uA | at most 3 uA |
+| delay | tt | 1.24 ns | 0.93 ns | at most 2.5 ns |
+| delay | ss_cold | 2.03 ns | 1.46 ns | at most 2.5 ns |
+| delay | ff_hot | 0.94 ns | 0.71 ns | at most 2.5 ns |
+| supply current | tt | 0.10 uA | 0.09 uA | at most 3 uA |
+| supply current | ss_cold | 0.09 uA | 0.08 uA | at most 3 uA |
+| supply current | ff_hot | 0.23 uA | 0.20 uA | at most 3 uA |
 
 A hysteresis of 50 uV is one ramp step, so none that the ramps resolve. The threshold (the mean of
-the two ramps) reads 200, 150 and 250 uV at tt, ss_cold and ff_hot on the extraction, against 0 on
-the schematic, which is what is left of the layout's asymmetry.
-
-The delay is five to six times the schematic's, because every node of the decision path now
-carries 14 to 27 fF of wiring against the 2 fF that the schematic estimated for A and B. The schematic's
-sizes are kept, and the ss_cold corner keeps 1.3 ns of the budget. The extra supply current is
-the same wiring charged and discharged once a clock.
+the two ramps) reads -50, 0 and -50 uV at tt, ss_cold and ff_hot on the extraction, against 0 on
+the schematic. The delay is 1.3 to 1.4 times the schematic's at every corner.
 
 ## Extracted netlist
 
 Magic's netlist has one device a finger and the schematic's net names in lower case (xp, a, ai,
 sn, qs, tail), with the ports in upper case. `make build/merged/pbx_cmp.spice` writes the merged
 netlist for the macro's benches, where the two halves of XMT and the two units of XM1 and of XM2
-each become one device with nf = 2.
+each become one device with nf = 2 and the shorted dummies are left out.
 
 ## Not done
 
