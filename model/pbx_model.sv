@@ -53,6 +53,8 @@ module pbx_model (
     real tone_hz = 503.0;
     real ripple_v = 0.0;
     real ripple_hz = 0.0;
+    real ripple_gain = 1.0;
+    real ripple_phase = 0.0;
     real ripple_origin = 0.0;
     real step_ohm = 0.0;
     int step_clock = 0;
@@ -146,6 +148,8 @@ module pbx_model (
         else if (name == "tone_hz")         tone_hz = value;
         else if (name == "ripple_v")        ripple_v = value;
         else if (name == "ripple_hz")       ripple_hz = value;
+        else if (name == "ripple_gain")     ripple_gain = value;
+        else if (name == "ripple_phase")    ripple_phase = value;
         else if (name == "ripple_origin")   ripple_origin = value;
         else if (name == "step_ohm")        step_ohm = value;
         else if (name == "step_clock")      step_clock = whole(path, number, name, value);
@@ -220,7 +224,7 @@ module pbx_model (
             rz2 <= 0 || r_dac <= 0 || r_trim <= 0 || clock_period <= 0)
             $fatal(1, "pbx_model: supplies, gains, resistors, capacitors and the clock period must be positive");
         if (v1_max <= 0 || v2_max <= 0) $fatal(1, "pbx_model: v1_max and v2_max must be positive");
-        if (t_cmp < 0 || t_dac < 0 || vn1_white < 0 || vn1_corner_hz < 0 || tone_hz < 0 || ripple_hz < 0)
+        if (t_cmp < 0 || t_dac < 0 || vn1_white < 0 || vn1_corner_hz < 0 || tone_hz < 0 || ripple_hz < 0 || ripple_gain < 0)
             $fatal(1, "pbx_model: delays, noise densities and the tone and ripple frequencies must not be negative");
         if ((ripple_v < 0 ? -ripple_v : ripple_v) >= vdd) $fatal(1, "pbx_model: the ripple reaches the supply");
         if (step_clock < 0) $fatal(1, "pbx_model: step_clock must not be negative");
@@ -462,10 +466,11 @@ module pbx_model (
         ripple_share = ripple_v / vdd;
         omega = TWO_PI * ripple_hz;
 
-        // the reference's response (1 + s zero_tau)/(1 + s pole_tau) at the ripple frequency
-        dac_ripple_gain = $sqrt((1.0 + (omega * reference_zero_tau) ** 2) / (1.0 + (omega * reference_pole_tau) ** 2));
-        dac_ripple_cos = $cos($atan(omega * reference_zero_tau) - $atan(omega * reference_pole_tau));
-        dac_ripple_sin = $sin($atan(omega * reference_zero_tau) - $atan(omega * reference_pole_tau));
+        // the reference's response at the ripple frequency, which the runner takes from the
+        // simulated response or from its pole and zero
+        dac_ripple_gain = ripple_gain;
+        dac_ripple_cos = $cos(ripple_phase);
+        dac_ripple_sin = $sin(ripple_phase);
 
         // A positive V2 means excess charge on C1, so q asserts on it when q = 1 lowers the DAC
         // current. Only the given currents decide this, whatever their sign.

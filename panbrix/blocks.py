@@ -37,10 +37,11 @@ SCALARS = (
     "reference_pole_tau", "reference_zero_tau", "reference_droop",
 )
 
-# the reference's fit must follow the simulated response this closely at every frequency up to
-# the highest supply ripple that the model is run with (3 MHz in the ripple sweep)
+# The model takes the ripple's share of the DAC current from the simulated response itself, and
+# the fit's pole only for the recovery from DAC edges, so the fit must follow the response this
+# closely up to ten times the pole's frequency.
 REFERENCE_FIT_ERROR = 0.1
-REFERENCE_FIT_TOP_HZ = 3.2e6
+REFERENCE_FIT_TOP_POLES = 10
 REFERENCE_FIT_PASSES = 3
 
 
@@ -199,9 +200,9 @@ def reference_response(frequency, real, imag):
     zero = max(zero, 0.0)
     if omega[0] * pole > 0.1:
         raise BlockError("the reference's pole lies too close to the lowest frequency")
-    # Above a few MHz the response is a floor of about 1%, where a mismatch sample's few tenths of
-    # a percent of DC read as a large relative error that no ripple of the model reaches.
-    judged = frequency <= REFERENCE_FIT_TOP_HZ
+    # Above a few hundred kHz the response falls to a floor of 1 to 2%, whose shape the
+    # extraction's parasitics set and no single pole and zero follow.
+    judged = omega * pole <= REFERENCE_FIT_TOP_POLES
     fit = (1 + 1j * omega * zero) / (1 + 1j * omega * pole)
     error = float(np.max(np.abs(fit - response)[judged] / np.abs(response)[judged]))
     if error > REFERENCE_FIT_ERROR:
@@ -320,7 +321,11 @@ def reference_figures(text, folder):
     droop = reference_droop(figures["reference_static"], figures["reference_toggle"], figures["toggle_period"], pole)
     if droop < 0:
         raise BlockError("the DAC reference rises with DAC edges")
-    return {"reference_pole_tau": pole, "reference_zero_tau": zero, "reference_droop": droop}
+    frequency = next(iter(columns.values()))
+    response = (columns["dac_re"] + 1j * columns["dac_im"]) / abs(columns["dac_re"][0] + 1j * columns["dac_im"][0])
+    table = tuple((float(f), float(h.real), float(h.imag)) for f, h in zip(frequency, response))
+    return {"reference_pole_tau": pole, "reference_zero_tau": zero, "reference_droop": droop,
+            "reference_table": table}
 
 
 def ota2_figures(text, swing_text, swing_folder):

@@ -1,6 +1,7 @@
 """Parameter files, build and runs of the real-number model of the modulator."""
 
 import dataclasses
+import math
 import os
 import re
 import subprocess
@@ -20,7 +21,7 @@ TRIM_CODES = 128
 RUN_SETTINGS = {
     "dr", "tone_ohm", "tone_hz", "temp", "bridge_noise", "circuit_noise", "seed",
     "steps_per_clock", "settle_clocks", "clock_period", "duty", "chop_en", "code", "clocks",
-    "ripple_v", "ripple_hz", "ripple_origin", "step_ohm", "step_clock",
+    "ripple_v", "ripple_hz", "ripple_origin", "ripple_gain", "ripple_phase", "step_ohm", "step_clock",
 }
 
 ERROR_LINE = re.compile(r"\b(error|fatal|sorry)\b", re.IGNORECASE)
@@ -64,6 +65,28 @@ class Parameters:
     reference_pole_tau: float = 0.0
     reference_zero_tau: float = 0.0
     reference_droop: float = 0.0
+    # the simulated response as (frequency, real, imaginary) relative to DC, which replaces the
+    # pole and zero for the ripple where it is given; it stays out of the model's file
+    reference_table: tuple = ()
+
+    def reference_at(self, hz):
+        """Gain and phase of the DAC current's response to the supply at hz.
+
+        The table is interpolated linearly in real and imaginary part over log frequency, and a
+        frequency outside it is refused. Without a table the pole and zero give it.
+        """
+        if not self.reference_table:
+            omega = 2 * math.pi * hz
+            gain = math.sqrt((1 + (omega * self.reference_zero_tau) ** 2) / (1 + (omega * self.reference_pole_tau) ** 2))
+            return gain, math.atan(omega * self.reference_zero_tau) - math.atan(omega * self.reference_pole_tau)
+        frequency, real, imag = (np.array(column, dtype=float) for column in zip(*self.reference_table))
+        if frequency.size < 2 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+            raise ModelError("the reference's table needs rising positive frequencies")
+        if not frequency[0] <= hz <= frequency[-1]:
+            raise ModelError(f"no reference response at {hz:.6g} Hz, the table spans {frequency[0]:.6g} to {frequency[-1]:.6g} Hz")
+        position = math.log(hz)
+        value = complex(np.interp(position, np.log(frequency), real), np.interp(position, np.log(frequency), imag))
+        return abs(value), math.atan2(value.imag, value.real)
 
     def source_resistance(self):
         """Resistance of each virtual ground to AC ground: both arms, the DAC and the trim ladder."""
@@ -127,7 +150,7 @@ def write_parameters(path, params, **run_settings):
         raise ValueError(f"itrim has {len(params.itrim)} entries, {TRIM_CODES} needed")
     lines = []
     for field in dataclasses.fields(params):
-        if field.name != "itrim":
+        if field.name not in ("itrim", "reference_table"):
             lines.append(f"{field.name} {_number(getattr(params, field.name))}")
     for code, current in enumerate(params.itrim):
         lines.append(f"itrim {code} {_number(current)}")
@@ -256,13 +279,15 @@ def run(params, folder, clocks, dr_ohm=0.0, tone_ohm=0.0, tone_hz=503.0, code=64
     build(folder)
     handle, parameter_path = tempfile.mkstemp(dir=folder, prefix="run-", suffix=".params")
     os.close(handle)
+    ripple_gain, ripple_phase = params.reference_at(ripple_hz) if ripple_v else (1.0, 0.0)
     try:
         write_parameters(parameter_path, params, dr=dr_ohm, tone_ohm=tone_ohm, tone_hz=tone_hz,
                          code=int(code), duty=duty, chop_en=bool(chop_en), bridge_noise=bool(bridge_noise),
                          circuit_noise=bool(circuit_noise), seed=int(seed), settle_clocks=int(settle_clocks),
                          steps_per_clock=int(steps_per_clock), temp=temp, clock_period=clock_period,
                          clocks=int(clocks), ripple_v=ripple_v, ripple_hz=ripple_hz, ripple_origin=ripple_origin,
-                         step_ohm=step_ohm, step_clock=int(step_clock))
+                         ripple_gain=ripple_gain, ripple_phase=ripple_phase, step_ohm=step_ohm,
+                         step_clock=int(step_clock))
         return simulate(folder, parameter_path, int(clocks), trace=trace)
     finally:
         os.unlink(parameter_path)
@@ -270,7 +295,7 @@ def run(params, folder, clocks, dr_ohm=0.0, tone_ohm=0.0, tone_hz=503.0, code=64
 
 def read_parameters(path):
     """Parameters from a file that write_parameters wrote without run settings."""
-    names = {field.name for field in dataclasses.fields(Parameters)} - {"itrim"}
+    names = {field.name for field in dataclasses.fields(Parameters)} - {"itrim", "reference_table"}
     values, table = {}, {}
     try:
         lines = Path(path).read_text().splitlines()

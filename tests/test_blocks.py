@@ -528,6 +528,9 @@ def test_reference_figures_known_answer(tmp_path):
     figures = blocks.reference_figures(write_reference_run(tmp_path), tmp_path)
     assert figures["reference_pole_tau"] == pytest.approx(7.5e-6, rel=1e-3)
     assert figures["reference_zero_tau"] == pytest.approx(9e-8, rel=1e-2)
+    frequency, real, imag = zip(*figures["reference_table"])
+    assert (real[0], imag[0]) == pytest.approx((1.0, -2 * np.pi * frequency[0] * (7.5e-6 - 9e-8)), abs=1e-4)
+    assert frequency == pytest.approx(tuple(np.sort(frequency)))
     assert figures["reference_droop"] == pytest.approx((1 - 0.9017 / 0.904) / 7.5, rel=1e-3)
 
 
@@ -554,18 +557,31 @@ def test_reference_fit_of_the_ss_cold_response(monkeypatch):
         blocks.reference_response(frequency, real, imag)
 
 
-def test_reference_fit_of_a_mismatch_sample_judged_up_to_the_ripple_band():
+def test_reference_fit_of_a_mismatch_sample_judged_up_to_ten_times_the_pole():
     frequency, real, imag = np.loadtxt(Path(__file__).parent / "cases" / "dac_reference_tt_sample_3.txt").T
     pole, zero = blocks.reference_response(frequency, real, imag)
     assert pole == pytest.approx(7.74e-6, rel=0.01)
     assert zero / pole == pytest.approx(0.0126, rel=0.05)
 
 
-def test_reference_fit_fails_on_a_miss_inside_the_ripple_band():
+def test_reference_fit_fails_on_a_miss_inside_the_judged_band():
+    # the pole of this sample lies near 20.6 kHz, so the fit is judged up to about 206 kHz
     frequency, real, imag = np.loadtxt(Path(__file__).parent / "cases" / "dac_reference_tt_sample_3.txt").T
-    inside = np.flatnonzero((frequency > 2e5) & (frequency < 3.2e6))[0]
+    inside = np.flatnonzero((frequency > 5e4) & (frequency < 2e5))[0]
     real, imag = real.copy(), imag.copy()
     real[inside] *= 1.3
     imag[inside] *= 1.3
     with pytest.raises(blocks.BlockError):
         blocks.reference_response(frequency, real, imag)
+
+
+def test_reference_fit_leaves_the_floor_to_the_table():
+    # Above ten times the pole the model takes the simulated response itself, so a miss there is
+    # not refused. The fit still uses every frequency, so the pole moves by under 2%.
+    frequency, real, imag = np.loadtxt(Path(__file__).parent / "cases" / "dac_reference_tt_sample_3.txt").T
+    above = np.flatnonzero(frequency > 1e6)[0]
+    real, imag = real.copy(), imag.copy()
+    real[above] *= 1.3
+    imag[above] *= 1.3
+    pole, _ = blocks.reference_response(frequency, real, imag)
+    assert pole == pytest.approx(7.74e-6, rel=0.02)

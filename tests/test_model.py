@@ -40,7 +40,7 @@ def test_parameter_names():
     assert names == ["vdd", "r_arm", "gm1", "a1_dc", "v1_max", "vos1", "vn1_white", "vn1_corner_hz", "c1",
                      "gm2", "c2", "rz2", "v2_max", "vos_cmp", "t_cmp", "t_dac", "idac_1", "idac_0", "r_dac",
                      "itrim", "r_trim", "residual_ohm", "reference_pole_tau", "reference_zero_tau",
-                     "reference_droop"]
+                     "reference_droop", "reference_table"]
     params = model.Parameters()
     assert len(params.itrim) == 128
     assert params.itrim[64] == 0.0
@@ -328,6 +328,55 @@ def test_reference_zero_passes_the_ripple(folder):
     filtered = bits(model.Parameters(reference_pole_tau=1e-6))
     assert np.array_equal(plain, cancelled)
     assert not np.array_equal(plain, filtered)
+
+
+def test_reference_table_replaces_the_pole_for_the_ripple(folder):
+    # A flat table passes the ripple whole, as a cancelled pole does, whatever the pole says.
+    settings = dict(tone_ohm=3.8, tone_hz=503.0, circuit_noise=False, settle_clocks=256, ripple_hz=1221.1e3,
+                    ripple_v=20e-3)
+
+    def bits(params):
+        return model.run(params, folder, 1 << 14, **settings)
+
+    flat = ((1e3, 1.0, 0.0), (1e7, 1.0, 0.0))
+    plain = bits(model.Parameters())
+    assert np.array_equal(plain, bits(model.Parameters(reference_pole_tau=1e-6, reference_table=flat)))
+    assert not np.array_equal(plain, bits(model.Parameters(reference_pole_tau=1e-6)))
+
+
+def pole_zero_table(pole, zero, points=81):
+    frequency = np.logspace(2, 7, points)
+    response = (1 + 2j * np.pi * frequency * zero) / (1 + 2j * np.pi * frequency * pole)
+    return tuple(zip(frequency, response.real, response.imag))
+
+
+@pytest.mark.parametrize("hz", [3.3e3, 21e3, 250e3, 2.9e6])
+def test_reference_at_interpolates_the_table(hz):
+    table = model.Parameters(reference_table=pole_zero_table(7.6e-6, 1e-7))
+    exact = model.Parameters(reference_pole_tau=7.6e-6, reference_zero_tau=1e-7)
+    gain, phase = table.reference_at(hz)
+    assert gain == pytest.approx(exact.reference_at(hz)[0], rel=5e-3)
+    assert phase == pytest.approx(exact.reference_at(hz)[1], abs=5e-3)
+    # the pole lags, so the phase is negative
+    assert phase < 0
+
+
+def test_reference_at_known_answer_without_a_table():
+    # at the pole's own frequency the gain is 1/sqrt(2) and the phase -45 degrees
+    gain, phase = model.Parameters(reference_pole_tau=1e-6).reference_at(1 / (2 * np.pi * 1e-6))
+    assert gain == pytest.approx(2 ** -0.5)
+    assert phase == pytest.approx(-np.pi / 4)
+
+
+def test_reference_at_refuses_frequencies_outside_or_a_bad_table():
+    table = model.Parameters(reference_table=pole_zero_table(7.6e-6, 1e-7))
+    with pytest.raises(model.ModelError, match="spans"):
+        table.reference_at(20e6)
+    with pytest.raises(model.ModelError, match="spans"):
+        table.reference_at(50.0)
+    backwards = model.Parameters(reference_table=tuple(reversed(pole_zero_table(7.6e-6, 1e-7))))
+    with pytest.raises(model.ModelError, match="rising"):
+        backwards.reference_at(1e3)
 
 
 @pytest.mark.parametrize("dr", [3.0, -3.0])
