@@ -9,6 +9,7 @@ kit's xhigh_po is behavioural, each instance costs about 1% of a whole-macro run
 them let Newton land its inner nodes at hundreds of volts. The merged resistor has the bars'
 summed length, so it leaves out the heads of the joints (about 0.1% of R_DAC), and the wiring
 capacitance of each inner joint goes to the chain's two ends in proportion to where it sits.
+Capacitors between the same two nets are then summed into one.
 
 A device with every terminal on one net, such as a dummy unit of a resistor array, is left out,
 since it carries no current and no charge. A unit drawn as a device of its own has both its
@@ -190,6 +191,23 @@ def merge_series(lines, ports):
     return out
 
 
+def merge_capacitors(lines):
+    """Parallel capacitors between the same two nets as one, in the place of the first."""
+    first = {}
+    out = []
+    for words in lines:
+        if words[0][0] in "cC" and len(words) == 4:
+            pair = frozenset(words[1:3])
+            if pair in first:
+                kept = first[pair]
+                kept[3] = f"{number(kept[3]) + number(words[3]):.6g}"
+                continue
+            words = list(words)
+            first[pair] = words
+        out.append(words)
+    return out
+
+
 def merge_netlist(text):
     joined = re.sub(r"\n\+", " ", text)
     out = []
@@ -206,7 +224,7 @@ def merge_netlist(text):
         elif keyword == ".ends":
             if body is None:
                 raise MergeError(".ends without .subckt")
-            out.extend(merge_lines(merge_series(body, ports)))
+            out.extend(merge_lines(merge_capacitors(merge_series(body, ports))))
             out.append(line)
             body = None
         elif body is not None and words and not line.lstrip().startswith("*"):

@@ -100,6 +100,14 @@ def test_series_merge_does_not_depend_on_the_order_of_the_bars():
         sum(sizes(words)["l"] for name, words in merged.items() if name in ("X1", "X2", "X3")) == 30.0
 
 
+def test_parallel_capacitors_are_summed_in_either_order():
+    text = CASE.replace("Cw0 d1 g1 5.5e-14", "Cw0 d1 g1 5.5e-14\nCw1 g1 d1 1.5e-14\nCw2 d1 VSS 2e-15")
+    merged = devices(merge_netlist(text))
+    assert "Cw1" not in merged
+    assert number(merged["Cw0"][3]) == pytest.approx(7e-14)
+    assert number(merged["Cw2"][3]) == pytest.approx(2e-15)
+
+
 def test_ports_other_devices_and_other_models_stop_a_chain():
     merged = devices(merge_netlist(SERIES))
     for name in ("X6", "X7", "X8", "X9", "X11", "X12", "X13", "X14"):

@@ -38,7 +38,7 @@ into BRN.
 | t_cmp, t_dac | cmp_delay | 1 mV either side of the threshold, CLK 50% to Q 50% and Q 50% to the midpoint of the DAC current, both from the slower of a rising and a falling Q |
 | idac_1, idac_0, itrim | currents | the feedback DAC in each state and the trim ladders at every code, into nodes held at VDD/2 |
 | r_dac, r_trim | currents | both held nodes moved by +/-5 mV at Q = 0 and code 64, mean of the two sides |
-| reference_pole_tau, reference_zero_tau | dac_reference | `.ac` from VDD to the differential DAC current at Q = 0, with QB and the held nodes (VDD/2) following the supply, taken relative to its size at 100 Hz and fitted from 100 Hz to 10 MHz to (1 + s zero)/(1 + s pole) |
+| reference_table, reference_pole_tau, reference_zero_tau | dac_reference | `.ac` from VDD to the differential DAC current at Q = 0, with QB and the held nodes (VDD/2) following the supply, taken relative to its size at 100 Hz (the table, 100 Hz to 10 MHz), and fitted over the same sweep to (1 + s zero)/(1 + s pole), which must hold within 10% up to ten times the pole's frequency |
 | reference_droop | dac_reference | REFH - REFL held, then with Q toggling at every clock of 1 MHz from 2 us, means over 1 to 2 us and 52 to 62 us, (1 - toggled/held) times the clock period over the pole |
 | residual_ohm | ota1_residual | the chopped OTA1 at 0 Ohm with the bridge, both DACs and OTA2, its residual offset read as an arm change (positive reads like a positive dR) |
 
@@ -108,8 +108,11 @@ runs at once. The DAC reference's deck adds about 1.5 CPU-seconds.
 
 The bridge current, the feedback DAC and the trim ladder all take their current from VDD, so the
 model scales those three by VDD(t)/VDD with VDD(t) = VDD + a sin(2 pi f t). The DAC takes it
-through its reference's response, so its share is a/VDD |H(f)| sin(2 pi f t + arg H(f)) with
-H = (1 + s reference_zero_tau)/(1 + s reference_pole_tau). OTA1's offsets, its
+through its reference's response, so its share is a/VDD |H(f)| sin(2 pi f t + arg H(f)), with
+H(f) interpolated from the simulated response (reference_table) at the ripple frequency. On the
+extracted DAC the response falls to a floor of 1 to 2% above a few hundred kHz whose shape no
+single pole and zero follow, so the pole and zero serve only the recovery from DAC edges (design
+note on the reference's floor). OTA1's offsets, its
 noise and the residual offset do not follow the supply. The ripple's share of the current is
 integrated exactly over each step, so the grid of two steps a clock holds up to 3 MHz (the model's
 tests compare it with four steps at 1.2 MHz). A ripple far slower than the band changes nothing,
