@@ -42,7 +42,7 @@ SCALARS = (
 # closely up to ten times the pole's frequency.
 REFERENCE_FIT_ERROR = 0.1
 REFERENCE_FIT_TOP_POLES = 10
-REFERENCE_FIT_PASSES = 3
+REFERENCE_FIT_PASSES = 4
 
 
 class BlockError(runs.RunError):
@@ -187,6 +187,8 @@ def reference_response(frequency, real, imag):
         raise BlockError("the DAC current does not follow the supply at the lowest frequency")
     response = response / abs(response[0])
     omega = 2 * math.pi * frequency
+    # Each pass after the first fits only the frequencies up to ten times the last pole, because
+    # the floor above them pulled a fit over the whole sweep 40% off the pole at ss_hot.
     weight = np.ones_like(omega)
     for _ in range(REFERENCE_FIT_PASSES):
         rows = np.concatenate([np.column_stack([np.zeros_like(omega), omega * response.imag]),
@@ -194,7 +196,11 @@ def reference_response(frequency, real, imag):
         targets = np.concatenate([response.real - 1, response.imag])
         both = np.concatenate([weight, weight])
         (zero, pole), *_ = np.linalg.lstsq(rows * both[:, None], targets * both, rcond=None)
-        weight = 1 / np.abs(1 + 1j * omega * zero)
+        if not pole > 0:
+            break
+        weight = (omega * pole <= REFERENCE_FIT_TOP_POLES) / np.abs(1 + 1j * omega * zero)
+        if np.count_nonzero(weight) < 4:
+            raise BlockError("the reference's response has too few frequencies below ten times its pole")
     if not pole > 0 or not -0.01 * pole < zero < pole:
         raise BlockError(f"the reference's response is no low-pass: pole {pole:.3g} s, zero {zero:.3g} s")
     zero = max(zero, 0.0)
