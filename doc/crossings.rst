@@ -45,10 +45,10 @@ bench of each block once at four crossings. ``make crossings`` runs them from
 Results
 -------
 
-OTA1 is the merged extracted netlist, and every other block is schematic. The figures come from
-the run of ``runs/crossings.toml`` at commit a2a7be3, with OTA1's pairs between VSS shields and the
-feedback DAC on its filtered references. The limits are those of
-the specification or of the project's own rows in ``signoff/panbrix.toml``.
+Every analog block is its merged extracted netlist. The figures come from the run of
+``runs/crossings.toml`` at commit 592b621, with every block drawn, the compact comparator and the
+DAC's resistor bars merged into one resistor each. The limits are those of the specification or
+of the project's own rows in ``signoff/panbrix.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -61,52 +61,52 @@ the specification or of the project's own rows in ``signoff/panbrix.toml``.
      - fast_rc_high
    * - bias_startup (us)
      - at most 20
-     - 10.98
-     - 10.01
-     - 10.21
-     - 10.77
+     - 11.23
+     - 10.32
+     - 10.31
+     - 10.70
    * - ota1_phase_margin (deg)
      - at least 55
-     - 87.8
-     - 82.7
-     - 77.8
-     - 91.0
+     - 91.5
+     - 86.6
+     - 82.0
+     - 94.4
    * - ota1_cmfb_phase_margin (deg)
      - at least 45
-     - 94.2
-     - 95.4
-     - 95.5
-     - 94.2
+     - 94.1
+     - 95.3
+     - 95.3
+     - 94.1
    * - OTA1 mid-band loop gain g_m1 R_s
      - at least 2.2
-     - 2.45
-     - 3.19
-     - 3.34
-     - 2.51
+     - 2.42
+     - 3.13
+     - 3.28
+     - 2.47
    * - noise_white (nV/rtHz)
      - at most 14
-     - 7.06
-     - 6.70
-     - 6.77
-     - 6.70
+     - 7.08
+     - 6.71
+     - 6.78
+     - 6.72
    * - ota2_cmfb_phase_margin (deg)
      - at least 45
-     - 116.9
-     - 117.0
-     - 149.2
-     - 102.2
+     - 83.6
+     - 83.3
+     - 92.6
+     - 86.8
    * - ota2_cm_error (mV)
      - at most 30
-     - 1.8
+     - 1.9
      - 2.8
-     - 18.6
+     - 19.4
      - 4.9
    * - trim_ladder_dnl (LSB)
      - at most 0.1
-     - 0.012
+     - 0.010
+     - 0.015
      - 0.016
-     - 0.018
-     - 0.009
+     - 0.007
    * - trim step against the feedback DAC (LSB)
      - 0.99 to 1.01
      - 1.001
@@ -130,7 +130,7 @@ the specification or of the project's own rows in ``signoff/panbrix.toml``.
      - 639
      - 945
      - 931
-     - 673
+     - 674
    * - ota1_output_chopper_drop (mV)
      - at most 20
      - 9.4
@@ -139,22 +139,23 @@ the specification or of the project's own rows in ``signoff/panbrix.toml``.
      - 5.6
    * - ota1_chop_residual (Ohm)
      - at most 0.03
-     - 0.014
-     - 0.020
-     - 0.026
+     - 0.015
+     - 0.021
+     - 0.027
      - 0.006
 
 Every row holds at every crossing. The comparator's hysteresis reads the bench's step of 50 uV,
-so it is below that. The least margins are at slow_rc_low, where OTA2's common-mode error is
-18.6 mV (1.8 to 4.9 mV at the other crossings), OTA1's phase margin is 77.8 degrees and its chopped
-residual 0.026 Ohm against 0.03, and at
-slow_cold, where OTA1's swing is 639 mV against 580. We have not looked into why slow_rc_low
-stands out.
+so it is below that. The least margins are still at slow_rc_low, where OTA2's common-mode error is
+19.4 mV (1.9 to 4.9 mV at the other crossings) and OTA1's chopped residual 0.027 Ohm against 0.03,
+and at slow_cold, where OTA1's swing is 639 mV against 580. We have not looked into why
+slow_rc_low stands out.
 
-The two ota1_swing rows were rerun at the crossings (``signoff sim runs/crossings.toml
-ota1_swing`` at commit 38f4ba9) after the bench's loads moved to a buffered copy of VCM (design
-note on the OTA1 swing bench). Before that change fast_rc_high read the least swing, 595 mV,
-with VCM pulled far below VDD/2.
+Against the run at commit a2a7be3, with only OTA1 drawn, the drawn blocks moved little. OTA2's
+common-mode loop now has 83 to 93 degrees of phase margin against 102 to 149, because C2 lies
+across the two sides (design note on OTA2's common mode in reset) and the ota2_loop bench opens
+the loop in the extraction itself. OTA1's phase margin rose by 3 to 4 degrees at every crossing,
+because the drawn C1's plates add capacitance at OTA1's outputs and lower its crossover. The trim
+ladder's worst step moved by under 0.003 LSB.
 
 Earlier runs
 ------------

@@ -362,15 +362,144 @@ Results
 
 .. include:: datasheet_results.rst
 
-OTA1 alone
-~~~~~~~~~~
+Blocks alone
+~~~~~~~~~~~~
 
-OTA1's own configuration, in the same run, judges its extracted layout: no DRC error, an LVS
-match, an output common-mode error of 4.31, 0.52 and 7.26 mV (tt, ss_cold, ff_hot, limit 20 mV)
-and a supply current of 163.9, 161.3 and 166.9 uA (limit 180 uA, with the plan's ideal 5 uA bias),
-on 49,736 um^2 (241.73 by 205.75 um). Its routing is checked for symmetry, and every chopper phase
-and bias line couples to the two members of each differential pair within 0.21 of the allowance of
-1 fF or 10% (row ota1_coupling_symmetry).
+Every analog block has its own configuration, which judges its drawn layout by DRC (Magic and
+KLayout) and LVS and holds one or more rows on that block alone, simulated from its extraction at
+tt, ss_cold and ff_hot. Every one ended SIGNOFF PASS in the CI run of commit 36153c8, which gave
+the extracted figures below. The schematic figures come from the same benches with
+``signoff sim signoff/pbx_X.toml BENCH --corner tt,ss_cold,ff_hot --samples 0 --schematic`` at the
+same commit, so the difference is what the layout costs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block and row
+     - limit
+     - tt, extracted (schematic)
+     - ss_cold, extracted (schematic)
+     - ff_hot, extracted (schematic)
+   * - pbx_ota1, output common-mode error (mV)
+     - at most 20
+     - 4.31 (4.31)
+     - 0.52 (7.53)
+     - 7.26 (1.09)
+   * - pbx_ota1, supply current (uA)
+     - at most 180
+     - 164.0 (164.0)
+     - 161.3 (162.2)
+     - 166.9 (166.1)
+   * - pbx_ota2, output common-mode error (mV)
+     - at most 30
+     - 3.20 (3.20)
+     - 4.86 (4.86)
+     - 5.65 (5.65)
+   * - pbx_ota2, a1 = R_Z2 C2 / 1 us
+     - 1.05 to 2.2
+     - 1.649 (1.612)
+     - 2.054 (2.008)
+     - 1.291 (1.261)
+   * - pbx_cmp, wrong decisions on +/-1 mV
+     - 0
+     - 0 (0)
+     - 0 (0)
+     - 0 (0)
+   * - pbx_cmp, CLK to Q delay (ns)
+     - at most 2.5
+     - 1.24 (0.93)
+     - 2.03 (1.46)
+     - 0.94 (0.71)
+   * - pbx_bias, IB_OTA1 (uA)
+     - at least 4.3, at most 6.9 at tt
+     - 5.918 (5.918)
+     - 4.692 (4.692)
+     - 7.917 (7.917)
+   * - pbx_bias, start-up from a 10 us ramp (us)
+     - at most 20
+     - 13.86 (13.32)
+     - 17.53 (16.87)
+     - 12.56 (12.66)
+   * - pbx_bias, VCM error (mV)
+     - at most 10
+     - 2.18 (2.20)
+     - 3.07 (3.09)
+     - 1.92 (1.94)
+   * - pbx_fbdac, full scale (Ohm)
+     - 16.7 to 25
+     - 19.978 (20.000)
+     - 17.356 (17.375)
+     - 23.512 (23.537)
+   * - pbx_fbdac, offset with Q toggling (Ohm)
+     - at most 0.05
+     - 0.0011 (0.0005)
+     - 0.0015 (0.0006)
+     - 0.0029 (0.0018)
+   * - pbx_trim, worst step error (LSB)
+     - at most 0.1
+     - 0.0124 (0.0123)
+     - 0.0118 (0.0117)
+     - 0.0142 (0.0141)
+   * - pbx_cint1, C1 a side (pF)
+     - 60 to 81
+     - 70.74 (70.20)
+     - 79.31 (78.77)
+     - 62.62 (62.08)
+   * - pbx_cint1, bottom plates to VSS (pF)
+     - at most 1.3
+     - 0.93 (0.002)
+     - 0.93 (0.002)
+     - 0.93 (0.002)
+
+With mismatch, the trim ladder's worst step error over eight samples at tt is 0.034 LSB in the
+block's own configuration and 0.048 LSB in the macro's trim_ladder_dnl row, and OTA1's coupling
+asymmetry is 0.21 of its allowance. C1's two sides differ by at most 0.004%.
+
+The layout's largest cost is in SNDR. The feedback DAC's switched nodes DP and DN carry 41 and
+38 fF in the extraction against the 5 fF a side that the schematic estimated, so the references
+droop more with each DAC edge, and the model's SNDR at tt fell from 76.6 dB with only OTA1 drawn to
+71.6 dB (design review, layout decisions of the drawn blocks). The comparator's delay grew by a
+third and OTA2's a1 by 2 to 2.5%, both well inside their budgets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - width (um)
+     - height (um)
+     - area (um^2)
+   * - pbx_ota1
+     - 241.73
+     - 205.75
+     - 49,736
+   * - pbx_ota2
+     - 167.39
+     - 221.64
+     - 37,100
+   * - pbx_cmp
+     - 8.05
+     - 14.52
+     - 117
+   * - pbx_bias
+     - 135.25
+     - 165.65
+     - 22,404
+   * - pbx_fbdac
+     - 232.62
+     - 185.02
+     - 43,039
+   * - pbx_trim
+     - 442.72
+     - 719.28
+     - 318,440
+   * - pbx_cint1
+     - 373.96
+     - 445.06
+     - 166,434
+   * - sum
+     -
+     -
+     - 637,270
 
 Curves
 ------
@@ -399,14 +528,14 @@ The curves are drawn by ``scripts/datasheet_plots.py`` from the run named under 
 
 .. figure:: pbx_ota1_layout.png
 
-   OTA1 with its choppers and CMFB, as drawn.
+   OTA1 with its choppers and CMFB, as drawn. Each block's layout document has its own picture.
 
 Sources of the figures
 ----------------------
 
-Transistor figures come from ngspice runs of the whole macro or of single blocks, with OTA1 from
-its extracted layout (capacitance only) and every other block from its schematic, with junction
-areas and estimated wire loads. The macro's logic runs as XSPICE primitives with the kit's Liberty
+Transistor figures come from ngspice runs of the whole macro or of single blocks, with every
+analog block from its extracted layout (capacitance only), merged by ``panbrix/merge.py``, and the
+estimated wire loads between the blocks until the top is drawn. The macro's logic runs as XSPICE primitives with the kit's Liberty
 delays, except in the supply-current run, which simulates it as kit transistors. Model figures come from the real-number SystemVerilog model of the
 loop in Icarus, whose parameters the same bench takes from block simulations at that corner. The
 noise figure is an estimate from .noise with the choppers held in one phase, because ngspice has no

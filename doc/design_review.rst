@@ -569,3 +569,14 @@ configuration, simulated from its extraction at tt, ss_cold and ff_hot, and the 
        solution at a late comparator decision.
      - ``tests/test_merge.py``; the startup bench at ss_cold; design notes on unit devices and
        on the DAC's resistor bars
+
+The drawn blocks cost SNDR through the feedback DAC. DP and DN carry 41 and 38 fF in the
+extraction (20 fF each to VSS, 14 fF between them and the drivers' and heads' wiring) against the
+5 fF a side that the schematic estimated, and every DAC edge moves that charge between REFH and
+REFL, so the references droop more with the number of edges. The model's sndr at tt fell from
+76.6 dB (commit 07948de, only OTA1 drawn) to 71.6 dB, and with only the droop taken back from the
+schematic DAC it reads 76.6 dB again; swapping any other of the extracted parameters (C1, C2,
+R_Z2, the comparator and DAC delays, the trim table, the residual) moved it by at most 1.3 dB
+(model block simulations of both commits at tt, run by hand). Every SNDR row still holds with at
+least 3 dB in hand. A shorter route from the drivers to R_DAC, or a shield bar between the bars of
+RP and RN, would take back part of it and is left for the top assembly's floorplan.

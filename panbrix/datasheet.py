@@ -15,13 +15,13 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 
 SOURCES = {
-    "model": "model, parameters from that corner's block simulations with OTA1 extracted",
-    "trim": "model, parameters from that corner's block simulations with OTA1 extracted",
+    "model": "model, parameters from that corner's block simulations on the extracted blocks",
+    "trim": "model, parameters from that corner's block simulations on the extracted blocks",
     "logic": "RTL in Icarus",
     "flow": "routed layout of the logic, static timing",
-    "noise": ".noise estimate, OTA1 extracted, other blocks schematic",
+    "noise": ".noise estimate, extracted blocks",
 }
-TRANSISTORS = "transistors, OTA1 extracted, other blocks schematic"
+TRANSISTORS = "transistors, extracted blocks"
 GAIN_OHM = 3.0
 IDEAL_SLOPE = 1 / 40
 

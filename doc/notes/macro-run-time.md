@@ -467,3 +467,21 @@ Both views meet the bar against each other: one bit at -3 Ohm, none elsewhere, a
 4.8 mV. The XSPICE view draws no current in the logic, so its idd is 5 to 7 uA lower, which is why
 the supply current row keeps the transistor logic. The transistor view has no tight run of its
 own in this round.
+
+## With every block extracted
+
+Drawing OTA2, the comparator, the bias, both DACs and C1 put their merged extractions into every
+macro run. The density run at tt and +3 Ohm of commit 3febce8 (every block extracted) and of
+commit 07948de (only OTA1 extracted), started at once and alone on the machine, took 101.6 and
+99.2 s of user CPU time, 1.02 times the run before the blocks were drawn. The extracted macro has
+1,332 equations against 1,158 and 12,633 non-zeroes against 9,025, which costs more a time point,
+while the Newton iterations fell from 107,110 to 104,928. Run with four other macro runs on eight
+cores, the same pairs scattered from 1.17 to 1.69, which is the machine's load and not the
+circuit's.
+
+Two earlier states of the extraction cost more and are gone. Magic's bars of the feedback DAC and
+the trim ladders were 36 more behavioural xhigh_po instances, and the first drawn comparator
+decided 4 to 9 ns after the edge, when the step had grown again. Merging each resistor's bars
+into one resistor and redrawing the comparator compactly removed both (design notes on the DAC's
+resistor bars and on the compact comparator layout). `panbrix/merge.py` also sums parallel
+capacitors, which took the trim ladder's 942 capacitors down to 697.
