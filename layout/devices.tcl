@@ -292,10 +292,11 @@ proc arrange {nets} {
 
 # channel above a row: stubs from the row's stacks, one track a net
 # Every stub has its own x, so metal3 never crosses metal3 and the tracks can run
-# under all of them.
+# under all of them. Direction -1 puts the channel below a row whose terminals sit at the
+# bottom and returns its bottom.
 set channels {}
 set shield_tracks {}
-proc channel {first y} {
+proc channel {first y {direction 1}} {
     global stacks channels shield_tracks pitch pad
     set nets {}
     foreach s [lrange $stacks $first end] {
@@ -306,7 +307,7 @@ proc channel {first y} {
     set shields {}
     set t 0
     foreach net [arrange $nets] {
-        set ty [expr {$y + 0.2 + $t * $pitch}]
+        set ty [expr {$y + $direction * (0.2 + $t * $pitch)}]
         if {$net eq "shield"} {
             lappend shields $ty
         } else {
@@ -317,14 +318,15 @@ proc channel {first y} {
     foreach s [lrange $stacks $first end] {
         lassign $s sx sy net
         lassign [dict get $tracks $net] ty lo hi
-        rect m3 $sx [expr {$sy + $pad / 2}] [expr {$sx + $pad}] [expr {$ty - $pad / 2}]
+        set ends [list [expr {$sy + $direction * $pad / 2}] [expr {$ty - $direction * $pad / 2}]]
+        rect m3 $sx [tcl::mathfunc::min {*}$ends] [expr {$sx + $pad}] [tcl::mathfunc::max {*}$ends]
         rect via2 $sx [expr {$ty - $pad / 2}] [expr {$sx + $pad}] [expr {$ty + $pad / 2}]
         dict set tracks $net [list $ty [expr {min($lo, $sx)}] [expr {max($hi, $sx + $pad)}]]
     }
     set left [tcl::mathfunc::min {*}[lmap {net track} $tracks {lindex $track 1}]]
     foreach ty $shields {lappend shield_tracks [list $ty [expr {$left - 2 * $pitch}]]}
     lappend channels $tracks
-    return [expr {$y + $t * $pitch + 0.4}]
+    return [expr {$y + $direction * ($t * $pitch + 0.4)}]
 }
 
 # risers, guard ring, painting, port labels on their first track, and the GDS
@@ -716,41 +718,6 @@ proc unit_row {unit nets x y} {
         set x [expr {$x + $width + 0.48}]
     }
     return [expr {$y + $height}]
-}
-
-# channel below a row: stubs down from the row's stacks, one track a net
-# The same as channel, mirrored, for rows whose terminals sit at the bottom. Returns the
-# channel's bottom.
-proc channel_below {first y} {
-    global stacks channels shield_tracks pitch pad
-    set nets {}
-    foreach s [lrange $stacks $first end] {
-        set net [lindex $s 2]
-        if {[lsearch $nets $net] < 0} {lappend nets $net}
-    }
-    set tracks {}
-    set shields {}
-    set t 0
-    foreach net [arrange $nets] {
-        set ty [expr {$y - 0.2 - $t * $pitch}]
-        if {$net eq "shield"} {
-            lappend shields $ty
-        } else {
-            dict set tracks $net [list $ty 1e9 -1e9]
-        }
-        incr t
-    }
-    foreach s [lrange $stacks $first end] {
-        lassign $s sx sy net
-        lassign [dict get $tracks $net] ty lo hi
-        rect m3 $sx [expr {$ty + $pad / 2}] [expr {$sx + $pad}] [expr {$sy - $pad / 2}]
-        rect via2 $sx [expr {$ty - $pad / 2}] [expr {$sx + $pad}] [expr {$ty + $pad / 2}]
-        dict set tracks $net [list $ty [expr {min($lo, $sx)}] [expr {max($hi, $sx + $pad)}]]
-    }
-    set left [tcl::mathfunc::min {*}[lmap {net track} $tracks {lindex $track 1}]]
-    foreach ty $shields {lappend shield_tracks [list $ty [expr {$left - 2 * $pitch}]]}
-    lappend channels $tracks
-    return [expr {$y - $t * $pitch - 0.4}]
 }
 
 # counts of shapes, stacks and generator cells placed so far, for mirror

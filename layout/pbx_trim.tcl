@@ -94,7 +94,7 @@ foreach section $sections {
     set y [expr {$y + 1.6 + [track_count $nets] * $pitch}]
     set first [llength $stacks]
     set top [unit_row $unit $nets $x_left $y]
-    channel_below $first [expr {$y - 1.0}]
+    channel $first [expr {$y - 1.0}] -1
     set y $top
 }
 

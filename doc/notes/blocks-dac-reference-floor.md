@@ -11,3 +11,5 @@ The floor is what is left of the supply's path to the DAC current once C_F holds
 ## Fix
 
 The model no longer takes the ripple's path from the fit. The block simulation hands the model the simulated response itself (`reference_table`, 100 Hz to 10 MHz, relative to DC), and each run takes its gain and phase at the ripple frequency by interpolation. The pole and zero remain for the recovery of the DAC current after its edges (`reference_droop`), which acts near the pole, so the fit is now judged within the same 10% up to ten times the pole's frequency. The tests keep the refused mismatch sample of the earlier note, and a miss of 30% inside that band still fails.
+
+The first run with that change still stopped at ss_hot, now with a 40% miss inside the judged band: the fit used every frequency, and the floor pulled its pole from about 10 us to 7 us. Each pass after the first now fits only the frequencies up to ten times the last pole, and the model bench then passed at every corner (CI run of commit 36153c8).
