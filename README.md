@@ -181,9 +181,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `rtl/pbx_ctrl.sv` | clock, reset and bitstream logic |
 | `model/` | the real-number SystemVerilog model of the loop and its macro testbench |
 | `flow/` | configuration and constraints of the logic's OpenROAD flow |
-| `benches/` | ngspice testbenches that the sign-off configurations name, and the model's block decks (`model_*.spice`) |
-| `panbrix/` | measurements on simulation output, the block simulations and runner of the model, the sinc3 decimator, the FFT, the trim search, the command benches and their shared runs (`runs.py`), the ripple and range sweeps, the logic netlister with its Liberty reader, the clock writer and the extracted-netlist tools (merge, fingers, coupling) |
-| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `benches/` | ngspice testbenches that the sign-off configurations name, among them each block's own (`pbx_*_block.spice`), and the model's block decks (`model_*.spice`) |
+| `panbrix/` | measurements on simulation output, the block simulations and runner of the model, the sinc3 decimator, the FFT, the trim search, the command benches and their shared runs (`runs.py`), the ripple and range sweeps, the logic netlister with its Liberty reader, the clock writer and the extracted-netlist tools (merge, fingers, coupling, and the opener of OTA2's CMFB loop) |
+| `signoff/` | the macro's sign-off configuration (`panbrix.toml`), one configuration for each analog block (`pbx_*.toml`), the locked limits and the pending list |
 | `runs/` | configurations of the recorded runs outside CI |
 | `scripts/` | synthesis and the layout picture |
 | `tests/` | tests of the measurements (`tests/cases/` for inputs the project writes, `tests/faults/` for planted faults, `tests/logic/` for the logic's testbenches) |
