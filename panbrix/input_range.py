@@ -161,7 +161,7 @@ def table(logs, run):
         "# Gain and input range",
         "",
         f"Model figures from the {run} (`make range`), with each corner's parameters from its own block simulations "
-        f"(OTA1 extracted, every other block schematic). Every density is counted over {CLOCKS} clocks "
+        f"(every analog block extracted). Every density is counted over {CLOCKS} clocks "
         f"at code 64 after {SETTLE_CLOCKS} settling clocks, with the 2 mV offset at OTA1's input. The gain is "
         "the slope of the line through the corner's own densities at -3 and +3 Ohm, over the ideal 1/40 "
         "per Ohm, and each deviation is the density minus that line.",

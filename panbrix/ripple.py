@@ -118,7 +118,7 @@ def table(logs, run):
         "# SNDR against supply ripple",
         "",
         f"Model figures from the {run} (`make ripple`), with each corner's parameters from its own block simulations "
-        "(OTA1 extracted, every other block schematic). The supply carries a sine of the given peak "
+        "(every analog block extracted). The supply carries a sine of the given peak "
         "in the bridge, feedback DAC and trim currents, and the SNDR is read as in the sndr row "
         f"(2^17 clocks, 3.8 Ohm at 503 Hz, 2 mV at OTA1's input, bridge noise excluded).",
         "",

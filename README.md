@@ -44,7 +44,9 @@ The figures come from the whole CI run (`.ci/run` in a fresh clone with an empty
 36153c8 on 2026-12-22, which ended SIGNOFF PASS on every configuration. Transistor figures
 simulate every analog block from its extracted layout (capacitance only), merged by
 `panbrix/merge.py`, with the estimated wire loads between the blocks in `cells/pbx_top.spice`
-until the top is drawn. The logic runs as XSPICE primitives,
+until the top is drawn. The sign-off tool's table calls the rows that simulate pbx_ctrl "met on the
+schematic", because the logic is simulated from its synthesized netlist and not from its routed
+layout; every analog block in those runs is extracted. The logic runs as XSPICE primitives,
 except in the supply-current run, which simulates it as kit transistors. Model figures come from
 the real-number model with that corner's block simulations. The worst figure is over the
 specification's corners (tt, ss_cold, ss_hot, ff_hot) and, for the ones-density rows, over -3, 0
