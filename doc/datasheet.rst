@@ -300,10 +300,11 @@ calibrate the gain, or wait for the planned gain trim.
 
 Full scale is where the loop reaches a ones-density of 0 or 1. It is plus and minus 20 Ohm at tt
 and ff_hot, and about plus and minus 17.3 Ohm at the res-high corners (20/G). Inside full scale the
-model's density stays within 0.0011 of each corner's own line through -3 and +3 Ohm up to plus and
-minus 16 Ohm (row range_deviation, and ``make range`` recorded in the input range table). The whole
-macro on transistors agrees with the model at +16 Ohm within one bit at ss_cold and ff_hot (``make
-model-checks``), but at ss_cold the second integrator then peaks at 813 mV, far beyond the 400 mV
+model's density stays within 0.0038 of each corner's own line through -3 and +3 Ohm up to plus and
+minus 16 Ohm (row range_deviation, and ``make range`` recorded in the input range table). Before
+the other blocks were drawn, the whole macro on transistors agreed with the model at +16 Ohm within
+one bit at ss_cold and ff_hot (``make model-checks`` at commit 0dd3c30, not rerun since), but at
+ss_cold the second integrator then peaked at 813 mV, far beyond the 400 mV
 that the density rows hold at the specification's inputs. An untrimmed die near the edge of the
 trim span therefore reads correctly while the integrators leave their linear range. After the input
 steps from +20 to 0 Ohm both integrators are back inside 400 mV within 16 clocks at every corner on
@@ -326,36 +327,44 @@ corner, from that table:
      - largest peak ripple for 66 dB
      - limiting corner
    * - 0.7 kHz
-     - 33.5 mV
+     - 24.0 mV
      - ss_hot
    * - 1.5 kHz
-     - 19.0 mV
-     - ss_cold
+     - 17.0 mV
+     - ss_hot
+   * - 5.1 kHz
+     - 64.0 mV
+     - ss_hot
    * - 50 kHz
-     - 128 mV
-     - ff_hot
+     - 75.5 mV
+     - ss_hot
    * - 79 kHz
-     - 62.5 mV
-     - ff_hot
+     - 42.5 mV
+     - ss_cold
    * - 125 kHz
-     - 21.5 mV
+     - 33.0 mV
      - ff_hot
-   * - 197 to 200 kHz
-     - 21.5 mV
+   * - 197 kHz
+     - 24.5 mV
+     - ff_hot
+   * - 200 kHz
+     - 17.0 mV
      - ff_hot
    * - 310 kHz
-     - 46.0 mV
-     - ff_hot
-   * - 490 to 500 kHz
-     - 81.0 mV
+     - 45.0 mV
      - tt
-   * - 5.1 kHz, and 774 kHz to 3 MHz
-     - over 20 mV, no loss seen
-     -
+   * - 490 to 500 kHz
+     - 51.5 mV
+     - ss_cold
+   * - 774 kHz to 3 MHz
+     - 60.5 mV
+     - ss_cold (1.93 MHz)
 
 The limits are scaled from the 20 mV runs with the ripple's noise power growing as the square of
-its peak. The row sndr_ripple holds the SNDR with 10 mV at the sweep's worst frequency, 1.5 kHz, at
-every corner.
+its peak (``make ripple`` at commit a0c5e80, every analog block extracted). The row sndr_ripple
+holds the SNDR with 10 mV at the sweep's worst frequency, 1.5 kHz, at every corner. With the
+blocks drawn the SNDR without ripple is about 5 dB lower than before (see Blocks alone), so every
+limit is lower than in the run before the blocks were drawn.
 
 Results
 -------
