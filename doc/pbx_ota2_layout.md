@@ -148,9 +148,9 @@ have every terminal on VSS. The device numbers follow Magic's extraction order a
 layout.
 
 `make build/merged/pbx_ota2.spice` writes the merged netlist for the macro's benches. There the
-two fingers of XM1A, XM1B and XM1R become one device each (w = 16, nf = 2) and the folding
-sources two devices of w = 10 and nf = 2. The block bench on the merged netlist gives the same
-figures within 0.13 mV and 0.001.
+folding sources, whose fingers share a diffusion, become two devices of w = 10 and nf = 2, while
+the two units of XM1A, XM1B and XM1R stay two devices each (w = 8), since each sits in its own
+p-well with whole diffusions, and keep their own mismatch draws.
 
 ## Not done
 

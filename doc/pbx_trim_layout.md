@@ -136,6 +136,11 @@ residual moved to -0.0151 Ohm, because the kit's model evaluates its substrate t
 terminal of each resistor, so two halves do not simulate as the whole. Through `signoff sim` the
 same bench took 46.3 CPU-seconds against 31.5.
 
+`panbrix/merge.py` now does both for every macro run: it leaves out the shorted dummies and writes
+each leg's units as one resistor, so the merged netlist has the schematic's 28 resistors again,
+and the residual reads -0.0147 Ohm at tt in the CI run of commit 36153c8 (design note on the DAC's
+resistor bars). The block's own configuration still simulates Magic's unmerged netlist.
+
 ## Extracted netlist
 
 The extracted netlist is flat. The inner nets of the schematic's subcircuits take their
@@ -148,6 +153,6 @@ schematic net and carries a name that Magic makes up from its position, such as
 ## Not done
 
 - Antenna rules are not run by the sign-off tool.
-- The cost of the extraction in a whole-macro run has not been addressed. Leaving the shorted
-  dummies out of the merged netlist would be exact. Merging each leg's units would save most of
-  the rest, but changes the simulated ladder as described above.
+- The merged netlist's single resistor a leg evaluates the kit's substrate term at one terminal,
+  where the units evaluate it at each, which moved the chopped residual by 0.0015 Ohm in the run
+  by hand above. We keep the merged form for run time.
