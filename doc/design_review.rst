@@ -533,12 +533,15 @@ configuration, simulated from its extraction at tt, ss_cold and ff_hot, and the 
        edges than the inner ones.
      - rows cint1_c1, cint1_c1_mismatch and cint1_bottom_plate (block)
    * - pbx_cmp
-     - Both halves drawn as mirror images, XM1 and XM2 as a cross-coupled quad of units with
-       dummies.
+     - A compact cell of 117 um^2 whose halves are mirror images, with devices on shared
+       diffusion, XM1 and XM2 as a common-centroid quad over two rows with dummies, and the four
+       crossing pairs on paired tracks between shields.
      - About 0.1 fF of asymmetry on a decision node moves the threshold by millivolts; the first
-       layout in OTA1's row style got 10 of 20 decisions wrong.
-     - rows cmp_decisions and cmp_hysteresis (block and macro), cmp_delay (block); design notes
-       on the comparator's wiring offset and delay
+       layout in OTA1's row style got 10 of 20 decisions wrong, and the first mirrored one
+       decided 4 to 9 ns after the edge, which broke the macro runs.
+     - rows cmp_decisions and cmp_hysteresis (block and macro), cmp_delay (block, 1.24, 2.03 and
+       0.94 ns against 0.93, 1.46 and 0.71 on the schematic); design notes on the comparator's
+       wiring offset, delay and compact layout
    * - pbx_bias
      - XMP1 and XMP2 as one two-finger device on a common source, without dummy fingers; XRB as
        one bar between two dummy bars; XRV1 to XRV4 interdigitated bar by bar.
