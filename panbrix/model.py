@@ -277,9 +277,9 @@ def run(params, folder, clocks, dr_ohm=0.0, tone_ohm=0.0, tone_hz=503.0, code=64
     """
     folder = Path(folder)
     build(folder)
+    ripple_gain, ripple_phase = params.reference_at(ripple_hz) if ripple_v else (1.0, 0.0)
     handle, parameter_path = tempfile.mkstemp(dir=folder, prefix="run-", suffix=".params")
     os.close(handle)
-    ripple_gain, ripple_phase = params.reference_at(ripple_hz) if ripple_v else (1.0, 0.0)
     try:
         write_parameters(parameter_path, params, dr=dr_ohm, tone_ohm=tone_ohm, tone_hz=tone_hz,
                          code=int(code), duty=duty, chop_en=bool(chop_en), bridge_noise=bool(bridge_noise),
