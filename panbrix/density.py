@@ -50,6 +50,20 @@ def check_edge_steps(time, clock, level):
                             f"{edges[worst] * 1e6:.4f} us, where a latch may resolve inside one step")
 
 
+def clock_level(columns):
+    """The logic threshold, halfway between the clock's rails."""
+    clock = columns["clk"]
+    return 0.5 * (clock.max() + clock.min())
+
+
+def release(columns, level):
+    """The one instant at which INT_RST falls."""
+    releases = crossings(columns["time"], columns["int_rst"], level, rising=False)
+    if releases.size != 1:
+        raise WaveformError(f"the integrators leave reset {releases.size} times, once expected")
+    return releases[0]
+
+
 def count_window(columns, settle=SETTLE_CLOCKS, count=COUNT_CLOCKS):
     """Rising clock edges of the counted window and the bits at them.
 
@@ -57,15 +71,13 @@ def count_window(columns, settle=SETTLE_CLOCKS, count=COUNT_CLOCKS):
     have passed. bs changes on the falling edge, so it is read at the rising edges.
     """
     time, clock = columns["time"], columns["clk"]
-    level = 0.5 * (clock.max() + clock.min())
+    level = clock_level(columns)
     if clock.max() - clock.min() < 0.5:
         raise WaveformError("the clock does not toggle")
     check_edge_steps(time, clock, level)
-    releases = crossings(time, columns["int_rst"], level, rising=False)
-    if releases.size != 1:
-        raise WaveformError(f"the integrators leave reset {releases.size} times, once expected")
+    released = release(columns, level)
     edges = crossings(time, clock, level, rising=True)
-    edges = edges[edges > releases[0]]
+    edges = edges[edges > released]
     if edges.size < settle + count:
         raise WaveformError(f"{edges.size} rising edges after reset, {settle + count} needed")
     window = edges[settle:settle + count]
@@ -98,12 +110,9 @@ def cm_settle(columns, final_clocks=CM_FINAL_CLOCKS):
     final_clocks whole clocks of the run.
     """
     time, clock = columns["time"], columns["clk"]
-    level = 0.5 * (clock.max() + clock.min())
-    release = crossings(time, columns["int_rst"], level, rising=False)
-    if release.size != 1:
-        raise WaveformError(f"the integrators leave reset {release.size} times, once expected")
+    level = clock_level(columns)
     edges = crossings(time, clock, level, rising=True)
-    before = edges[edges <= release[0]]
+    before = edges[edges <= release(columns, level)]
     if before.size == 0:
         raise WaveformError("no rising clock edge before the release of the integrators")
     edges = edges[edges >= before[-1]]
