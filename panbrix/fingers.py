@@ -9,10 +9,10 @@ class FingerError(Exception):
     pass
 
 
-def subckt_lines(text, name):
-    """Logical lines of one subcircuit, with continuation lines joined."""
+def subckt(text, name):
+    """Port names and logical lines of one subcircuit, with continuation lines joined."""
     joined = re.sub(r"\n\+", " ", text)
-    inside = None
+    ports = None
     lines = []
     for line in joined.splitlines():
         words = line.split()
@@ -22,16 +22,25 @@ def subckt_lines(text, name):
         if keyword == ".subckt":
             if len(words) < 2:
                 raise FingerError("a .subckt line without a name")
-            inside = words[1].lower() == name.lower()
+            if ports is not None:
+                break
+            if words[1].lower() == name.lower():
+                ports = words[2:]
             continue
         if keyword == ".ends":
-            if inside:
-                return lines
-            inside = None
+            if ports is not None:
+                return ports, lines
             continue
-        if inside:
+        if ports is not None:
             lines.append(words)
-    raise FingerError(f"no complete subcircuit {name}")
+    if ports is None:
+        raise FingerError(f"no subcircuit {name} in the netlist")
+    raise FingerError(f"{name} has no .ends")
+
+
+def subckt_lines(text, name):
+    """Logical lines of one subcircuit, with continuation lines joined."""
+    return subckt(text, name)[1]
 
 
 def fingers(text, subckt, gate, channel, model):

@@ -1,11 +1,11 @@
 """OTA2's CMFB loop, opened at the gates of its triode sense pair, on the schematic or the extraction."""
 
-import re
 import sys
 from pathlib import Path
 
 from panbrix import runs
 from panbrix.blocks import BlockError, read_figures
+from panbrix.fingers import FingerError, subckt
 from panbrix.merge import MergeError, is_mos, parameters
 
 SENSE_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
@@ -23,18 +23,10 @@ class LoopError(Exception):
 
 def subcircuit(text, name):
     """Port names and body lines of one subcircuit, continuation lines joined."""
-    lines = re.sub(r"\n\+", " ", text).splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
-            body = []
-            for inner in lines[index + 1:]:
-                if inner.split()[:1] and inner.split()[0].lower() == ".ends":
-                    return words[2:], body
-                if inner.strip() and not inner.lstrip().startswith("*"):
-                    body.append(inner.split())
-            raise LoopError(f"{name} has no .ends")
-    raise LoopError(f"no subcircuit {name} in the netlist")
+    try:
+        return subckt(text, name)
+    except FingerError as error:
+        raise LoopError(str(error)) from error
 
 
 def is_sense(words):
