@@ -142,6 +142,19 @@ proc mos {name device w l nf strips gate bulk x y} {
     return [list [expr {$right_x + $i * $pitch - $x + 0.1}] $height $pmos]
 }
 
+# both heads of a serpentine on metal1 with contacts and a via up, and the lower left head
+# carried on metal2 to a stack at the element's left edge x
+proc resistor_heads {rw xa ya xb yb x net} {
+    foreach {hx yc} [list $xa $ya $xb $yb] {
+        rect m1 [expr {$hx - 0.05}] [expr {$yc - 0.35}] [expr {$hx + $rw + 0.05}] [expr {$yc + 0.35}]
+        rect mcon [expr {$hx + 0.04}] [expr {$yc - 0.25}] [expr {$hx + $rw - 0.04}] [expr {$yc + 0.25}]
+        rect via1 [expr {$hx + $rw / 2 - 0.16}] [expr {$yc - 0.16}] [expr {$hx + $rw / 2 + 0.16}] [expr {$yc + 0.16}]
+    }
+    set sx [expr {$x + 0.4}]
+    rect m2 $sx [expr {$ya - 0.16}] [expr {$xa + $rw / 2 + 0.16}] [expr {$ya + 0.16}]
+    stack $sx $ya $net
+}
+
 # serpentine xhigh_po resistor, ends at the lower left and upper right
 proc res {name device segments length a b bulk x y} {
     global pitch pad
@@ -163,14 +176,7 @@ proc res {name device segments length a b bulk x y} {
     set yb [expr {$y + $height - 1.645}]
     set xa [expr {$x0 + 0.565}]
     set xb [expr {$x0 + $width - 0.565 - $rw}]
-    foreach {hx yc} [list $xa $ya $xb $yb] {
-        rect m1 [expr {$hx - 0.05}] [expr {$yc - 0.35}] [expr {$hx + $rw + 0.05}] [expr {$yc + 0.35}]
-        rect mcon [expr {$hx + 0.04}] [expr {$yc - 0.25}] [expr {$hx + $rw - 0.04}] [expr {$yc + 0.25}]
-        rect via1 [expr {$hx + $rw / 2 - 0.16}] [expr {$yc - 0.16}] [expr {$hx + $rw / 2 + 0.16}] [expr {$yc + 0.16}]
-    }
-    set sx [expr {$x + 0.4}]
-    rect m2 $sx [expr {$ya - 0.16}] [expr {$xa + $rw / 2 + 0.16}] [expr {$ya + 0.16}]
-    stack $sx $ya $a
+    resistor_heads $rw $xa $ya $xb $yb $x $a
     set right_x [expr {$x0 + $width + 0.5}]
     rect m1 [expr {$x0 + 0.025}] [expr {$y - 0.115}] $right_x [expr {$y + 0.115}]
     stack $right_x $y $bulk
@@ -816,14 +822,7 @@ proc serpentine {name device segments length a b bulk x y} {
     set ya [expr {$by1 + 1.91}]
     set xb [expr {$bx2 - 0.83 - $rw}]
     set yb [expr {$by2 - 1.91}]
-    foreach {hx yc} [list $xa $ya $xb $yb] {
-        rect m1 [expr {$hx - 0.05}] [expr {$yc - 0.35}] [expr {$hx + $rw + 0.05}] [expr {$yc + 0.35}]
-        rect mcon [expr {$hx + 0.04}] [expr {$yc - 0.25}] [expr {$hx + $rw - 0.04}] [expr {$yc + 0.25}]
-        rect via1 [expr {$hx + $rw / 2 - 0.16}] [expr {$yc - 0.16}] [expr {$hx + $rw / 2 + 0.16}] [expr {$yc + 0.16}]
-    }
-    set sx [expr {$x + 0.4}]
-    rect m2 $sx [expr {$ya - 0.16}] [expr {$xa + $rw / 2 + 0.16}] [expr {$ya + 0.16}]
-    stack $sx $ya $a
+    resistor_heads $rw $xa $ya $xb $yb $x $a
 
     # guard ring to its bulk stack, then the upper end
     set right_x [expr {$bx2 + 0.235}]
