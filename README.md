@@ -268,11 +268,10 @@ pessimistic there. The two views of the logic agree on the same bar at tt (`make
 The clean-clone CI run of commit 36153c8, with every block drawn and seven more configurations
 signed off, printed 22 minutes 37 seconds and 134.1 CPU-minutes at its end on 8 cores (with block
 simulations of ours on the same machine for about seven of those minutes), within the
-30 minutes and 180 CPU-minutes that it must take. A last clean-clone CI run of commit d8e0acf,
-whose changes to what CI runs are the wording of the datasheet's and the sweeps' tables and one
-layout procedure that draws
-every GDS as before, gave the same figures alone on the machine in 23 minutes 13 seconds and
-135.4 CPU-minutes. The CI run of commit f6beb54, before the blocks
+30 minutes and 180 CPU-minutes that it must take. A clean-clone CI run of commit d8e0acf gave the same figures
+alone on the machine in 23 minutes 13 seconds and 135.4 CPU-minutes, and a last one of commit
+4a87db6, after a clean-up of shared measurement and layout code that draws every GDS as before,
+gave them again in 19 minutes 31 seconds and 114.5 CPU-minutes. The CI run of commit f6beb54, before the blocks
 were drawn, printed 20 minutes 8 seconds and 127.7 CPU-minutes, and that of commit d9007cf
 15 minutes 20 seconds and 94.7 CPU-minutes on another machine of the same kind. The design note on the
 whole-macro run time gives the profile, every attempt with its figures, the side-by-side pairs and
