@@ -129,7 +129,8 @@ Operating conditions
      - -20 Ohm
      -
      - +20 Ohm
-     - full scale, offset included
+     - offset included; full scale at tt, and the res-high corners overload beyond about 17.3 Ohm
+       (see Gain and input range)
    * - supply current
      -
      - 215 uA
@@ -146,8 +147,10 @@ Reset and start-up
 
 The bias settles within 20 us of the start of a 10 us supply ramp at every corner (row
 bias_startup below), and RST_N should be held low until then. After RST_N rises, INT_RST holds
-both integrators shorted until the fourth rising CLK edge, and BS is 0 throughout reset. We
-discard the first few bits after release, as a decimator does while it settles.
+both integrators shorted until the fourth rising CLK edge. BS is 0 while RST_N is low. From the
+first falling CLK edge after RST_N rises it follows the comparator, while INT_RST still holds the
+integrators, so those bits carry no signal and are discarded with the first few after release, as
+a decimator does while it settles.
 
 The feedback DAC's references charge through their filter after power-up. At the release of the
 integrators (16 us from the start of the ramp) the reference difference is 25% low at tt and 33%
@@ -306,9 +309,18 @@ the other blocks were drawn, the whole macro on transistors agreed with the mode
 one bit at ss_cold and ff_hot (``make model-checks`` at commit 0dd3c30, not rerun since), but at
 ss_cold the second integrator then peaked at 813 mV, far beyond the 400 mV
 that the density rows hold at the specification's inputs. An untrimmed die near the edge of the
-trim span therefore reads correctly while the integrators leave their linear range. After the input
-steps from +20 to 0 Ohm both integrators are back inside 400 mV within 16 clocks at every corner on
-the model.
+trim span therefore reads correctly while the integrators leave their linear range.
+
+The recovery from overload in the input range table is the model's: after the input steps from +20
+to 0 Ohm the model's integrators are back inside 400 mV within 16 clocks at every corner. The model
+clips V2 at v2_max, the output difference at which OTA2's gain has fallen by 10%, and the table's V2
+peak at +20 Ohm is that clip wherever it binds. OTA2 on transistors swings well beyond it and needs
+longer to come back, so the model recovers faster than the circuit. On transistors at ss_cold the
+integrators are not back inside 400 mV within 16 clocks after +20 Ohm, and the bitstream runs in
+long strings of ones and zeros before it toggles normally. That case was run on the whole macro
+with every analog block extracted, outside our benches, and we give no count for it. Since +20 Ohm
+is beyond full scale at the res-high corners, an untrimmed die or a transient on the sensor
+overloads the loop there, and bits read after it are disturbed for more than 16 clocks.
 
 Supply ripple
 -------------

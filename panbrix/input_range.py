@@ -176,7 +176,10 @@ def table(logs, run):
         cells += [f"{figures['overload_v1_mv']:.0f}, {figures['overload_v2_mv']:.0f}", f"{figures['recovery_clocks']:.0f}"]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     lines += ["", "Recovery counts the clocks after the input steps from +20 to 0 Ohm until both integrators "
-              f"stay within {1e3 * SWING_LIMIT_V:.0f} mV, from the peaks of each clock."]
+              f"stay within {1e3 * SWING_LIMIT_V:.0f} mV, from the peaks of each clock. Peaks and recovery are the "
+              "model's: the model clips V2 at v2_max, so the V2 peak is that clip wherever it binds, while OTA2 on "
+              "transistors swings well beyond it and comes back more slowly, and on transistors at ss_cold the "
+              "integrators are not back within the model's count."]
     return "\n".join(lines) + "\n"
 
 

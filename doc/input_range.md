@@ -10,4 +10,4 @@ Model figures from the run of commit b4c9a3f (`make range`), with each corner's 
 | ss_hot | 1.161 | +0.0812 | +0.0038 | +0.0019 | -0.0019 | -0.0038 | -0.0801 | 624, 394 | 5 |
 | ff_hot | 0.855 | +0.0023 | +0.0012 | +0.0008 | -0.0007 | -0.0014 | -0.0023 | 124, 231 | 0 |
 
-Recovery counts the clocks after the input steps from +20 to 0 Ohm until both integrators stay within 400 mV, from the peaks of each clock.
+Recovery counts the clocks after the input steps from +20 to 0 Ohm until both integrators stay within 400 mV, from the peaks of each clock. Peaks and recovery are the model's: the model clips V2 at v2_max, so the V2 peak is that clip wherever it binds, while OTA2 on transistors swings well beyond it and comes back more slowly, and on transistors at ss_cold the integrators are not back within the model's count.
