@@ -320,7 +320,7 @@ integrators are not back inside 400 mV within 16 clocks after +20 Ohm, and the b
 long strings of ones and zeros before it toggles normally. That case was run on the whole macro
 with every analog block extracted, outside our benches, and we give no count for it. Since +20 Ohm
 is beyond full scale at the res-high corners, an untrimmed die or a transient on the sensor
-overloads the loop there, and bits read after it are disturbed for more than 16 clocks.
+overloads the loop there.
 
 Supply ripple
 -------------
